@@ -1,0 +1,551 @@
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+    variable largest 1.7976931348623157e308
+
+    # decimal only, because Tcl reads a bare integer with a leading zero as octal
+    variable number {[+-]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?|(?:0|[1-9][0-9]*)(?:[eE][+-]?[0-9]+)?)}
+}
+
+# argument checks
+
+# errors name the outermost measure command in the call
+proc measure::Fail {message} {
+    for {set level 1} {$level < [info level]} {incr level} {
+        set name [namespace tail [lindex [info level $level] 0]]
+        if {[string is lower -strict [string index $name 0]]
+                && [namespace which -command ::measure::$name] ne ""} {
+            return -code error -errorcode MEASURE "measure::$name: $message"
+        }
+    }
+    return -code error -errorcode MEASURE "measure: $message"
+}
+
+proc measure::Real {value what} {
+    variable largest
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || abs($number) > $largest} {
+        Fail "$what is not a finite number: \"$value\""
+    }
+    return $number
+}
+
+proc measure::Positive {value what} {
+    set number [Real $value $what]
+    if {$number <= 0} {
+        Fail "$what must be positive, got $value"
+    }
+    return $number
+}
+
+proc measure::Complex {z what} {
+    if {[catch {llength $z} length] || $length != 2} {
+        Fail "$what is not a complex pair {re im}: \"$z\""
+    }
+    return [list [Real [lindex $z 0] "real part of $what"] [Real [lindex $z 1] "imaginary part of $what"]]
+}
+
+proc measure::Reals {values what} {
+    if {[catch {llength $values} length] || $length == 0} {
+        Fail "$what is not a non-empty list"
+    }
+    set index 0
+    lmap value $values {
+        set number [Real $value "$what element $index"]
+        incr index
+        set number
+    }
+}
+
+proc measure::Finite {number what} {
+    variable largest
+    if {!(abs($number) <= $largest)} {
+        Fail "$what is not finite"
+    }
+    return $number
+}
+
+# wrdata tables
+
+# A real vector gives one column under its own name. A complex vector gives two
+# columns under the same name, which are returned as real(NAME) and imag(NAME),
+# the names ngspice itself gives to `wrdata file real(NAME) imag(NAME)`.
+proc measure::read_table {path} {
+    variable number
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail "cannot read $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    if {[string trim $text] eq ""} {
+        Fail "$path is empty"
+    }
+
+    set lines [split [string trimright $text "\n\r"] \n]
+    set header [lindex $lines 0]
+    set rows [lrange $lines 1 end]
+    if {![llength $rows]} {
+        Fail "$path has a header and no data"
+    }
+    set tokens [regexp -all -inline {\S+} $header]
+    if {[llength $tokens] && [llength [lsearch -all -not -regexp $tokens "^$number\$"]] == 0} {
+        Fail "$path has no vector names on its first line (wr_vecnames unset?)"
+    }
+    set count [llength [regexp -all -inline {\S+} [lindex $rows 0]]]
+    if {!$count} {
+        Fail "$path line 2 is blank"
+    }
+    set names [HeaderNames $header [lindex $rows 0] $count $path]
+
+    set linePattern "^\\s*(?:$number\\s+)*$number\\s*\$"
+    set lineNumber 1
+    foreach line $rows {
+        incr lineNumber
+        if {![regexp $linePattern $line]} {
+            Fail "$path line $lineNumber holds a non-numeric field: \"[string trim $line]\""
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            Fail "$path line $lineNumber has [llength $fields] fields, the first row $count"
+        }
+        if {[regexp {[eE][+-]?[0-9]{3}} $line]} {
+            foreach field $fields {
+                Finite [expr {double($field)}] "$path line $lineNumber field $field"
+            }
+        }
+        set column 0
+        foreach field $fields {
+            lappend data($column) $field
+            incr column
+        }
+    }
+
+    set table [dict create]
+    set column 0
+    foreach name $names {
+        dict set table $name $data($column)
+        incr column
+    }
+    return $table
+}
+
+proc measure::HeaderNames {header row count path} {
+    set raw [regexp -all -inline {\S+} $header]
+    if {[llength $raw] != $count} {
+        # a name with spaces in it (an expression such as "v(a) - v(b)") can only be
+        # recovered from ngspice's fixed-width header, one field per data column
+        set length [string length $header]
+        set width [expr {$length / $count}]
+        if {$length % $count || [string length $row] != $length} {
+            Fail "$path header does not split into $count columns"
+        }
+        set raw {}
+        for {set column 0} {$column < $count} {incr column} {
+            set field [string range $header [expr {$column * $width}] [expr {($column + 1) * $width - 1}]]
+            if {![regexp {^ (\S.*)$} $field -> name]} {
+                Fail "$path header does not split into $count columns"
+            }
+            lappend raw [string trimright $name]
+        }
+    }
+
+    # complex pairs
+    set names {}
+    for {set column 0} {$column < $count} {incr column} {
+        set name [lindex $raw $column]
+        if {[lindex $raw $column+1] eq $name} {
+            if {[lindex $raw $column+2] eq $name} {
+                Fail "$path names $name in more than two neighbouring columns"
+            }
+            lappend names "real($name)" "imag($name)"
+            incr column
+        } else {
+            lappend names $name
+        }
+    }
+
+    foreach name $names {
+        if {[incr seen($name)] > 1} {
+            Fail "$path names $name twice (written without wr_singlescale?)"
+        }
+    }
+    return $names
+}
+
+proc measure::column {table name} {
+    if {[catch {dict size $table}]} {
+        Fail "not a table"
+    }
+    if {![dict exists $table $name]} {
+        Fail "no column \"$name\" (columns: [join [dict keys $table] {, }])"
+    }
+    set values [dict get $table $name]
+    if {![llength $values]} {
+        Fail "column \"$name\" is empty"
+    }
+    return $values
+}
+
+# spectral bin
+
+proc measure::Nearest {times time} {
+    if {[catch {lsearch -sorted -real -bisect $times $time} index]} {
+        Fail "times holds a non-numeric value"
+    }
+    if {$index < 0} {
+        return 0
+    }
+    if {$index + 1 < [llength $times]
+            && [Real [lindex $times $index+1] "time sample [expr {$index + 1}]"] - $time
+                < $time - [Real [lindex $times $index] "time sample $index"]} {
+        incr index
+    }
+    return $index
+}
+
+proc measure::bin {times values freq t0 t1} {
+    variable pi
+    set freq [Positive $freq freq]
+    set t0 [Real $t0 t0]
+    set t1 [Real $t1 t1]
+    if {$t1 <= $t0} {
+        Fail "window end $t1 is not after its start $t0"
+    }
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        Fail "$count times against [llength $values] values"
+    }
+    if {$count < 2} {
+        Fail "fewer than two samples"
+    }
+    set cycles [expr {($t1 - $t0) * $freq}]
+    set periods [expr {round($cycles)}]
+    if {$periods < 1 || abs($cycles - $periods) > 1e-6} {
+        Fail "window $t0 to $t1 holds [format %.9g $cycles] periods of $freq Hz, not a whole number"
+    }
+
+    # window slice
+    set first [Nearest $times $t0]
+    set last [Nearest $times $t1]
+    if {$last <= $first} {
+        Fail "no samples between $t0 and $t1"
+    }
+    set start [Real [lindex $times $first] "time sample $first"]
+    set step [expr {([Real [lindex $times $last] "time sample $last"] - $start) / ($last - $first)}]
+
+    # wrdata prints times to eight digits (1e-15 s near 100 ns), so the grid is held to
+    # a hundredth of a step rather than to rounding error
+    set tolerance [expr {0.01 * $step}]
+    if {abs($start - $t0) > $tolerance || abs($start + ($last - $first) * $step - $t1) > $tolerance} {
+        Fail "window $t0 to $t1 does not start and end on samples of the record"
+    }
+    set samples [expr {$last - $first}]
+    if {$samples < 8 * $periods} {
+        Fail "[format %.3g [expr {double($samples) / $periods}]] samples per period of $freq Hz, at least 8 needed"
+    }
+
+    # direct DFT over whole periods
+    # The sample at t1 repeats the one at t0 a whole number of periods later, so it is left out.
+    set phase0 [expr {2.0 * $pi * fmod($freq * $start, 1.0)}]
+    set increment [expr {2.0 * $pi * $freq * $step}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    set code [catch {
+        foreach time [lrange $times $first $last-1] value [lrange $values $first $last-1] {
+            if {abs($time - $start - $k * $step) > $tolerance} {
+                Fail "samples are not uniformly spaced near t = $time (step $step)"
+            }
+            set theta [expr {$phase0 + $k * $increment}]
+            set re [expr {$re + $value * cos($theta)}]
+            set im [expr {$im - $value * sin($theta)}]
+            incr k
+        }
+    } message options]
+    if {$code} {
+        if {[dict get $options -errorcode] eq "MEASURE"} {
+            return -options $options $message
+        }
+        Fail "non-numeric sample in the window ($message)"
+    }
+    set re [Finite [expr {2.0 * $re / $samples}] "bin real part"]
+    set im [Finite [expr {2.0 * $im / $samples}] "bin imaginary part"]
+    return [list $re $im]
+}
+
+# complex arithmetic
+
+proc measure::magnitude {z} {
+    lassign [Complex $z z] re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::phase_deg {z} {
+    variable pi
+    lassign [Complex $z z] re im
+    if {$re == 0 && $im == 0} {
+        Fail "phase of zero is undefined"
+    }
+    return [expr {atan2($im, $re) * 180.0 / $pi}]
+}
+
+proc measure::sub {z1 z2} {
+    lassign [Complex $z1 z1] re1 im1
+    lassign [Complex $z2 z2] re2 im2
+    return [list [expr {$re1 - $re2}] [expr {$im1 - $im2}]]
+}
+
+proc measure::scale {z k} {
+    lassign [Complex $z z] re im
+    set k [Real $k k]
+    return [list [expr {$re * $k}] [expr {$im * $k}]]
+}
+
+proc measure::flip_combine {normal flipped} {
+    return [scale [sub $normal $flipped] 0.5]
+}
+
+# levels
+
+proc measure::db {x} {
+    set x [Positive $x x]
+    return [expr {20.0 * log10($x)}]
+}
+
+proc measure::dbm {amplitude ohms} {
+    set amplitude [Positive $amplitude amplitude]
+    set ohms [Positive $ohms ohms]
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $ohms) / 1e-3)}]
+}
+
+proc measure::cg_db {v_if v_s} {
+    set v_if [Real $v_if v_if]
+    set v_s [Real $v_s v_s]
+    if {$v_if == 0 || $v_s == 0} {
+        Fail "zero amplitude (v_if $v_if, v_s $v_s)"
+    }
+    return [expr {20.0 * log10(2.0 * abs($v_if) / abs($v_s))}]
+}
+
+proc measure::isolation_db {amplitude ohms available_dbm} {
+    set available_dbm [Real $available_dbm available_dbm]
+    return [expr {$available_dbm - [dbm $amplitude $ohms]}]
+}
+
+proc measure::s11_db {v i z0} {
+    lassign [Complex $v v] vr vi
+    lassign [Complex $i i] ir ii
+    set z0 [Positive $z0 z0]
+
+    # gamma = (v - z0 i) / (v + z0 i), which equals (Z - z0) / (Z + z0) with Z = v / i
+    set numerator [expr {hypot($vr - $z0 * $ir, $vi - $z0 * $ii)}]
+    set denominator [expr {hypot($vr + $z0 * $ir, $vi + $z0 * $ii)}]
+    if {$ir == 0 && $ii == 0} {
+        Fail "no current into the port"
+    }
+    if {$denominator == 0} {
+        Fail "port impedance is -z0"
+    }
+    if {$numerator == 0} {
+        Fail "port is matched exactly, S11 has no finite value in dB"
+    }
+    return [expr {20.0 * log10($numerator / $denominator)}]
+}
+
+# two-tone intercept
+
+proc measure::iip3 {pin_low fund_low im3_low pin_high fund_high im3_high} {
+    set pin_low [Real $pin_low pin_low]
+    set pin_high [Real $pin_high pin_high]
+    if {$pin_high <= $pin_low} {
+        Fail "pin_high $pin_high is not above pin_low $pin_low"
+    }
+    set fund_low [db [Positive $fund_low fund_low]]
+    set im3_low [db [Positive $im3_low im3_low]]
+    set fund_high [db [Positive $fund_high fund_high]]
+    set im3_high [db [Positive $im3_high im3_high]]
+    set span [expr {$pin_high - $pin_low}]
+    return [dict create \
+        iip3_dbm [expr {$pin_low + ($fund_low - $im3_low) / 2.0}] \
+        im3_slope [expr {($im3_high - $im3_low) / $span}] \
+        fund_slope [expr {($fund_high - $fund_low) / $span}]]
+}
+
+proc measure::iip3_checked {pin_low fund_low im3_low pin_high fund_high im3_high} {
+    set result [iip3 $pin_low $fund_low $im3_low $pin_high $fund_high $im3_high]
+    set im3_slope [dict get $result im3_slope]
+    set fund_slope [dict get $result fund_slope]
+    set out {}
+    if {abs($im3_slope - 3.0) > 0.3} {
+        lappend out "im3_slope [format %.4g $im3_slope] is outside 3 +/- 0.3"
+    }
+    if {abs($fund_slope - 1.0) > 0.1} {
+        lappend out "fund_slope [format %.4g $fund_slope] is outside 1 +/- 0.1"
+    }
+    if {[llength $out]} {
+        Fail [join $out ", "]
+    }
+    return $result
+}
+
+proc measure::lowest {values} {
+    return [tcl::mathfunc::min {*}[Reals $values values]]
+}
+
+# sample lists
+
+proc measure::combine {a b sign} {
+    if {$sign ni {1 -1}} {
+        Fail "sign must be 1 or -1, got $sign"
+    }
+    set a [Reals $a a]
+    set b [Reals $b b]
+    if {[llength $a] != [llength $b]} {
+        Fail "[llength $a] samples against [llength $b]"
+    }
+    lmap x $a y $b {expr {$x + $sign * $y}}
+}
+
+# smallest share of a + b that either of a and b carries inside the window
+proc measure::min_share {times a b t0 t1} {
+    set times [Reals $times times]
+    set a [Reals $a a]
+    set b [Reals $b b]
+    if {[llength $times] != [llength $a] || [llength $times] != [llength $b]} {
+        Fail "times, a and b differ in length"
+    }
+    set t0 [Real $t0 t0]
+    set t1 [Real $t1 t1]
+    set lowest ""
+    foreach time $times x $a y $b {
+        if {$time < $t0 || $time > $t1} {
+            continue
+        }
+        set total [expr {$x + $y}]
+        if {$total <= 0} {
+            Fail "a + b is not positive at t = $time"
+        }
+        set share [expr {min($x, $y) / $total}]
+        if {$lowest eq "" || $share < $lowest} {
+            set lowest $share
+        }
+    }
+    if {$lowest eq ""} {
+        Fail "no samples between $t0 and $t1"
+    }
+    return $lowest
+}
+
+# bandwidth
+
+proc measure::Ascending {freqs what} {
+    set previous ""
+    foreach freq $freqs {
+        if {$previous ne "" && $freq <= $previous} {
+            Fail "$what not strictly ascending ($previous then $freq)"
+        }
+        set previous $freq
+    }
+}
+
+proc measure::bandwidth {freqs gains_db} {
+    set freqs [Reals $freqs freqs]
+    set gains_db [Reals $gains_db gains_db]
+    if {[llength $freqs] != [llength $gains_db]} {
+        Fail "[llength $freqs] tones against [llength $gains_db] gains"
+    }
+    if {[llength $freqs] < 2} {
+        Fail "fewer than two tones"
+    }
+    Ascending $freqs freqs
+
+    # a peak above the first tone's gain does not end the band, only a drop below -3 dB does
+    set target [expr {[lindex $gains_db 0] - 3.0}]
+    for {set k 1} {$k < [llength $freqs]} {incr k} {
+        set gain [lindex $gains_db $k]
+        if {$gain < $target} {
+            set f_in [lindex $freqs $k-1]
+            set g_in [lindex $gains_db $k-1]
+            set f_out [lindex $freqs $k]
+            set bw [expr {$f_in + ($target - $g_in) * ($f_out - $f_in) / ($gain - $g_in)}]
+            return [dict create bw_mhz $bw bound interpolated]
+        }
+    }
+    return [dict create bw_mhz [lindex $freqs end] bound lower]
+}
+
+# loop gain
+
+proc measure::Crossing {freqs re im} {
+    variable pi
+    set freqs [Reals $freqs freqs]
+    set re [Reals $re re]
+    set im [Reals $im im]
+    set count [llength $freqs]
+    if {[llength $re] != $count || [llength $im] != $count} {
+        Fail "$count frequencies against [llength $re] real and [llength $im] imaginary parts"
+    }
+    if {$count < 2} {
+        Fail "fewer than two frequencies"
+    }
+    Ascending $freqs freqs
+    if {[lindex $freqs 0] <= 0} {
+        Fail "frequencies must be positive"
+    }
+    if {hypot([lindex $re 0], [lindex $im 0]) <= 1.0} {
+        Fail "|L| starts at or below 1"
+    }
+    if {[lindex $re 0] <= 0} {
+        Fail "L is not positive at the lowest frequency (phase [format %.4g [expr {atan2([lindex $im 0], [lindex $re 0]) * 180.0 / $pi}]] deg)"
+    }
+
+    # unwrap from the lowest frequency
+    set phase [expr {atan2([lindex $im 0], [lindex $re 0]) * 180.0 / $pi}]
+    set raw $phase
+    set magnitude [expr {hypot([lindex $re 0], [lindex $im 0])}]
+    for {set k 1} {$k < $count} {incr k} {
+        set next_raw [expr {atan2([lindex $im $k], [lindex $re $k]) * 180.0 / $pi}]
+        set turn [expr {$next_raw - $raw}]
+        set turn [expr {$turn - 360.0 * round($turn / 360.0)}]
+        set next_phase [expr {$phase + $turn}]
+        set next_magnitude [expr {hypot([lindex $re $k], [lindex $im $k])}]
+
+        if {$next_magnitude <= 1.0} {
+            if {$next_magnitude == 0} {
+                Fail "|L| is zero at [lindex $freqs $k] Hz"
+            }
+            set fraction [expr {log($magnitude) / (log($magnitude) - log($next_magnitude))}]
+            set f_low [lindex $freqs $k-1]
+            set f_high [lindex $freqs $k]
+            set crossover [expr {exp(log($f_low) + $fraction * (log($f_high) - log($f_low)))}]
+            return [list $crossover [expr {$phase + $fraction * ($next_phase - $phase)}]]
+        }
+        set raw $next_raw
+        set phase $next_phase
+        set magnitude $next_magnitude
+    }
+    Fail "|L| never falls through 1"
+}
+
+proc measure::phase_margin {freqs re im} {
+    lassign [Crossing $freqs $re $im] crossover phase
+    return [expr {180.0 + $phase}]
+}
+
+proc measure::crossover_hz {freqs re im} {
+    lassign [Crossing $freqs $re $im] crossover phase
+    return $crossover
+}
+
+# output
+
+proc measure::report {name value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        Fail "\"$name\" is not a plain identifier"
+    }
+    set value [Real $value $name]
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,598 @@
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure measure.tcl]
+set cases [file join $root tests cases]
+set pi [expr {acos(-1.0)}]
+
+# numbers within a tolerance, expected as {values tolerance}
+proc within {expected actual} {
+    lassign $expected values tolerance
+    if {[llength $values] != [llength $actual]} {
+        return 0
+    }
+    foreach value $values number $actual {
+        if {[catch {expr {abs($number - $value) <= $tolerance}} ok] || !$ok} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+# uniformly sampled record, with t bound in the expression
+proc record {count step expression} {
+    global pi
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        lappend values [expr $expression]
+    }
+    return [list $times $values]
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+# two-pole loop gain A0 / ((1 + jf/p1) (1 + jf/p2)) on a log grid, as {freqs re im}
+proc two_pole {gain pole1 pole2 sign} {
+    set freqs {}
+    set re {}
+    set im {}
+    for {set k 0} {$k <= 675} {incr k} {
+        set f [expr {1.3e3 * 10 ** ($k / 100.0)}]
+        set x1 [expr {$f / $pole1}]
+        set x2 [expr {$f / $pole2}]
+        set denominator_re [expr {1.0 - $x1 * $x2}]
+        set denominator_im [expr {$x1 + $x2}]
+        set norm [expr {$denominator_re ** 2 + $denominator_im ** 2}]
+        lappend freqs $f
+        lappend re [expr {$gain * $denominator_re / $norm}]
+        lappend im [expr {-$sign * $gain * $denominator_im / $norm}]
+    }
+    return [list $freqs $re $im]
+}
+
+# polar points for hand-made loops
+proc polar {magnitudes degrees} {
+    global pi
+    set re [lmap m $magnitudes d $degrees {expr {$m * cos($d * $pi / 180.0)}}]
+    set im [lmap m $magnitudes d $degrees {expr {$m * sin($d * $pi / 180.0)}}]
+    return [list $re $im]
+}
+
+# reading wrdata files
+
+test read-1.1 {ngspice transient file gives its vectors under their names} -body {
+    set table [measure::read_table [case rc_tran.txt]]
+    list [dict keys $table] [llength [measure::column $table time]] \
+        [lindex [measure::column $table time] 1] [lindex [measure::column $table v(a)] 1]
+} -result {{time v(a) v(b)} 201 5.00000000e-10 4.99013341e-01}
+
+test read-1.2 {ngspice AC file splits complex vectors, names with spaces kept} -body {
+    set table [measure::read_table [case rc_ac.txt]]
+    list [dict keys $table] [lindex [measure::column $table imag(v(b))] 0] \
+        [lindex [measure::column $table "real(v(a) - v(b))"] 0]
+} -result {{frequency real(v(b)) imag(v(b)) {real(v(a) - v(b))} {imag(v(a) - v(b))}} -6.28293727e-03 3.94768591e-05}
+
+test read-1.3 {AC file holds the RC response 1/(1+jwRC)} -match within -body {
+    set table [measure::read_table [case rc_ac.txt]]
+    set errors {}
+    foreach f [measure::column $table frequency] re [measure::column $table real(v(b))] \
+            im [measure::column $table imag(v(b))] {
+        set x [expr {2 * $pi * $f * 1e-9}]
+        lappend errors [expr {hypot($re - 1 / (1 + $x * $x), $im + $x / (1 + $x * $x))}]
+    }
+    tcl::mathfunc::max {*}$errors
+} -result {0 1e-7}
+
+test read-1.4 {name longer than the column width} -body {
+    dict keys [measure::read_table [case rc_long_name.txt]]
+} -result {time v(b) capacitor_current_ua}
+
+test read-1.5 {hand-written file read exactly} -body {
+    measure::column [measure::read_table [case small_good.txt]] i(vdd)
+} -result {-1.20000000e-03 -1.20000000e-03 -1.30000000e-03}
+
+test read-2.1 {missing file} -body {
+    measure::read_table [case no_such_file.txt]
+} -returnCodes error -match glob -result {measure::read_table: cannot read *no_such_file.txt}
+
+test read-2.2 {empty file} -body {
+    measure::read_table [case empty.txt]
+} -returnCodes error -match glob -result {*empty.txt is empty}
+
+test read-2.3 {header with no data} -body {
+    measure::read_table [case header_only.txt]
+} -returnCodes error -match glob -result {*has a header and no data}
+
+test read-2.4 {row with a field missing} -body {
+    measure::read_table [case short_row.txt]
+} -returnCodes error -match glob -result {*line 3 has 2 fields, the first row 3}
+
+test read-2.5 {letter inside a number} -body {
+    measure::read_table [case letter_in_number.txt]
+} -returnCodes error -match glob -result {*line 3 holds a non-numeric field*}
+
+test read-2.6 {nan field} -body {
+    measure::read_table [case nan_field.txt]
+} -returnCodes error -match glob -result {*line 3 holds a non-numeric field*}
+
+test read-2.7 {overflowing field} -body {
+    measure::read_table [case overflow_field.txt]
+} -returnCodes error -match glob -result {*not finite}
+
+test read-2.8 {bare integer with a leading zero is refused, not read as octal} -body {
+    measure::read_table [case leading_zero.txt]
+} -returnCodes error -match glob -result {*line 3 holds a non-numeric field*}
+
+test read-2.9 {file written without wr_vecnames} -body {
+    measure::read_table [case rc_no_names.txt]
+} -returnCodes error -match glob -result {*no vector names*}
+
+test read-2.10 {file written without wr_singlescale} -body {
+    measure::read_table [case rc_no_singlescale.txt]
+} -returnCodes error -match glob -result {*names frequency twice*}
+
+test read-2.11 {header whose names do not line up with the columns} -body {
+    measure::read_table [case unaligned_names.txt]
+} -returnCodes error -match glob -result {*header does not split into 2 columns}
+
+test column-1.1 {absent column names the ones present} -body {
+    measure::column [measure::read_table [case small_good.txt]] v(in)
+} -returnCodes error -result {measure::column: no column "v(in)" (columns: time, v(out), i(vdd))}
+
+test column-1.2 {not a table} -body {
+    measure::column {a b c} a
+} -returnCodes error -result {measure::column: not a table}
+
+# spectral bin
+
+test bin-1.1 {cosine of known amplitude and phase} -match within -body {
+    lassign [record 1501 1e-10 {0.3 * cos(2 * $pi * 20e6 * $t + 40 * $pi / 180)}] times values
+    set z [measure::bin $times $values 20e6 50e-9 150e-9]
+    list [measure::magnitude $z] [measure::phase_deg $z]
+} -result {{0.3 40} 1e-9}
+
+test bin-1.2 {sine reads -90 degrees} -match within -body {
+    lassign [record 1501 1e-10 {0.7 * sin(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -result {{0 -0.7} 1e-9}
+
+test bin-1.3 {tone off the bin reads near zero} -match within -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 30e6 * $t + 1.0)}] times values
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -result {{0 0} 1e-12}
+
+test bin-1.4 {offset and end samples stay out of the bin} -match within -body {
+    lassign [record 1501 1e-10 {1.0 + 0.25 * cos(2 * $pi * 40e6 * $t)}] times values
+    lset values 499 1e3
+    lset values 1000 1e3
+    measure::bin $times $values 40e6 50e-9 100e-9
+} -result {{0.25 0} 1e-9}
+
+test bin-1.5 {phase is referred to t = 0, not to the window start} -match within -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 10e6 * $t)}] times values
+    concat [measure::bin $times $values 10e6 25e-9 125e-9] [measure::bin $times $values 10e6 0 100e-9]
+} -result {{1 0 1 0} 1e-9}
+
+test bin-1.6 {times rounded to eight digits as wrdata prints them} -match within -body {
+    lassign [record 1501 1e-10 {0.3 * cos(2 * $pi * 20e6 * $t)}] times values
+    set times [lmap time $times {format %.8e $time}]
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -result {{0.3 0} 1e-9}
+
+test bin-1.7 {RC response from an ngspice transient} -match within -body {
+    set table [measure::read_table [case rc_tran.txt]]
+    set z [measure::bin [measure::column $table time] [measure::column $table v(b)] 20e6 50e-9 100e-9]
+    set x [expr {2 * $pi * 20e6 * 1e-9}]
+    list [expr {[measure::magnitude $z] / (0.5 / hypot(1, $x))}] [expr {[measure::phase_deg $z] + atan($x) * 180 / $pi}]
+} -result {{1 0} 1e-6}
+
+test bin-1.8 {eight samples per period are enough} -match within -body {
+    lassign [record 161 0.625e-9 {0.2 * sin(2 * $pi * 200e6 * $t)}] times values
+    measure::bin $times $values 200e6 0 100e-9
+} -result {{0 -0.2} 1e-9}
+
+test bin-2.1 {window of 1.5 periods} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 20e6 50e-9 125e-9
+} -returnCodes error -match glob -result {*holds 1.5 periods*}
+
+test bin-2.2 {window short of whole periods by 1e-4 of a period} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 20.002e6 50e-9 100e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+test bin-2.3 {window end between samples} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 20e6 50.05e-9 100.05e-9
+} -returnCodes error -match glob -result {*does not start and end on samples*}
+
+test bin-2.4 {one sample displaced by a tenth of the step} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    lset times 700 [expr {[lindex $times 700] + 1e-11}]
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -returnCodes error -match glob -result {*not uniformly spaced*}
+
+test bin-2.5 {fewer than 8 samples per period} -body {
+    lassign [record 101 1e-9 {cos(2 * $pi * 200e6 * $t)}] times values
+    measure::bin $times $values 200e6 0 100e-9
+} -returnCodes error -match glob -result {*5 samples per period*}
+
+test bin-2.6 {window beyond the record} -body {
+    lassign [record 1001 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -returnCodes error -match glob -result {*does not start and end on samples*}
+
+test bin-2.7 {times and values of unequal length} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times [lrange $values 1 end] 20e6 50e-9 150e-9
+} -returnCodes error -result {measure::bin: 1501 times against 1500 values}
+
+test bin-2.8 {non-numeric sample in the window} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    lset values 800 1.0x
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -returnCodes error -match glob -result {*non-numeric sample*}
+
+test bin-2.9 {NaN sample in the window} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    lset values 800 NaN
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -returnCodes error -match glob -result {*non-numeric sample*}
+
+test bin-2.10 {infinite sample in the window} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    lset values 800 Inf
+    measure::bin $times $values 20e6 50e-9 150e-9
+} -returnCodes error -match glob -result {*not finite}
+
+test bin-2.11 {zero frequency} -body {
+    lassign [record 1501 1e-10 {cos(2 * $pi * 20e6 * $t)}] times values
+    measure::bin $times $values 0 50e-9 150e-9
+} -returnCodes error -result {measure::bin: freq must be positive, got 0}
+
+test bin-2.12 {empty record} -body {
+    measure::bin {} {} 20e6 50e-9 150e-9
+} -returnCodes error -result {measure::bin: fewer than two samples}
+
+# complex arithmetic
+
+test complex-1.1 {magnitude} -body {
+    measure::magnitude {3 -4}
+} -result 5.0
+
+test complex-1.2 {phase of the four axes} -match within -body {
+    lmap z {{1 0} {0 1} {-1 0} {0 -1}} {measure::phase_deg $z}
+} -result {{0 90 180 -90} 1e-12}
+
+test complex-1.3 {phase of zero} -body {
+    measure::phase_deg {0 0}
+} -returnCodes error -result {measure::phase_deg: phase of zero is undefined}
+
+test complex-1.4 {sub keeps its order} -body {
+    list [measure::sub {1 2} {0.5 -1}] [measure::sub {0.5 -1} {1 2}]
+} -result {{0.5 3.0} {-0.5 -3.0}}
+
+test complex-1.5 {scale} -body {
+    measure::scale {1 -2} 3
+} -result {3.0 -6.0}
+
+test complex-1.6 {not a pair} -body {
+    measure::magnitude {1 2 3}
+} -returnCodes error -match glob -result {*not a complex pair*}
+
+test complex-1.7 {non-numeric part} -body {
+    measure::magnitude {1 nan}
+} -returnCodes error -match glob -result {*imaginary part of z is not a finite number*}
+
+test flip-1.1 {even-order part cancels, odd-order part kept} -body {
+    list [measure::flip_combine {1.5 0.5} {-0.5 0.5}] [measure::flip_combine {-0.5 0.5} {1.5 0.5}]
+} -result {{1.0 0.0} {-1.0 0.0}}
+
+# levels
+
+test db-1.1 {decibels of a magnitude} -match within -body {
+    list [measure::db 10] [measure::db 0.5]
+} -result {{20 -6.020599913279624} 1e-12}
+
+test db-1.2 {zero magnitude} -body {
+    measure::db 0
+} -returnCodes error -result {measure::db: x must be positive, got 0}
+
+test dbm-1.1 {sine power into a resistor} -match within -body {
+    list [measure::dbm 1 50] [measure::dbm [expr {sqrt(0.1)}] 50] [measure::dbm 1 100]
+} -result {{10 0 6.989700043360188} 1e-9}
+
+test dbm-1.2 {zero resistance} -body {
+    measure::dbm 1 0
+} -returnCodes error -result {measure::dbm: ohms must be positive, got 0}
+
+test cg-1.1 {conversion gain against the source EMF} -match within -body {
+    list [measure::cg_db 1 2] [measure::cg_db 2.5 1] [measure::cg_db 1 2.5]
+} -result {{0 13.979400086720377 -1.9382002601611279} 1e-9}
+
+test cg-1.2 {zero IF amplitude} -body {
+    measure::cg_db 0 1
+} -returnCodes error -match glob -result {*zero amplitude*}
+
+# two-tone intercept
+
+# output levels in dB for an intercept and a gain, with slopes 1 and 3 unless given
+proc two_tone {iip3 gain pin {fund_slope 1} {im3_slope 3}} {
+    set fund_db [expr {$gain + -30 + $fund_slope * ($pin + 30)}]
+    set im3_db [expr {$gain + 3 * -30 - 2 * $iip3 + $im3_slope * ($pin + 30)}]
+    return [list [expr {10 ** ($fund_db / 20.0)}] [expr {10 ** ($im3_db / 20.0)}]]
+}
+
+test iip3-1.1 {known intercept with slopes 1 and 3} -match within -body {
+    lassign [two_tone 6 10 -30] fund_low im3_low
+    lassign [two_tone 6 10 -20] fund_high im3_high
+    set result [measure::iip3 -30 $fund_low $im3_low -20 $fund_high $im3_high]
+    list [dict get $result iip3_dbm] [dict get $result im3_slope] [dict get $result fund_slope]
+} -result {{6 3 1} 1e-9}
+
+test iip3-1.2 {intercept taken at the lower level} -match within -body {
+    lassign [two_tone -4 3 -30 1 3.2] fund_low im3_low
+    lassign [two_tone -4 3 -20 1 3.2] fund_high im3_high
+    dict get [measure::iip3 -30 $fund_low $im3_low -20 $fund_high $im3_high] iip3_dbm
+} -result {-4 1e-9}
+
+test iip3-1.3 {checked intercept passes with slopes 1 and 3} -match within -body {
+    lassign [two_tone 6 10 -30] fund_low im3_low
+    lassign [two_tone 6 10 -20] fund_high im3_high
+    dict get [measure::iip3_checked -30 $fund_low $im3_low -20 $fund_high $im3_high] iip3_dbm
+} -result {6 1e-9}
+
+test iip3-1.4 {IM3 slope of 2 fails} -body {
+    lassign [two_tone 6 10 -30 1 2] fund_low im3_low
+    lassign [two_tone 6 10 -20 1 2] fund_high im3_high
+    measure::iip3_checked -30 $fund_low $im3_low -20 $fund_high $im3_high
+} -returnCodes error -result {measure::iip3_checked: im3_slope 2 is outside 3 +/- 0.3}
+
+test iip3-1.5 {compressed fundamental fails} -body {
+    lassign [two_tone 6 10 -30 0.85 3] fund_low im3_low
+    lassign [two_tone 6 10 -20 0.85 3] fund_high im3_high
+    measure::iip3_checked -30 $fund_low $im3_low -20 $fund_high $im3_high
+} -returnCodes error -result {measure::iip3_checked: fund_slope 0.85 is outside 1 +/- 0.1}
+
+test iip3-1.6 {slope limits are inclusive of 3.25 and exclusive of 3.35} -body {
+    set outcome {}
+    foreach slope {3.25 3.35 2.75 2.65} {
+        lassign [two_tone 6 10 -30 1 $slope] fund_low im3_low
+        lassign [two_tone 6 10 -20 1 $slope] fund_high im3_high
+        lappend outcome [catch {measure::iip3_checked -30 $fund_low $im3_low -20 $fund_high $im3_high}]
+    }
+    set outcome
+} -result {0 1 0 1}
+
+test iip3-1.7 {levels given high first} -body {
+    measure::iip3 -20 1 0.01 -30 0.3 0.0003
+} -returnCodes error -result {measure::iip3: pin_high -30.0 is not above pin_low -20.0}
+
+test iip3-1.8 {zero IM3 magnitude} -body {
+    measure::iip3 -30 1 0 -20 3 0.03
+} -returnCodes error -result {measure::iip3: im3_low must be positive, got 0}
+
+test lowest-1.1 {smallest in either order} -body {
+    list [measure::lowest {4.5 6.25}] [measure::lowest {6.25 4.5}] [measure::lowest {3 -1 2}]
+} -result {4.5 4.5 -1.0}
+
+test lowest-1.2 {empty list} -body {
+    measure::lowest {}
+} -returnCodes error -match glob -result {*not a non-empty list}
+
+test lowest-1.3 {non-numeric entry} -body {
+    measure::lowest {1.0 NaN}
+} -returnCodes error -match glob -result {*element 1 is not a finite number*}
+
+# bandwidth
+
+proc single_pole {pole freqs} {
+    lmap f $freqs {expr {-10 * log10(1 + (double($f) / $pole) ** 2)}}
+}
+
+test bandwidth-1.1 {60 MHz pole read at five tones} -body {
+    set result [measure::bandwidth {5 20 40 60 80} [single_pole 60 {5 20 40 60 80}]]
+    list [format %.6f [dict get $result bw_mhz]] [dict get $result bound]
+} -result {60.276940 interpolated}
+
+test bandwidth-1.2 {60 MHz pole lands near the exact -3 dB point} -match within -body {
+    dict get [measure::bandwidth {5 20 40 60 80} [single_pole 60 {5 20 40 60 80}]] bw_mhz
+} -result {60.273 0.01}
+
+test bandwidth-1.3 {300 MHz pole gives 80 as a lower bound} -body {
+    measure::bandwidth {5 20 40 60 80} [single_pole 300 {5 20 40 60 80}]
+} -result {bw_mhz 80.0 bound lower}
+
+test bandwidth-1.4 {peaking and recovery use the first crossing} -match within -body {
+    dict get [measure::bandwidth {5 20 40 60 80} {0 2 -4 1 -5}] bw_mhz
+} -result {36.666666666666667 1e-9}
+
+test bandwidth-1.5 {missing tone} -body {
+    measure::bandwidth {5 20 40 60} [single_pole 60 {5 20 40 60 80}]
+} -returnCodes error -result {measure::bandwidth: 4 tones against 5 gains}
+
+test bandwidth-1.6 {tones out of order} -body {
+    measure::bandwidth {5 40 20 60 80} [single_pole 60 {5 40 20 60 80}]
+} -returnCodes error -result {measure::bandwidth: freqs not strictly ascending (40.0 then 20.0)}
+
+test bandwidth-1.7 {one tone} -body {
+    measure::bandwidth {5} {0}
+} -returnCodes error -result {measure::bandwidth: fewer than two tones}
+
+test bandwidth-1.8 {non-numeric gain} -body {
+    measure::bandwidth {5 20} {0 -inf}
+} -returnCodes error -match glob -result {*gains_db element 1 is not a finite number*}
+
+# loop gain
+
+test loop-1.1 {two-pole loop crossing at its second pole} -match within -body {
+    lassign [two_pole [expr {sqrt(2) * hypot(1, 100)}] 1e6 100e6 1] freqs re im
+    list [measure::phase_margin $freqs $re $im] [expr {[measure::crossover_hz $freqs $re $im] / 100e6}]
+} -result {{45.57293869768348 1} 2e-3}
+
+test loop-1.2 {two-pole loop with its phase sign flipped} -match within -body {
+    lassign [two_pole [expr {sqrt(2) * hypot(1, 100)}] 1e6 100e6 -1] freqs re im
+    measure::phase_margin $freqs $re $im
+} -result {314.42706130231653 2e-3}
+
+test loop-1.3 {crossover interpolated in log frequency} -match within -body {
+    lassign [polar {10 0.1} {-90 -150}] re im
+    list [measure::crossover_hz {1e6 1e8} $re $im] [measure::phase_margin {1e6 1e8} $re $im]
+} -result {{1e7 60} 1e-6}
+
+test loop-1.4 {phase unwrapped through -180 degrees} -match within -body {
+    lassign [polar {10 5 2 0.5} {-10 -120 -170 -200}] re im
+    measure::phase_margin {1e6 1e7 1e8 1e9} $re $im
+} -result {-5 1e-9}
+
+test loop-1.5 {first of two crossings} -match within -body {
+    lassign [polar {10 0.5 2 0.1} {-90 -90 -90 -90}] re im
+    measure::crossover_hz {1e6 1e7 1e8 1e9} $re $im
+} -result {5869779.495764818 1e-3}
+
+test loop-1.6 {loop that is negative at low frequency} -body {
+    lassign [two_pole [expr {-sqrt(2) * hypot(1, 100)}] 1e6 100e6 1] freqs re im
+    measure::phase_margin $freqs $re $im
+} -returnCodes error -match glob -result {*not positive at the lowest frequency*}
+
+test loop-1.7 {loop that starts below one} -body {
+    lassign [polar {0.9 0.1} {0 -90}] re im
+    measure::phase_margin {1e6 1e8} $re $im
+} -returnCodes error -result {measure::phase_margin: |L| starts at or below 1}
+
+test loop-1.8 {loop that never crosses one} -body {
+    lassign [polar {100 10 2} {0 -90 -120}] re im
+    measure::crossover_hz {1e6 1e7 1e8} $re $im
+} -returnCodes error -result {measure::crossover_hz: |L| never falls through 1}
+
+test loop-1.9 {missing imaginary part} -body {
+    measure::phase_margin {1e6 1e7 1e8} {100 10 0.1} {0 -10}
+} -returnCodes error -match glob -result {*3 frequencies against 3 real and 2 imaginary parts}
+
+# isolation and match
+
+test isolation-1.1 {resistive path of 20 dB} -match within -body {
+    # 0 dBm available from 50 ohm, 900 ohm in series, 50 ohm load
+    set emf [expr {sqrt(8 * 50 * 1e-3)}]
+    measure::isolation_db [expr {$emf * 50 / (50 + 900 + 50)}] 50 0
+} -result {20 1e-9}
+
+test isolation-1.2 {resistive path read through a bin} -match within -body {
+    set emf [expr {sqrt(8 * 50 * 1e-3)}]
+    lassign [record 1501 1e-11 "$emf * 50 / 1000.0 * cos(2 * \$pi * 2.4e9 * \$t + 0.3)"] times values
+    set z [measure::bin $times $values 2.4e9 5e-9 15e-9]
+    measure::isolation_db [measure::magnitude $z] 50 0
+} -result {20 1e-9}
+
+test isolation-1.3 {zero leakage} -body {
+    measure::isolation_db 0 50 0
+} -returnCodes error -result {measure::isolation_db: amplitude must be positive, got 0}
+
+test s11-1.1 {25 ohm load} -match within -body {
+    measure::s11_db {0.5 0.25} {0.02 0.01} 50
+} -result {-9.54242509439325 1e-9}
+
+test s11-1.2 {25 ohm load with the current sign reversed} -match within -body {
+    measure::s11_db {0.5 0.25} {-0.02 -0.01} 50
+} -result {9.54242509439325 1e-9}
+
+test s11-1.3 {50 plus j50 ohm load} -match within -body {
+    measure::s11_db {1 0} {0.01 -0.01} 50
+} -result {-6.989700043360188 1e-9}
+
+test s11-1.4 {50 ohm load read through bins} -body {
+    lassign [record 1501 1e-11 {0.1 * cos(2 * $pi * 2.4e9 * $t + 0.7)}] times voltage
+    set current [lmap value $voltage {expr {$value / 50.0}}]
+    set v [measure::bin $times $voltage 2.4e9 5e-9 15e-9]
+    set i [measure::bin $times $current 2.4e9 5e-9 15e-9]
+    expr {[measure::s11_db $v $i 50] < -200}
+} -result 1
+
+test s11-1.5 {51 ohm load} -match within -body {
+    measure::s11_db {51 0} {1 0} 50
+} -result {-40.08642747565285 1e-9}
+
+test s11-1.6 {exactly matched port} -body {
+    measure::s11_db {1 0.5} {0.02 0.01} 50
+} -returnCodes error -match glob -result {*matched exactly*}
+
+test s11-1.7 {no current} -body {
+    measure::s11_db {1 0} {0 0} 50
+} -returnCodes error -result {measure::s11_db: no current into the port}
+
+# report
+
+test report-1.1 {six significant digits} -body {
+    measure::report cg_db 14.123456789
+    measure::report supply_mw 2.2e-5
+} -output "cg_db = 14.1235\nsupply_mw = 2.2e-05\n"
+
+test report-1.2 {NaN value} -body {
+    measure::report cg_db NaN
+} -returnCodes error -match glob -result {*cg_db is not a finite number*}
+
+test report-1.3 {infinite value} -body {
+    measure::report cg_db -Inf
+} -returnCodes error -match glob -result {*cg_db is not a finite number*}
+
+test report-1.4 {empty value} -body {
+    measure::report cg_db {}
+} -returnCodes error -match glob -result {*cg_db is not a finite number*}
+
+test report-1.5 {names that are not plain identifiers} -body {
+    lmap name {{cg db} 9cg cg-db {} cg_db=1} {catch {measure::report $name 1.0}}
+} -result {1 1 1 1 1}
+
+
+# sample lists and steering share
+
+test combine-sum {sum of two lists} -body {
+    measure::combine {1 2 3} {0.5 0.25 0} 1
+} -match within -result {{1.5 2.25 3} 1e-12}
+
+test combine-difference {difference keeps the order of its operands} -body {
+    measure::combine {1 2 3} {0.5 0.25 0} -1
+} -match within -result {{0.5 1.75 3} 1e-12}
+
+test combine-unequal {lists of unequal length fail} -body {
+    measure::combine {1 2 3} {1 2} 1
+} -returnCodes error -match glob -result {*3 samples against 2*}
+
+test combine-bad-sign {a sign other than 1 or -1 fails} -body {
+    measure::combine {1} {1} 2
+} -returnCodes error -match glob -result {*sign*}
+
+test min-share-known {fully steered pair reads zero, a half-steered one a quarter} -body {
+    set times {0 1 2 3 4}
+    list [measure::min_share $times {1 2 3 4 1} {3 2 1 0 3} 0 4] \
+        [measure::min_share $times {1 2 3 2 1} {3 2 1 2 3} 0 4]
+} -match within -result {{0 0.25} 1e-12}
+
+test min-share-both-orders {the smaller side is found whichever list holds it} -body {
+    set times {0 1 2}
+    list [measure::min_share $times {0.1 0.5 0.5} {0.9 0.5 0.5} 0 2] \
+        [measure::min_share $times {0.9 0.5 0.5} {0.1 0.5 0.5} 0 2]
+} -match within -result {{0.1 0.1} 1e-12}
+
+test min-share-window {samples outside the window are left out} -body {
+    measure::min_share {0 1 2 3} {0 1 1 1} {1 1 1 0} 1 2
+} -match within -result {{0.5} 1e-12}
+
+test min-share-empty-window {a window with no samples fails} -body {
+    measure::min_share {0 1 2} {1 1 1} {1 1 1} 5 6
+} -returnCodes error -match glob -result {*no samples*}
+
+test min-share-garbled {a non-numeric sample fails} -body {
+    measure::min_share {0 1 2} {1 x 1} {1 1 1} 0 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+cleanupTests
