@@ -1,31 +1,14 @@
 * chain: conversion at 20 MHz IF, supply power and the gain budget
 
-.include ../spice/mixer_top.spice
+.include harness.spice
 
-.param p_rf_dbm=-30 f_rf=2.42g f_lo=2.4g v_lo=0.447
+.param p_rf_dbm=-30 f_rf=2.42g f_lo=2.4g
 .param v_rf='sqrt(8*50*1e-3*10**(p_rf_dbm/10))'
 .param t_settle=50n t_window=100n t_step=2.5p
-
-* supply and static code 10
-Vdd vdd 0 {vdd}
-Vsel1 ib_sel1 0 {vdd}
-Vsel0 ib_sel0 0 0
 
 * rf through 50 ohm
 Vrf rf_src 0 sin(0 {v_rf} {f_rf})
 Rrf rf_src rf_in 50
-
-* antiphase lo sources, 0 dBm available in total
-Vlop lo_src_p 0 sin(0 {v_lo} {f_lo})
-Vlon lo_src_n 0 sin(0 {-v_lo} {f_lo})
-Rlop lo_src_p lo_p 50
-Rlon lo_src_n lo_n 50
-
-* if load
-Rload if_p if_n 10k
-Cload if_p if_n 2p
-
-Xdut vdd 0 rf_in lo_p lo_n if_p if_n ib_sel1 ib_sel0 mixer_top
 
 * stimulus for the post script
 .csparam v_rf_emf={v_rf}
@@ -37,7 +20,7 @@ Xdut vdd 0 rf_in lo_p lo_n if_p if_n ib_sel1 ib_sel0 mixer_top
 
 .save v(if_p) v(if_n) v(vdd) i(vdd) l.xdut.xcoils.ls#branch l.xdut.xcoils.lc1#branch
 + @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-+ v(xdut.d_p) v(xdut.d_n) v(xdut.x_p) v(xdut.x_n) v(xdut.tail) v(xdut.s_p)
++ v(xdut.d_p) v(xdut.d_n) v(xdut.x_p) v(xdut.x_n) v(xdut.tail) v(xdut.s_p) v(xdut.xrf.xlo.lo_tail) v(xdut.xrf.xlo.lo_dn)
 
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -47,7 +30,7 @@ set wr_vecnames
 option numdgt=12
 
 op
-echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) v_if = $&v(if_p) v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p)"
+echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) v_if = $&v(if_p) v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p) v_lo_tail = $&v(xdut.xrf.xlo.lo_tail) v_lo_drain = $&v(xdut.xrf.xlo.lo_dn)"
 wrdata chain_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 
 run

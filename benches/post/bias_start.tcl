@@ -1,0 +1,58 @@
+source [file join [file dirname [info script]] .. .. measure measure.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set ramps {10n 1u 100u}
+
+proc refuse {message} {
+    puts stderr "bias_start: $message, so no current_ratio is printed"
+    exit 1
+}
+
+proc read_run {folder run} {
+    set table [measure::read_table [file join $folder bias_start_$run.dat]]
+    foreach name {time iref istart} {
+        set $name [measure::column $table $name]
+    }
+    if {[llength $time] < 10} {
+        refuse "run $run holds only [llength $time] samples"
+    }
+    return [list $time $iref $istart]
+}
+
+# the last 2 us of every run, well after its ramp, must be flat to 0.2 percent
+proc settled {run time iref} {
+    set from [expr {[lindex $time end] - 2e-6}]
+    set last [lindex $iref end]
+    foreach t $time i $iref {
+        if {$t >= $from && abs($i - $last) > 0.002 * abs($last)} {
+            refuse "the reference current of run $run still moves at [format %.3g $t] s"
+        }
+    }
+    return $last
+}
+
+# forced-on run against the degenerate state
+lassign [read_run $folder forced] time iref istart
+set forced [settled forced $time $iref]
+lassign [read_run $folder zero] time iref istart
+if {[lindex $time 0] != 0} {
+    refuse "the zero-state run does not start at its operating point"
+}
+set zero [lindex $iref 0]
+if {!($forced > 0 && $forced >= 100 * abs($zero))} {
+    refuse "the forced run carries [format %.3g $forced] A against [format %.3g $zero] A in the zero state"
+}
+
+# every ramp first, then the figures
+foreach ramp $ramps {
+    lassign [read_run $folder ramp_$ramp] time iref istart
+    set final [settled ramp_$ramp $time $iref]
+    set leak [lindex $istart end]
+    if {!($final > 0 && abs($leak) < 0.01 * $final)} {
+        refuse "the start-up device carries [format %.3g $leak] A against [format %.3g $final] A after the $ramp ramp"
+    }
+    dict set ratio $ramp [expr {$final / $forced}]
+}
+foreach ramp $ramps {
+    measure::report current_ratio [dict get $ratio $ramp]
+}

@@ -1,0 +1,11 @@
+source [file join [file dirname [info script]] .. .. measure measure.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set stimulus [measure::read_table [file join $folder lo_leak_stimulus.dat]]
+foreach name {f_lo_hz p_lo_dbm t_from_s t_to_s} {
+    set $name [lindex [measure::column $stimulus $name] 0]
+}
+set data [measure::read_table [file join $folder lo_leak.dat]]
+set leak [measure::bin [measure::column $data time] [measure::column $data v(rf_in)] $f_lo_hz $t_from_s $t_to_s]
+measure::report leak_dbm [measure::dbm [measure::magnitude $leak] 50]
+measure::report isolation_db [measure::isolation_db [measure::magnitude $leak] 50 $p_lo_dbm]
