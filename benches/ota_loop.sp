@@ -21,6 +21,10 @@ Xfb d_p d_n x_p x_n if_p if_n 0 if_feedback
 Xota vdd 0 x_p x_n ota_p ota_n v_cm_if i_ota if_ota
 
 * wire loads as in mixer_top
+Cw_rf rf_in 0 40f
+Cw_sp s_p 0 30f
+Cw_sn s_n 0 30f
+Cw_tail tail 0 30f
 Cw_dp d_p 0 25f
 Cw_dn d_n 0 25f
 Cw_xp x_p 0 15f
@@ -32,14 +36,11 @@ Cw_ifn if_n 0 40f
 Rload if_p if_n 10k
 Cload if_p if_n 2p
 
-* The differential loop is broken at the OTA outputs with Middlebrook's double injection
-* (series voltage, then shunt current, antisymmetric on the two sides). The CMFB senses
-* the outputs inside if_ota, so no break at the pins opens it. The common-mode loop gain
-* comes instead from Blackman's relation T = Z_open/Z_closed - 1 for the output
-* common-mode impedance, with the loop opened by a large capacitor from the CMFB control
-* net to ground. The capacitor leaves the operating point alone and shorts the return
-* at AC. With the outputs shorted the loop returns nothing, so Blackman's short-circuit
-* term is zero.
+* The differential loop is broken at the OTA outputs by Middlebrook's double injection,
+* voltage then current, antisymmetric on the two sides. The CMFB senses the outputs inside
+* if_ota, so the common-mode loop comes from Blackman's relation T = Z_open/Z_closed - 1 for
+* the output common-mode impedance. Chold opens that loop at AC on the CMFB control net and
+* leaves the operating point alone. Shorted outputs return nothing, so the short-circuit term is zero.
 Vbrk_p if_p ota_p dc 0 ac 0
 Vbrk_n if_n ota_n dc 0 ac 0
 Iinj_p 0 if_p dc 0 ac 0

@@ -10,6 +10,7 @@ xrin_n d_n in_n vss sky130_fd_pr__res_high_po w=2 l=3.07
 xrf_p out_n in_p vss sky130_fd_pr__res_high_po w=2 l=9.85
 xrf_n out_p in_n vss sky130_fd_pr__res_high_po w=2 l=9.85
 
+* feedback capacitors
 xcf_p out_n in_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf_n out_p in_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

@@ -146,10 +146,10 @@ C {devices/lab_pin.sym} -220 -340 0 0 {name=l26 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} -180 -310 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -180 -340 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matches m1p} -160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -340 0 0 {name=mcp
-L=0.5
-W=48
-nf=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -340 0 0 {name=mlp
+L=0.35
+W=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,18 +157,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 -370 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 100 -340 0 0 {name=l30 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 100 -340 0 0 {name=l30 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 140 -310 0 1 {name=l31 sig_type=std_logic lab=o1_p}
 C {devices/lab_pin.sym} 140 -340 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {whole stage-1 load under cmfb, 2x md1} 160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -340 0 0 {name=mcn
-L=0.5
-W=48
-nf=8
+T {m2p over 17, sets stage-2 current} 160 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -340 0 0 {name=mln
+L=0.35
+W=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -176,15 +176,81 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -370 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 -340 0 0 {name=l34 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 420 -340 0 0 {name=l34 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 460 -310 0 1 {name=l35 sig_type=std_logic lab=o1_n}
 C {devices/lab_pin.sym} 460 -340 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {matches mcp} 480 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -340 0 0 {name=m2p
+T {matches mlp} 480 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 760 -340 0 0 {name=rgp
+W=1
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 -370 0 1 {name=l37 sig_type=std_logic lab=o1_p}
+C {devices/lab_pin.sym} 760 -310 0 1 {name=l38 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 740 -340 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {38 kohm, stage-1 cm diode keeps the r_f cm path below unity} 800 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 -340 0 0 {name=rgn
+W=1
+L=120
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 -370 0 1 {name=l40 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} 1080 -310 0 1 {name=l41 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1060 -340 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {matches rgp} 1120 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -340 0 0 {name=cgp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -370 0 1 {name=l43 sig_type=std_logic lab=o1_p}
+C {devices/lab_pin.sym} 1400 -310 0 1 {name=l44 sig_type=std_logic lab=g1}
+T {0.1 pF, g1 follows o1 above 70 MHz} 1440 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -120 0 0 {name=cgn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -150 0 1 {name=l45 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} -200 -90 0 1 {name=l46 sig_type=std_logic lab=g1}
+T {matches cgp} -160 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -120 0 0 {name=mcp
+L=0.5
+W=36
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 -150 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 -120 0 0 {name=l48 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 140 -90 0 1 {name=l49 sig_type=std_logic lab=o1_p}
+C {devices/lab_pin.sym} 140 -120 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {1.5x md1, cmfb share of stage-1 current} 160 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -120 0 0 {name=mcn
+L=0.5
+W=36
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -150 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -120 0 0 {name=l52 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 460 -90 0 1 {name=l53 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} 460 -120 0 1 {name=l54 sig_type=std_logic lab=vdd}
+T {matches mcp} 480 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -120 0 0 {name=m2p
 L=0.35
 W=120
 nf=24
@@ -198,12 +264,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -370 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 740 -340 0 0 {name=l38 sig_type=std_logic lab=o1_p}
-C {devices/lab_pin.sym} 780 -310 0 1 {name=l39 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 780 -340 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {lvt lifts o1 for the input pair at ss cold} 800 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -340 0 0 {name=m2n
+C {devices/lab_pin.sym} 780 -150 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -120 0 0 {name=l56 sig_type=std_logic lab=o1_p}
+C {devices/lab_pin.sym} 780 -90 0 1 {name=l57 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 780 -120 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {lvt lifts o1 for the input pair at ss cold} 800 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -120 0 0 {name=m2n
 L=0.35
 W=120
 nf=24
@@ -217,40 +283,40 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 -370 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 -340 0 0 {name=l42 sig_type=std_logic lab=o1_n}
-C {devices/lab_pin.sym} 1100 -310 0 1 {name=l43 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1100 -340 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {matches m2p} 1120 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -340 0 0 {name=ccp model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -370 0 1 {name=l45 sig_type=std_logic lab=o1_p}
-C {devices/lab_pin.sym} 1400 -310 0 1 {name=l46 sig_type=std_logic lab=z_p}
-T {1.2 pF miller} 1440 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -120 0 0 {name=ccn model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -150 0 1 {name=l47 sig_type=std_logic lab=o1_n}
-C {devices/lab_pin.sym} -200 -90 0 1 {name=l48 sig_type=std_logic lab=z_n}
-T {matches ccp} -160 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 -120 0 0 {name=rzp
+C {devices/lab_pin.sym} 1100 -150 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -120 0 0 {name=l60 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} 1100 -90 0 1 {name=l61 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1100 -120 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {matches m2p} 1120 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -120 0 0 {name=ccp model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -150 0 1 {name=l63 sig_type=std_logic lab=o1_p}
+C {devices/lab_pin.sym} 1400 -90 0 1 {name=l64 sig_type=std_logic lab=z_p}
+T {1.2 pF miller} 1440 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=ccn model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 70 0 1 {name=l65 sig_type=std_logic lab=o1_n}
+C {devices/lab_pin.sym} -200 130 0 1 {name=l66 sig_type=std_logic lab=z_n}
+T {matches ccp} -160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 100 0 0 {name=rzp
 W=2
 L=3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 120 -150 0 1 {name=l49 sig_type=std_logic lab=z_p}
-C {devices/lab_pin.sym} 120 -90 0 1 {name=l50 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 100 -120 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {about 680 ohm nulling} 160 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 -120 0 0 {name=rzn
+C {devices/lab_pin.sym} 120 70 0 1 {name=l67 sig_type=std_logic lab=z_p}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l68 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 100 100 0 0 {name=l69 sig_type=std_logic lab=vss}
+T {about 680 ohm nulling} 160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 100 0 0 {name=rzn
 W=2
 L=3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 440 -150 0 1 {name=l52 sig_type=std_logic lab=z_n}
-C {devices/lab_pin.sym} 440 -90 0 1 {name=l53 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 420 -120 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {matches rzp} 480 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -120 0 0 {name=mca
+C {devices/lab_pin.sym} 440 70 0 1 {name=l70 sig_type=std_logic lab=z_n}
+C {devices/lab_pin.sym} 440 130 0 1 {name=l71 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {matches rzp} 480 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 100 0 0 {name=mca
 L=0.5
 W=20
 nf=4
@@ -264,12 +330,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -150 0 1 {name=l55 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 740 -120 0 0 {name=l56 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 780 -90 0 1 {name=l57 sig_type=std_logic lab=tailc}
-C {devices/lab_pin.sym} 780 -120 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {lvt at moderate inversion sets cm loop gain} 800 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -120 0 0 {name=mcb
+C {devices/lab_pin.sym} 780 70 0 1 {name=l73 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 740 100 0 0 {name=l74 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 780 130 0 1 {name=l75 sig_type=std_logic lab=tailc}
+C {devices/lab_pin.sym} 780 100 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {lvt at moderate inversion sets cm loop gain} 800 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 100 0 0 {name=mcb
 L=0.5
 W=20
 nf=4
@@ -283,12 +349,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 -150 0 1 {name=l59 sig_type=std_logic lab=cref}
-C {devices/lab_pin.sym} 1060 -120 0 0 {name=l60 sig_type=std_logic lab=v_cm}
-C {devices/lab_pin.sym} 1100 -90 0 1 {name=l61 sig_type=std_logic lab=tailc}
-C {devices/lab_pin.sym} 1100 -120 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {matches mca} 1120 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -120 0 0 {name=md1
+C {devices/lab_pin.sym} 1100 70 0 1 {name=l77 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=l78 sig_type=std_logic lab=v_cm}
+C {devices/lab_pin.sym} 1100 130 0 1 {name=l79 sig_type=std_logic lab=tailc}
+C {devices/lab_pin.sym} 1100 100 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {matches mca} 1120 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=md1
 L=0.5
 W=24
 nf=4
@@ -302,12 +368,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -150 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 -120 0 0 {name=l64 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1420 -90 0 1 {name=l65 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {100 uA diode, pole near 500 MHz} 1440 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 100 0 0 {name=md2
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l82 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l83 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {100 uA diode, pole near 500 MHz} 1440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 320 0 0 {name=md2
 L=0.5
 W=24
 nf=4
@@ -321,36 +387,36 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 70 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l68 sig_type=std_logic lab=cref}
-C {devices/lab_pin.sym} -180 130 0 1 {name=l69 sig_type=std_logic lab=cref}
-C {devices/lab_pin.sym} -180 100 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {matches md1} -160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 100 0 0 {name=rsp
+C {devices/lab_pin.sym} -180 290 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 320 0 0 {name=l86 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} -180 350 0 1 {name=l87 sig_type=std_logic lab=cref}
+C {devices/lab_pin.sym} -180 320 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {matches md1} -160 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 320 0 0 {name=rsp
 W=1
 L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l71 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l72 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 100 100 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {24 kohm cm sense} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 100 0 0 {name=rsn
+C {devices/lab_pin.sym} 120 290 0 1 {name=l89 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 120 350 0 1 {name=l90 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 100 320 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {24 kohm cm sense} 160 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 320 0 0 {name=rsn
 W=1
 L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 440 70 0 1 {name=l74 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 440 130 0 1 {name=l75 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 420 100 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {matches rsp} 480 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 100 0 0 {name=csp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 70 0 1 {name=l77 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 760 130 0 1 {name=l78 sig_type=std_logic lab=sense}
-T {0.1 pF sense feedforward} 800 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 100 0 0 {name=csn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 70 0 1 {name=l79 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1080 130 0 1 {name=l80 sig_type=std_logic lab=sense}
-T {matches csp} 1120 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 290 0 1 {name=l92 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 440 350 0 1 {name=l93 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {matches rsp} 480 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 320 0 0 {name=csp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 290 0 1 {name=l95 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 760 350 0 1 {name=l96 sig_type=std_logic lab=sense}
+T {0.1 pF sense feedforward} 800 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 320 0 0 {name=csn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 290 0 1 {name=l97 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1080 350 0 1 {name=l98 sig_type=std_logic lab=sense}
+T {matches csp} 1120 360 0 0 0.2 0.2 {}

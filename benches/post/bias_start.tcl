@@ -3,8 +3,15 @@ source [file join [file dirname [info script]] .. .. measure measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set ramps {10n 1u 100u}
 
+# the circuit failed a condition: no figure, so the row reads as missed
 proc refuse {message} {
-    puts stderr "bias_start: $message, so no current_ratio is printed"
+    puts "note: $message, so no current_ratio is printed"
+    exit 0
+}
+
+# the data itself is unusable: the bench fails to run
+proc garbled {message} {
+    puts stderr "bias_start: $message"
     exit 1
 }
 
@@ -14,7 +21,7 @@ proc read_run {folder run} {
         set $name [measure::column $table $name]
     }
     if {[llength $time] < 10} {
-        refuse "run $run holds only [llength $time] samples"
+        garbled "run $run holds only [llength $time] samples"
     }
     return [list $time $iref $istart]
 }
@@ -36,7 +43,7 @@ lassign [read_run $folder forced] time iref istart
 set forced [settled forced $time $iref]
 lassign [read_run $folder zero] time iref istart
 if {[lindex $time 0] != 0} {
-    refuse "the zero-state run does not start at its operating point"
+    garbled "the zero-state run does not start at its operating point"
 }
 set zero [lindex $iref 0]
 if {!($forced > 0 && $forced >= 100 * abs($zero))} {

@@ -1,0 +1,30 @@
+CELLS := mixer_core lo_buffer if_ota bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+TCLSH ?= tclsh
+
+.PHONY: all netlists chain test unit signoff boost timing corners
+
+all: chain
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
+	$(TCLSH) scripts/netlist.tcl build/xschem $*
+
+chain: netlists
+	$(TCLSH) scripts/sim.tcl chain tt
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: netlists
+	$(TCLSH) scripts/signoff.tcl
+
+test: netlists
+	$(TCLSH) scripts/test.tcl
+
+boost: netlists
+	$(TCLSH) scripts/boost.tcl
+
+timing: netlists
+	$(TCLSH) scripts/timing.tcl
