@@ -4,9 +4,11 @@
 
 .param v_lo=0.447
 
+* bias code pins, 10 unless a row sets another code
+.param code1=1 code0=0
 Vdd vdd 0 {vdd}
-Vsel1 ib_sel1 0 {vdd}
-Vsel0 ib_sel0 0 0
+Vsel1 ib_sel1 0 {code1*vdd}
+Vsel0 ib_sel0 0 {code0*vdd}
 
 * antiphase lo sources, 0 dBm available in total
 Vlop lo_src_p 0 sin(0 {v_lo} {f_lo})
