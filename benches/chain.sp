@@ -20,7 +20,7 @@ Rrf rf_src rf_in 50
 
 .save v(if_p) v(if_n) v(vdd) i(vdd) l.xdut.xcoils.ls#branch l.xdut.xcoils.lc1#branch
 + @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-+ v(xdut.d_p) v(xdut.d_n) v(xdut.x_p) v(xdut.x_n) v(xdut.tail) v(xdut.s_p) v(xdut.xrf.xlo.lo_tail) v(xdut.xrf.xlo.lo_dn)
++ v(xdut.d_p) v(xdut.d_n) v(xdut.x_p) v(xdut.x_n) v(xdut.tail) v(xdut.s_p) v(xdut.xrf.xlo.lo_tail) v(xdut.xrf.xlo.lo_dn) v(xdut.xrf.xlo.lo_dp)
 
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -30,12 +30,34 @@ set wr_vecnames
 option numdgt=12
 
 op
-echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) v_if = $&v(if_p) v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p) v_lo_tail = $&v(xdut.xrf.xlo.lo_tail) v_lo_drain = $&v(xdut.xrf.xlo.lo_dn)"
+* operating point: drains, OTA input common mode, the current through R_F towards the OTA output,
+* and the OTA output sink and source (the sink carries the source plus I(R_F))
+let i_rf_ua = -1e6*@r.xdut.xfb.xrf_p.rbody[i]
+let i_out_sink_ma = 1e3*@m.xdut.xota.xmsp.msky130_fd_pr__nfet_01v8[id]
+let i_out_source_ma = 1e3*@m.xdut.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) i_rf_ua = $&i_rf_ua i_out_sink_ma = $&i_out_sink_ma i_out_source_ma = $&i_out_source_ma v_if = $&v(if_p)"
+echo "op: v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p) v_lo_tail = $&v(xdut.xrf.xlo.lo_tail) v_lo_drain = $&v(xdut.xrf.xlo.lo_dn)"
 wrdata chain_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 
 run
 let p_supply_mw = -1000*v(vdd)*i(vdd)
 meas tran supply_mw avg p_supply_mw from=$&t_from_s to=$&t_to_s
+
+* lo buffer drain headroom: the lower side's average and the lowest trough
+meas tran lo_dn_avg avg v(xdut.xrf.xlo.lo_dn) from=$&t_from_s to=$&t_to_s
+meas tran lo_dp_avg avg v(xdut.xrf.xlo.lo_dp) from=$&t_from_s to=$&t_to_s
+meas tran lo_dn_low min v(xdut.xrf.xlo.lo_dn) from=$&t_from_s to=$&t_to_s
+meas tran lo_dp_low min v(xdut.xrf.xlo.lo_dp) from=$&t_from_s to=$&t_to_s
+let lo_drain_v = lo_dn_avg
+if lo_dp_avg < lo_dn_avg
+  let lo_drain_v = lo_dp_avg
+end
+let lo_drain_min_v = lo_dn_low
+if lo_dp_low < lo_dn_low
+  let lo_drain_min_v = lo_dp_low
+end
+echo "lo_drain_v = $&lo_drain_v"
+echo "lo_drain_min_v = $&lo_drain_min_v"
 
 let i_m1 = @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 let i_m2 = @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
