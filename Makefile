@@ -2,7 +2,7 @@ CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists chain test unit signoff boost timing corners
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings
 
 all: chain
 
@@ -23,8 +23,11 @@ signoff: netlists
 test: netlists
 	$(TCLSH) scripts/test.tcl
 
-boost: netlists
-	$(TCLSH) scripts/boost.tcl
+boost lo_tail settle lo_halved: netlists
+	$(TCLSH) scripts/record.tcl $@
 
 timing: netlists
 	$(TCLSH) scripts/timing.tcl
+
+crossings: netlists
+	$(TCLSH) scripts/crossings.tcl
