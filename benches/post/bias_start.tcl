@@ -38,21 +38,30 @@ proc settled {run time iref} {
     return $last
 }
 
-# forced-on run against the degenerate state
-lassign [read_run $folder forced] time iref istart
-set forced [settled forced $time $iref]
-lassign [read_run $folder zero] time iref istart
+# every run is read and checked before any is judged, so bad data is never taken for a failed start
+set names {forced zero}
+foreach ramp $ramps {
+    lappend names ramp_$ramp
+}
+foreach name $names {
+    dict set runs $name [read_run $folder $name]
+}
+lassign [dict get $runs zero] time iref istart
 if {[lindex $time 0] != 0} {
     garbled "the zero-state run does not start at its operating point"
 }
 set zero [lindex $iref 0]
+
+# forced-on run against the degenerate state
+lassign [dict get $runs forced] time iref istart
+set forced [settled forced $time $iref]
 if {!($forced > 0 && $forced >= 100 * abs($zero))} {
     refuse "the forced run carries [format %.3g $forced] A against [format %.3g $zero] A in the zero state"
 }
 
 # every ramp first, then the figures
 foreach ramp $ramps {
-    lassign [read_run $folder ramp_$ramp] time iref istart
+    lassign [dict get $runs ramp_$ramp] time iref istart
     set final [settled ramp_$ramp $time $iref]
     set leak [lindex $istart end]
     if {!($final > 0 && abs($leak) < 0.01 * $final)} {

@@ -19,16 +19,21 @@ proc at {values freq} {
 
 # conversion gain
 set if_out [at $v_if $f_if_hz]
-measure::report cg_db [measure::cg_db [measure::magnitude $if_out] $v_rf_emf]
+set figures [dict create cg_db [measure::cg_db [measure::magnitude $if_out] $v_rf_emf]]
 
 # gain budget: rf current, steering and transimpedance multiply to the gain
 set pair_rf [measure::magnitude [at [measure::combine $i_m1 $i_m2 1] $f_rf_hz]]
 set pair_if [measure::magnitude [at [measure::combine $i_m1 $i_m2 -1] $f_if_hz]]
-measure::report rf_ms [expr {1e3 * $pair_rf / ($v_rf_emf / 2.0)}]
-measure::report steering [expr {$pair_if / $pair_rf}]
-measure::report zt_ohm [expr {[measure::magnitude $if_out] / $pair_if}]
+dict set figures rf_ms [expr {1e3 * $pair_rf / ($v_rf_emf / 2.0)}]
+dict set figures steering [expr {$pair_if / $pair_rf}]
+dict set figures zt_ohm [expr {[measure::magnitude $if_out] / $pair_if}]
 
 # lo drive: the coupling capacitor's current is the coil current less the device's
 set lo_into_source [at [measure::combine $i_coil $i_m1 -1] $f_lo_hz]
-measure::report lo_source_ma [expr {1e3 * [measure::magnitude $lo_into_source]}]
-measure::report min_drain_ratio [measure::min_share $time $i_m1 $i_m2 $t_from_s $t_to_s]
+dict set figures lo_source_ma [expr {1e3 * [measure::magnitude $lo_into_source]}]
+dict set figures min_drain_ratio [measure::min_share $time $i_m1 $i_m2 $t_from_s $t_to_s]
+
+# nothing is printed until every figure is known
+dict for {name value} $figures {
+    measure::report $name $value
+}

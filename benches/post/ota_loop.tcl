@@ -6,10 +6,16 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set table [measure::read_table [file join $env(SIGNOFF_DIR) ota_loop.dat]]
 set freqs [measure::column $table frequency]
+set figures [dict create]
 
 foreach {loop name} {dm loop_dm cm loop_cm} {
     set re [measure::column $table real($name)]
     set im [measure::column $table imag($name)]
-    measure::report pm_${loop}_deg [measure::phase_margin $freqs $re $im]
-    measure::report xover_${loop}_mhz [expr {[measure::crossover_hz $freqs $re $im] / 1e6}]
+    dict set figures pm_${loop}_deg [measure::phase_margin $freqs $re $im]
+    dict set figures xover_${loop}_mhz [expr {[measure::crossover_hz $freqs $re $im] / 1e6}]
+}
+
+# nothing is printed until both loops are measured
+dict for {name value} $figures {
+    measure::report $name $value
 }

@@ -1,0 +1,552 @@
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pi [expr {acos(-1.0)}]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] aalder-posts-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# synthetic run folders
+
+proc folder {name} {
+    global scratch
+    set path [file join $scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# wrdata layout with wr_vecnames and wr_singlescale, fields of digits + 8 characters
+proc write_table {path names rows {digits 12}} {
+    set width [expr {$digits + 8}]
+    set header [join [lmap name $names {format " %-*s" [expr {$width - 1}] $name}] ""]
+    set pattern [string repeat "% .${digits}e " [llength $names]]
+    set channel [open $path w]
+    puts $channel $header
+    foreach row $rows {
+        puts $channel [format $pattern {*}$row]
+    }
+    close $channel
+}
+
+# ngspice writes .csparam values behind a scale column named yes
+proc write_stimulus {path values} {
+    write_table $path [list yes {*}[dict keys $values]] [list [list 1 {*}[dict values $values]]]
+}
+
+proc chain_run {name offset} {
+    global pi
+    set folder [folder $name]
+    write_stimulus [file join $folder chain_stimulus.dat] {
+        v_rf_emf 0.02 f_rf_hz 2.42e9 f_lo_hz 2.4e9 f_if_hz 2e7 t_from_s 1e-8 t_to_s 6e-8
+    }
+
+    # The pair current is a total carrying the rf tone, split by a share that the lo swings
+    # by depth. The rf tone times the lo term puts 1e-4 * depth at the if, so steering reads
+    # the depth and the smaller share bottoms out at 0.5 - depth - |offset|. Before the window
+    # the lo steers harder, down to a share of 0.01, which the figure must leave out.
+    set rows {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set t [expr {$k * 25e-12}]
+        set lo [expr {cos(2 * $pi * 2.4e9 * $t)}]
+        set depth [expr {$k < 400 ? 0.44 : 0.4}]
+        set total [expr {3e-3 + 1e-4 * sin(2 * $pi * 2.42e9 * $t)}]
+        set share [expr {0.5 + $offset + $depth * $lo}]
+        set i_m1 [expr {$total * $share}]
+        set i_m2 [expr {$total * (1 - $share)}]
+        set i_coil [expr {$i_m1 + 2.5e-3 * cos(2 * $pi * 2.4e9 * $t + 0.6)}]
+        set v_if [expr {0.9 + 0.02 * sin(2 * $pi * 2e7 * $t + 0.3) + 2e-3 * $lo}]
+        lappend rows [list $t $v_if $i_m1 $i_m2 [expr {-$total}] $i_coil]
+    }
+    write_table [file join $folder chain.dat] {time v_if i_m1 i_m2 i_secondary i_coil} $rows
+    return $folder
+}
+
+# conversion gains in dB at 5, 20, 40, 60 and 80 MHz
+proc if_band_run {name gains} {
+    global pi
+    set folder [folder $name]
+    set v_tone [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-40 / 10.0))}]
+    set freqs {5e6 2e7 4e7 6e7 8e7}
+    write_stimulus [file join $folder if_band_stimulus.dat] [list \
+        v_tone_emf $v_tone f_if1_hz 5e6 f_if2_hz 2e7 f_if3_hz 4e7 f_if4_hz 6e7 f_if5_hz 8e7 \
+        t_from_s 5e-8 t_to_s 2.5e-7]
+
+    set rows {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 0.25e-9}]
+        set v_if [expr {0.9 + 1e-4 * cos(2 * $pi * 1e7 * $t)}]
+        foreach freq $freqs gain $gains phase {0.1 0.8 1.5 2.2 2.9} {
+            set v_if [expr {$v_if + $v_tone / 2 * 10 ** ($gain / 20.0) * sin(2 * $pi * $freq * $t + $phase)}]
+        }
+        lappend rows [list $t $v_if]
+    }
+    write_table [file join $folder if_band.dat] {time v_if} $rows
+    return $folder
+}
+
+# each side as {iip3_dbm im3_slope fund_slope}, with 0 dB gain and slopes referred to -30 dBm
+proc two_tone_run {name lower upper} {
+    global pi
+    set folder [folder $name]
+    write_stimulus [file join $folder two_tone_stimulus.dat] {
+        f_lo_hz 2.4e9 f_1_hz 2.42e9 f_2_hz 2.43e9 p_low -30 p_high -25 t_from_s 5e-8 t_to_s 1.5e-7
+    }
+
+    foreach level {low high} pin {-30 -25} {
+        foreach side {lower upper} figures [list $lower $upper] {
+            lassign $figures iip3 im3_slope fund_slope
+            set fund($side) [expr {10 ** ((-30 + $fund_slope * ($pin + 30)) / 20.0)}]
+            set im3($side) [expr {10 ** ((-90 - 2 * $iip3 + $im3_slope * ($pin + 30)) / 20.0)}]
+        }
+
+        # odd-order products follow the rf sign; the even-order ones, f2 - f1 on the lower
+        # im3 at 10 MHz among them, do not
+        foreach run {normal flipped} sign {1 -1} {
+            set rows {}
+            for {set k 0} {$k <= 600} {incr k} {
+                set t [expr {$k * 0.25e-9}]
+                set odd [expr {$fund(lower) * sin(2 * $pi * 2e7 * $t + 0.2)
+                    + $fund(upper) * sin(2 * $pi * 3e7 * $t + 0.5)
+                    + $im3(lower) * sin(2 * $pi * 1e7 * $t + 1.1)
+                    + $im3(upper) * sin(2 * $pi * 4e7 * $t - 0.4)}]
+                set even [expr {0.9 + 1e-3 * sin(2 * $pi * 1e7 * $t + 2.0) + 5e-4 * cos(2 * $pi * 5e7 * $t)}]
+                lappend rows [list $t [expr {$sign * $odd + $even}]]
+            }
+            write_table [file join $folder two_tone_${level}_$run.dat] {time v_if} $rows
+        }
+    }
+    return $folder
+}
+
+proc lo_leak_run {name} {
+    global pi
+    set folder [folder $name]
+    write_stimulus [file join $folder lo_leak_stimulus.dat] {
+        f_lo_hz 2.4e9 p_lo_dbm 3 t_from_s 2e-8 t_to_s 3e-8
+    }
+    set rows {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set t [expr {$k * 25e-12}]
+        lappend rows [list $t [expr {1e-3 + 0.01 * cos(2 * $pi * 2.4e9 * $t + 0.8) + 3e-3 * cos(2 * $pi * 4.8e9 * $t)}]]
+    }
+    write_table [file join $folder lo_leak.dat] {time v(rf_in)} $rows
+    return $folder
+}
+
+# gain / ((1 + jf/pole1) (1 + jf/pole2)) as {re im}
+proc two_pole {gain pole1 pole2 f} {
+    set x1 [expr {$f / $pole1}]
+    set x2 [expr {$f / $pole2}]
+    set denominator_re [expr {1.0 - $x1 * $x2}]
+    set denominator_im [expr {$x1 + $x2}]
+    set norm [expr {$denominator_re ** 2 + $denominator_im ** 2}]
+    return [list [expr {$gain * $denominator_re / $norm}] [expr {-$gain * $denominator_im / $norm}]]
+}
+
+# each loop as {gain pole1 pole2}, on the deck's grid of 40 points a decade from 100 kHz
+proc ota_loop_run {name dm cm} {
+    set folder [folder $name]
+    set rows {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set f [expr {1e5 * 10 ** ($k / 40.0)}]
+        lappend rows [list $f {*}[two_pole {*}$dm $f] {*}[two_pole {*}$cm $f]]
+    }
+    write_table [file join $folder ota_loop.dat] {frequency loop_dm loop_dm loop_cm loop_cm} $rows 8
+    return $folder
+}
+
+# port impedances as {r x} at 2.40, 2.44 and 2.48 GHz
+proc s11_run {name impedances} {
+    global pi
+    set folder [folder $name]
+    write_stimulus [file join $folder s11_stimulus.dat] {
+        f_rf1_hz 2.4e9 f_rf2_hz 2.44e9 f_rf3_hz 2.48e9 t_from_s 1e-8 t_to_s 6e-8
+    }
+
+    # the lo, 20 MHz below the rf, leaks out of the port into the 50 ohm source
+    foreach run {1 2 3} freq {2.4e9 2.44e9 2.48e9} impedance $impedances {
+        lassign $impedance r x
+        set magnitude [expr {hypot($r, $x)}]
+        set angle [expr {atan2($x, $r)}]
+        set rows {}
+        for {set k 0} {$k <= 2400} {incr k} {
+            set t [expr {$k * 25e-12}]
+            set lo [expr {cos(2 * $pi * ($freq - 2e7) * $t)}]
+            set v [expr {0.01 * cos(2 * $pi * $freq * $t + 0.4) + 2e-3 * $lo}]
+            set i [expr {0.01 / $magnitude * cos(2 * $pi * $freq * $t + 0.4 - $angle) - 2e-3 / 50 * $lo}]
+            lappend rows [list $t $v $i]
+        }
+        write_table [file join $folder s11_$run.dat] {time v(rf_in) i_port} $rows
+    }
+    return $folder
+}
+
+proc bias_table {path rows} {
+    write_table $path {time iref istart} $rows 8
+}
+
+# supply ramp into a settling reference; drift lifts the last 2 us by that fraction
+proc bias_ramp {path stop step ramp final leak drift} {
+    set rows {}
+    for {set k 0} {$k <= round($stop / $step)} {incr k} {
+        set t [expr {$k * $step}]
+        set rise [expr {min(1.0, $t / $ramp) * (1 - exp(-$t / 3e-7))}]
+        set late [expr {max(0.0, $t - ($stop - 2e-6)) / 2e-6}]
+        lappend rows [list $t [expr {$final * $rise * (1 + $drift * $late)}] [expr {4e-5 * exp(-$t / 2e-7) + $leak}]]
+    }
+    bias_table $path $rows
+}
+
+# options override the defaults below; ramps maps each ramp to its final current
+proc bias_start_run {name args} {
+    set options [dict merge {
+        forced 2e-5 forced_step 1e-8 zero 1e-12 zero_start 0
+        ramps {10n 1.98e-5 1u 2.04e-5 100u 1.9e-5} leak 5e-9 drift {}
+    } $args]
+    set folder [folder $name]
+
+    set rows {}
+    set step [dict get $options forced_step]
+    for {set k 0} {$k <= round(1e-5 / $step)} {incr k} {
+        set t [expr {$k * $step}]
+        lappend rows [list $t [expr {[dict get $options forced] * (1 + 0.05 * exp(-$t / 2e-7))}] 1e-11]
+    }
+    bias_table [file join $folder bias_start_forced.dat] $rows
+
+    set rows {}
+    for {set k 0} {$k <= 50} {incr k} {
+        lappend rows [list [expr {[dict get $options zero_start] + $k * 4e-11}] [dict get $options zero] 0]
+    }
+    bias_table [file join $folder bias_start_zero.dat] $rows
+
+    foreach {ramp seconds stop step} {10n 1e-8 10.01e-6 1e-8 1u 1e-6 11e-6 1e-8 100u 1e-4 110e-6 1e-7} {
+        set drift [expr {[dict exists $options drift $ramp] ? [dict get $options drift $ramp] : 0}]
+        bias_ramp [file join $folder bias_start_ramp_$ramp.dat] $stop $step $seconds \
+            [dict get $options ramps $ramp] [dict get $options leak] $drift
+    }
+    return $folder
+}
+
+# damage to a written file
+
+proc read_lines {path} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return $lines
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# a letter O in place of the third digit of a field, as in 1.5O0e-03
+proc put_letter {path line field} {
+    set lines [read_lines $path]
+    set text [lindex $lines $line-1]
+    set start [lindex [regexp -all -indices -inline {\S+} $text] $field 0]
+    lset lines $line-1 [string replace $text $start+3 $start+3 O]
+    write_lines $path $lines
+}
+
+proc drop_field {path line} {
+    set lines [read_lines $path]
+    lset lines $line-1 [regsub {\s+\S+\s*$} [lindex $lines $line-1] ""]
+    write_lines $path $lines
+}
+
+# running a post script
+
+# exit status, printed figures as name value pairs, other lines, standard error
+proc post {bench folder} {
+    global root scratch env
+    set env(SIGNOFF_DIR) $folder
+    set errors [file join $scratch stderr.txt]
+    set here [pwd]
+    cd $root
+    set channel [open |[list [info nameofexecutable] [file join benches post $bench.tcl] 2> $errors] r]
+    cd $here
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    unset env(SIGNOFF_DIR)
+
+    set figures {}
+    set notes {}
+    foreach line [split [string trimright $output \n] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        } elseif {$line ne ""} {
+            lappend notes $line
+        }
+    }
+    set channel [open $errors r]
+    set text [string trim [read $channel]]
+    close $channel
+    return [list $status $figures $notes $text]
+}
+
+# a clean exit with the figures in order, expected as {figures tolerance ?notes?}
+proc printed {expected actual} {
+    lassign $expected figures tolerance notes
+    lassign $actual status printed_figures printed_notes errors
+    if {$status != 0 || $errors ne "" || [llength $figures] != [llength $printed_figures]} {
+        return 0
+    }
+    foreach {name value} $figures {printed_name number} $printed_figures {
+        if {$name ne $printed_name || [catch {expr {abs($number - $value) <= $tolerance}} ok] || !$ok} {
+            return 0
+        }
+    }
+    return [string match $notes [join $printed_notes \n]]
+}
+customMatch printed printed
+
+# exit 1 with nothing on standard output, the first line of standard error matching a pattern
+proc refused {pattern actual} {
+    lassign $actual status figures notes errors
+    expr {$status == 1 && ![llength $figures] && ![llength $notes]
+        && [string match $pattern [lindex [split $errors \n] 0]]}
+}
+customMatch refused refused
+
+# chain
+
+test chain-1.1 {gain budget, i_m2 carrying the smaller share} -match printed -body {
+    post chain [chain_run chain-1.1 0.05]
+} -result {{cg_db 6.0206 rf_ms 10 steering 0.4 zt_ohm 500 lo_source_ma 2.5 min_drain_ratio 0.05} 1e-4}
+
+test chain-1.2 {gain budget, i_m1 carrying the smaller share} -match printed -body {
+    post chain [chain_run chain-1.2 -0.05]
+} -result {{cg_db 6.0206 rf_ms 10 steering 0.4 zt_ohm 500 lo_source_ma 2.5 min_drain_ratio 0.05} 1e-4}
+
+test chain-2.1 {missing transient file} -match refused -body {
+    set folder [chain_run chain-2.1 0.05]
+    file delete [file join $folder chain.dat]
+    post chain $folder
+} -result {measure::read_table: cannot read */chain.dat}
+
+test chain-2.2 {letter in a drain current} -match refused -body {
+    set folder [chain_run chain-2.2 0.05]
+    put_letter [file join $folder chain.dat] 1201 2
+    post chain $folder
+} -result {*/chain.dat line 1201 holds a non-numeric field*}
+
+test chain-2.3 {short row in the transient file} -match refused -body {
+    set folder [chain_run chain-2.3 0.05]
+    drop_field [file join $folder chain.dat] 900
+    post chain $folder
+} -result {*/chain.dat line 900 has 5 fields, the first row 6*}
+
+test chain-2.4 {letter in the source EMF} -match refused -body {
+    set folder [chain_run chain-2.4 0.05]
+    put_letter [file join $folder chain_stimulus.dat] 2 1
+    post chain $folder
+} -result {*/chain_stimulus.dat line 2 holds a non-numeric field*}
+
+# if band
+
+test if_band-1.1 {-3 dB point between the 40 and 60 MHz tones} -match printed -body {
+    post if_band [if_band_run if_band-1.1 {12 11.8 10.5 8 6.5}]
+} -result {{gain_5mhz_db 12 gain_20mhz_db 11.8 gain_40mhz_db 10.5 gain_60mhz_db 8 gain_80mhz_db 6.5 bw_mhz 52} 1e-4}
+
+test if_band-1.2 {gain within 3 dB at every tone gives 80 MHz as a lower bound} -match printed -body {
+    post if_band [if_band_run if_band-1.2 {12 11.6 11 10.2 9.4}]
+} -result {{gain_5mhz_db 12 gain_20mhz_db 11.6 gain_40mhz_db 11 gain_60mhz_db 10.2 gain_80mhz_db 9.4 bw_mhz 80} 1e-4
+    {note: every tone is within 3 dB, so bw_mhz is a lower bound}}
+
+test if_band-2.1 {missing stimulus file} -match refused -body {
+    set folder [if_band_run if_band-2.1 {12 11.8 10.5 8 6.5}]
+    file delete [file join $folder if_band_stimulus.dat]
+    post if_band $folder
+} -result {measure::read_table: cannot read */if_band_stimulus.dat}
+
+test if_band-2.2 {letter in the if voltage} -match refused -body {
+    set folder [if_band_run if_band-2.2 {12 11.8 10.5 8 6.5}]
+    put_letter [file join $folder if_band.dat] 600 1
+    post if_band $folder
+} -result {*/if_band.dat line 600 holds a non-numeric field*}
+
+test if_band-2.3 {short row in the transient file} -match refused -body {
+    set folder [if_band_run if_band-2.3 {12 11.8 10.5 8 6.5}]
+    drop_field [file join $folder if_band.dat] 400
+    post if_band $folder
+} -result {*/if_band.dat line 400 has 1 fields, the first row 2*}
+
+# two tone
+
+test two_tone-1.1 {lower side worse} -match printed -body {
+    post two_tone [two_tone_run two_tone-1.1 {4 3.1 1} {7 2.9 0.96}]
+} -result {{im3_slope 3.1 fund_slope 1 im3_slope 2.9 fund_slope 0.96 iip3_dbm 4} 1e-4}
+
+test two_tone-1.2 {upper side worse} -match printed -body {
+    post two_tone [two_tone_run two_tone-1.2 {7 2.9 0.96} {4 3.1 1}]
+} -result {{im3_slope 2.9 fund_slope 0.96 im3_slope 3.1 fund_slope 1 iip3_dbm 4} 1e-4}
+
+test two_tone-1.3 {IM3 slope of 2 on one side withholds the intercept} -match printed -body {
+    post two_tone [two_tone_run two_tone-1.3 {4 3 1} {7 2 1}]
+} -result {{im3_slope 3 fund_slope 1 im3_slope 2 fund_slope 1} 1e-4
+    {note: iip3 withheld, upper side: *im3_slope 2 is outside 3 +/- 0.3}}
+
+test two_tone-2.1 {missing flipped run at the high level} -match refused -body {
+    set folder [two_tone_run two_tone-2.1 {4 3 1} {7 3 1}]
+    file delete [file join $folder two_tone_high_flipped.dat]
+    post two_tone $folder
+} -result {measure::read_table: cannot read */two_tone_high_flipped.dat}
+
+test two_tone-2.2 {letter in the normal run at the low level} -match refused -body {
+    set folder [two_tone_run two_tone-2.2 {4 3 1} {7 3 1}]
+    put_letter [file join $folder two_tone_low_normal.dat] 350 1
+    post two_tone $folder
+} -result {*/two_tone_low_normal.dat line 350 holds a non-numeric field*}
+
+test two_tone-2.3 {short row in the normal run at the high level} -match refused -body {
+    set folder [two_tone_run two_tone-2.3 {4 3 1} {7 3 1}]
+    drop_field [file join $folder two_tone_high_normal.dat] 500
+    post two_tone $folder
+} -result {*/two_tone_high_normal.dat line 500 has 1 fields, the first row 2*}
+
+# lo leakage
+
+test lo_leak-1.1 {10 mV of lo at the port against 3 dBm available} -match printed -body {
+    post lo_leak [lo_leak_run lo_leak-1.1]
+} -result {{leak_dbm -30 isolation_db 33} 1e-4}
+
+test lo_leak-2.1 {missing transient file} -match refused -body {
+    set folder [lo_leak_run lo_leak-2.1]
+    file delete [file join $folder lo_leak.dat]
+    post lo_leak $folder
+} -result {measure::read_table: cannot read */lo_leak.dat}
+
+test lo_leak-2.2 {letter in the port voltage} -match refused -body {
+    set folder [lo_leak_run lo_leak-2.2]
+    put_letter [file join $folder lo_leak.dat] 1000 1
+    post lo_leak $folder
+} -result {*/lo_leak.dat line 1000 holds a non-numeric field*}
+
+test lo_leak-2.3 {short row in the transient file} -match refused -body {
+    set folder [lo_leak_run lo_leak-2.3]
+    drop_field [file join $folder lo_leak.dat] 1000
+    post lo_leak $folder
+} -result {*/lo_leak.dat line 1000 has 1 fields, the first row 2*}
+
+# ota loop
+
+# the differential loop crosses at its 100 MHz pole, the common-mode loop at 10 MHz
+set loop_dm [list [expr {sqrt(2) * hypot(1, 100)}] 1e6 1e8]
+set loop_cm [list [expr {hypot(1, 20) * hypot(1, 0.5)}] 5e5 2e7]
+
+test ota_loop-1.1 {two-pole loops of known margin} -match printed -body {
+    post ota_loop [ota_loop_run ota_loop-1.1 $loop_dm $loop_cm]
+} -result {{pm_dm_deg 45.5729 xover_dm_mhz 100 pm_cm_deg 66.2974 xover_cm_mhz 10} 1e-3}
+
+test ota_loop-2.1 {missing AC file} -match refused -body {
+    set folder [ota_loop_run ota_loop-2.1 $loop_dm $loop_cm]
+    file delete [file join $folder ota_loop.dat]
+    post ota_loop $folder
+} -result {measure::read_table: cannot read */ota_loop.dat}
+
+test ota_loop-2.2 {letter in the common-mode loop} -match refused -body {
+    set folder [ota_loop_run ota_loop-2.2 $loop_dm $loop_cm]
+    put_letter [file join $folder ota_loop.dat] 150 4
+    post ota_loop $folder
+} -result {*/ota_loop.dat line 150 holds a non-numeric field*}
+
+test ota_loop-2.3 {short row in the AC file} -match refused -body {
+    set folder [ota_loop_run ota_loop-2.3 $loop_dm $loop_cm]
+    drop_field [file join $folder ota_loop.dat] 100
+    post ota_loop $folder
+} -result {*/ota_loop.dat line 100 has 4 fields, the first row 5*}
+
+# s11
+
+test s11-1.1 {worst match at 2.40 GHz} -match printed -body {
+    post s11 [s11_run s11-1.1 {{50 50} {75 0} {25 0}}]
+} -result {{s11_db -6.9897 s11_db -13.9794 s11_db -9.54243} 1e-4}
+
+test s11-1.2 {worst match at 2.48 GHz} -match printed -body {
+    post s11 [s11_run s11-1.2 {{25 0} {75 0} {50 50}}]
+} -result {{s11_db -9.54243 s11_db -13.9794 s11_db -6.9897} 1e-4}
+
+test s11-2.1 {missing run at 2.48 GHz} -match refused -body {
+    set folder [s11_run s11-2.1 {{25 0} {75 0} {50 50}}]
+    file delete [file join $folder s11_3.dat]
+    post s11 $folder
+} -result {measure::read_table: cannot read */s11_3.dat}
+
+test s11-2.2 {letter in the port current at 2.44 GHz} -match refused -body {
+    set folder [s11_run s11-2.2 {{25 0} {75 0} {50 50}}]
+    put_letter [file join $folder s11_2.dat] 1500 2
+    post s11 $folder
+} -result {*/s11_2.dat line 1500 holds a non-numeric field*}
+
+test s11-2.3 {short row in the run at 2.48 GHz} -match refused -body {
+    set folder [s11_run s11-2.3 {{25 0} {75 0} {50 50}}]
+    drop_field [file join $folder s11_3.dat] 1500
+    post s11 $folder
+} -result {*/s11_3.dat line 1500 has 2 fields, the first row 3*}
+
+# bias start-up
+
+test bias_start-1.1 {current ratios of the three ramps} -match printed -body {
+    post bias_start [bias_start_run bias_start-1.1]
+} -result {{current_ratio 0.99 current_ratio 1.02 current_ratio 0.95} 1e-6}
+
+test bias_start-1.2 {current ratios with the lowest at the fastest ramp} -match printed -body {
+    post bias_start [bias_start_run bias_start-1.2 ramps {10n 1.9e-5 1u 2.04e-5 100u 1.98e-5}]
+} -result {{current_ratio 0.95 current_ratio 1.02 current_ratio 0.99} 1e-6}
+
+test bias_start-2.1 {zero state carrying a twentieth of the forced current} -match printed -body {
+    post bias_start [bias_start_run bias_start-2.1 zero 1e-6]
+} -result {{} 0 {note: the forced run carries 2e-05 A against 1e-06 A in the zero state, so no current_ratio is printed}}
+
+test bias_start-2.2 {reference that stays off after the 1 us ramp} -match printed -body {
+    post bias_start [bias_start_run bias_start-2.2 ramps {10n 1.98e-5 1u 1e-13 100u 1.9e-5}]
+} -result {{} 0 {note: the start-up device carries * A against 1e-13 A after the 1u ramp, so no current_ratio is printed}}
+
+test bias_start-2.3 {reference still rising at the end of the 100 us ramp} -match printed -body {
+    post bias_start [bias_start_run bias_start-2.3 drift {100u 0.01}]
+} -result {{} 0 {note: the reference current of run ramp_100u still moves at * s, so no current_ratio is printed}}
+
+test bias_start-3.1 {missing 1 us ramp} -match refused -body {
+    set folder [bias_start_run bias_start-3.1]
+    file delete [file join $folder bias_start_ramp_1u.dat]
+    post bias_start $folder
+} -result {measure::read_table: cannot read */bias_start_ramp_1u.dat}
+
+test bias_start-3.2 {letter in the forced run} -match refused -body {
+    set folder [bias_start_run bias_start-3.2]
+    put_letter [file join $folder bias_start_forced.dat] 500 1
+    post bias_start $folder
+} -result {*/bias_start_forced.dat line 500 holds a non-numeric field*}
+
+test bias_start-3.3 {short row in the 100 us ramp} -match refused -body {
+    set folder [bias_start_run bias_start-3.3]
+    drop_field [file join $folder bias_start_ramp_100u.dat] 800
+    post bias_start $folder
+} -result {*/bias_start_ramp_100u.dat line 800 has 2 fields, the first row 3*}
+
+test bias_start-3.4 {zero-state run that does not start at 0 s} -match refused -body {
+    post bias_start [bias_start_run bias_start-3.4 zero_start 1e-9]
+} -result {bias_start: the zero-state run does not start at its operating point}
+
+test bias_start-3.5 {forced run of nine samples} -match refused -body {
+    post bias_start [bias_start_run bias_start-3.5 forced_step 1.25e-6]
+} -result {bias_start: run forced holds only 9 samples}
+
+test bias_start-3.6 {garbled 100 us ramp behind a 10 ns ramp that stays off} -match refused -body {
+    set folder [bias_start_run bias_start-3.6 ramps {10n 1e-13 1u 2.04e-5 100u 1.9e-5}]
+    put_letter [file join $folder bias_start_ramp_100u.dat] 800 1
+    post bias_start $folder
+} -result {*/bias_start_ramp_100u.dat line 800 holds a non-numeric field*}
+
+file delete -force $scratch
+cleanupTests
