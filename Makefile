@@ -2,7 +2,7 @@ CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings record
 
 all: chain
 
@@ -19,6 +19,9 @@ unit:
 
 signoff: netlists
 	$(TCLSH) scripts/signoff.tcl
+
+record: netlists
+	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml --record
 
 test: netlists
 	$(TCLSH) scripts/test.tcl

@@ -1,7 +1,7 @@
 # usage: tclsh scripts/record.tcl RECORD
 # Design records at typical on generated copies of the netlists (scripts/config/variant.toml), written to
-# runs/RECORD.txt. boost: the gm-boost against T1 uncoupled with its secondary shorted, so that the
-# centre tap is the tail node at RF ground. lo_tail: conversion gain against LO buffer tail current.
+# runs/RECORD.txt. boost: the gm-boost against T1 uncoupled with its secondary shorted and the
+# centre tap held at RF ground. lo_tail: conversion gain against LO buffer tail current.
 # settle: the chain with three times the settling time. lo_halved: two_tone with the LO tail halved.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -43,13 +43,15 @@ proc make_variant {name {file ""} {edit ""}} {
     return $name
 }
 
-# T1 uncoupled and its secondary shorted
+# T1 uncoupled and its secondary shorted, so the centre tap is the tail node, which an ideal
+# 200 pF then holds at RF ground because C_T alone only series-tunes the secondary loop
 proc centre_tap_grounded {text} {
     set pattern {(?n)^(Xcoils rf_in s_p s_n tail vss passives)$}
-    if {[regexp -all $pattern $text] != 1} {
-        fail "mixer_top has no single line 'Xcoils rf_in s_p s_n tail vss passives'"
+    if {[regexp -all $pattern $text] != 1 || [regexp -all {(?n)^\.ends mixer_top$} $text] != 1} {
+        fail "mixer_top has no single line 'Xcoils rf_in s_p s_n tail vss passives' or '.ends mixer_top'"
     }
     regsub $pattern $text {\1 k_t1=0 ratio=1e-6} text
+    regsub {(?n)^\.ends mixer_top$} $text "Cref_ground tail vss 200p\n.ends mixer_top" text
     return $text
 }
 

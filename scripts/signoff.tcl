@@ -1,5 +1,6 @@
-# usage: tclsh scripts/signoff.tcl [CONFIG]
+# usage: tclsh scripts/signoff.tcl [CONFIG [OPTION...]]
 # Runs the whole sign-off, prints the open items, exits 0 on SIGNOFF PASS or OPEN.
+# Options go to signoff run as they are (--record writes runs/signoff.csv).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -8,7 +9,8 @@ set config [expr {[llength $argv] ? [lindex $argv 0] : "signoff/mixer.toml"}]
 file mkdir build
 set log [open build/signoff.log w]
 set verdict ""
-set pipe [open [list | signoff run $config 2>@1] r]
+set options [lrange $argv 1 end]
+set pipe [open [list | signoff run $config {*}$options 2>@1] r]
 while {[gets $pipe line] >= 0} {
     puts $line
     puts $log $line

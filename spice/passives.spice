@@ -1,7 +1,7 @@
 * T1 and the centre-tapped source coil, lumped models off the drawn core
 
 .subckt passives rf_in s_p s_n tail vss
-+ lp=2n ratio=4 lc=6n k_t1=0.8 k_coil=0.8 q=8 f_q=2.44g
++ lp=0.8n ratio=4 lc=6n k_t1=0.8 k_coil=0.8 q=8 f_q=2.44g
 .param omega_q={2*3.14159265*f_q}
 
 * T1 antiphase: rf_in rising drives ct below tail

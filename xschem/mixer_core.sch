@@ -40,14 +40,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=35 L=3
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l25 sig_type=std_logic lab=d_p}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l26 sig_type=std_logic lab=d_n}
 T {2.5 pF across drains, IF pole and LO filter} 830 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CM model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CM model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l27 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {4 pF, L-match with T1 leakage} 830 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CIN model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {3.2 pF, L-match with T1 leakage} 830 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l29 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l30 sig_type=std_logic lab=g}
-T {4 pF, RF onto both gates} 830 390 0 0 0.25 0.25 {}
+T {0.8 pF, gate share of the RF drive} 830 390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RG W=1 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l31 sig_type=std_logic lab=g_bias}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l32 sig_type=std_logic lab=g}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l41 sig_type=std_logic lab=i_core}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {unit diode, 50 uA from bias} 60 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CT model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {20 pF, tail at RF ground} 830 790 0 0 0.25 0.25 {}
+T {0.5 pF, series-tunes the secondary loop} 830 790 0 0 0.25 0.25 {}

@@ -1,0 +1,101 @@
+# aalder-mix
+
+aalder-mix is a 2.4 GHz down-conversion mixer for the receive path of a low-IF radio on SKY130. It is a
+transformer-coupled, gm-boosted, source-pumped NMOS transconductance mixer in single-balanced form. RF
+drives the common gates of the pair M1/M2, the differential LO drives the two sources, and an antiphase
+1:2 transformer T1 feeds the inverted RF into the centre tap of the source coil. A CML LO buffer with
+resistor loads drives the sources, a fully differential two-stage Miller OTA with continuous-time CMFB
+amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It runs from 1.71 to
+1.89 V over -40 to 85 C, for RF from 2.40 to 2.48 GHz.
+
+```
+                 T1 1:2, antiphase          source coil, centre tap ct
+   rf_in --+--[C_m]-- gnd
+           |
+           +--(T1 primary)    (T1 secondary) tail ---> ct ---+--- s_p ---+
+           |                                                 +--- s_n ---+--+
+           +--[C_in]--> gates of M1/M2                                      |
+                                                                            |
+   lo_p, lo_n --> lo_buffer (CML, R_L) --[C_lo]--> s_p, s_n <---------------+
+
+   M1/M2 drains d_p, d_n (R_D, C_D) --> if_feedback (R_in, R_F, C_F) --> if_ota --> if_p, if_n
+
+   bias (beta multiplier, start-up, ib_sel1/ib_sel0) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
+```
+
+## Results
+
+Every figure below is from the schematic netlists (xschem, with junction areas and estimated wire
+loads) and comes from the sign-off run `signoff run signoff/mixer.toml` of this tree (`make record`
+writes the same figures to runs/signoff.csv). Nothing is extracted yet and the real-number model is
+not built, so no figure is from a layout or from the model.
+
+| Row | Limit | Worst on the schematic | Where |
+|---|---|---|---|
+| Conversion gain at 20 MHz IF, typical | at least 0 dB | 12.4 dB | tt |
+| Conversion gain at 20 MHz IF | at least 6 dB | 10.2 dB | ff_hot |
+| IIP3, two-tone run on transistors | at least 0 dBm | +6.4 dBm | tt |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +2.6 dBm | ss_cold |
+| IIP3 from the model | at least 0 dBm | not built | |
+| LO-to-RF isolation | at least 20 dB | 130 dB | ss_hot |
+| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 56.1 dB | tt, sample 2 |
+| IF -3 dB bandwidth | at least 40 MHz | 63.4 MHz | ss_hot |
+| OTA phase margin, differential loop | at least 55 deg | 85.0 deg | ss_cold |
+| OTA phase margin, common-mode loop | at least 55 deg | 83.4 deg | ss_cold |
+| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 0.99999 | ss_hot |
+| Supply power | at most 32 mW | 21.4 mW | tt |
+| LO buffer drain average (project row) | at least 0.9 V | 1.24 V | ss_hot |
+| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | 1.11 V | ff_hot |
+| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 8.9 dB | ff_hot |
+| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -5.3 dB, unmet | ss_cold |
+| IIP3 from the model, stretch | at least +5 dBm | not built | |
+
+The gm-boost is recorded by `make boost` (runs/boost.txt): the chain at typical against the same chain
+with T1 uncoupled and its secondary shorted, so that the centre tap is the tail node at RF ground.
+Schematic, tt: 12.4 dB as designed against 13.5 dB with the centre tap grounded, a boost of -1.0 dB.
+The antiphase drive does not yet pay for the load that T1 puts on the input, and this stands in
+signoff/pending (gm_boost).
+
+Other design records, all at tt on the schematic, each written by its make target into runs/:
+conversion gain against the LO tail from 50 to 150 percent (`make lo_tail`), the chain with three
+times the settling time (`make settle`), two_tone with the LO tail halved (`make lo_halved`) and the
+shortest bench of each block at the crossings of the bias spread (`make crossings`). The time each
+bench takes is in doc/timing.rst, and the review of the plan with the test that covers each finding is
+in doc/design_review.rst.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| rf_in | input | RF, 50 ohm source |
+| lo_p, lo_n | input | differential LO, 0 dBm available through 50 ohm |
+| if_p, if_n | output | differential IF, for 2 pF parallel 10 kohm |
+| ib_sel1, ib_sel0 | static input | bias code, core and LO tails together: 00 70 %, 01 85 %, 10 100 % (default), 11 115 % |
+
+The IP has no logic. The two bias code pins are static and switch mirror legs in the bias cell through
+transmission gates, and there is no trim, calibration or sequencing, so nothing needs a state or a clock.
+
+## Use
+
+    make          # builds the netlists and runs the chain at typical, printing its figures
+    make test     # unit tests of the measurement code and the whole sign-off
+
+The project needs the `signoff` command on PATH, besides ngspice, xschem, Tcl with tcllib, make and the
+sky130A kit under PDK_ROOT. `make test` ends with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` and
+prints signoff/pending, the list of everything not met or not built yet. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item stands on that list.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: mixer_core, lo_buffer, if_ota, bias |
+| spice/ | levels above them: rf_core, passives (lumped T1 and source coil), if_feedback, mixer_top |
+| benches/ | ngspice decks, one a bench, and their post scripts in benches/post/ |
+| measure/ | measurement library (DFT at a bin, IIP3 with slope checks, bandwidth, phase margin, isolation) |
+| tests/ | unit tests of the measurement library and the post scripts, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | Tcl run scripts behind the make targets, and the configurations of the design records |
+| runs/ | design records written by make targets |
+| doc/ | review table, timing, notes on design failures |
