@@ -2,7 +2,7 @@ CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings record
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings record plots
 
 all: chain
 
@@ -34,3 +34,6 @@ timing: netlists
 
 crossings: netlists
 	$(TCLSH) scripts/crossings.tcl
+
+plots:
+	$(TCLSH) scripts/plots.tcl

@@ -26,40 +26,47 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 ## Results
 
 Every figure below is from the schematic netlists (xschem, with junction areas and estimated wire
-loads) and comes from the sign-off run `signoff run signoff/mixer.toml` of this tree (`make record`
-writes the same figures to runs/signoff.csv). Nothing is extracted yet and the real-number model is
+loads) and comes from the sign-off run of this tree, `make record`, which runs `signoff run
+signoff/mixer.toml --record` and keeps its figures in runs/signoff.csv. Nothing is extracted yet and the real-number model is
 not built, so no figure is from a layout or from the model.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | Conversion gain at 20 MHz IF, typical | at least 0 dB | 12.4 dB | tt |
-| Conversion gain at 20 MHz IF | at least 6 dB | 10.2 dB | ff_hot |
-| IIP3, two-tone run on transistors | at least 0 dBm | +6.4 dBm | tt |
-| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +2.6 dBm | ss_cold |
+| Conversion gain at 20 MHz IF | at least 6 dB | 9.4 dB | ff_hot |
+| IIP3, two-tone run on transistors | at least 0 dBm | +5.3 dBm | tt |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +1.2 dBm | ss_cold |
 | IIP3 from the model | at least 0 dBm | not built | |
-| LO-to-RF isolation | at least 20 dB | 130 dB | ss_hot |
-| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 56.1 dB | tt, sample 2 |
-| IF -3 dB bandwidth | at least 40 MHz | 63.4 MHz | ss_hot |
-| OTA phase margin, differential loop | at least 55 deg | 85.0 deg | ss_cold |
-| OTA phase margin, common-mode loop | at least 55 deg | 83.4 deg | ss_cold |
-| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 0.99999 | ss_hot |
-| Supply power | at most 32 mW | 21.4 mW | tt |
+| LO-to-RF isolation | at least 20 dB | 126 dB | ss_hot |
+| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 55.6 dB | tt, sample 2 |
+| IF -3 dB bandwidth | at least 40 MHz | 68.8 MHz | ss_hot |
+| OTA phase margin, differential loop | at least 55 deg | 83.1 deg | ss_cold |
+| OTA phase margin, common-mode loop | at least 55 deg | 83.3 deg | ss_cold |
+| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 0.99998 | ss_cold |
+| Supply power | at most 32 mW | 21.5 mW | tt |
 | LO buffer drain average (project row) | at least 0.9 V | 1.24 V | ss_hot |
 | LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | 1.11 V | ff_hot |
-| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 8.9 dB | ff_hot |
-| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -5.3 dB, unmet | ss_cold |
+| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 7.8 dB | ff_hot |
+| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -10.9 dB | ss_hot |
 | IIP3 from the model, stretch | at least +5 dBm | not built | |
 
-The gm-boost is recorded by `make boost` (runs/boost.txt): the chain at typical against the same chain
-with T1 uncoupled and its secondary shorted, so that the centre tap is the tail node at RF ground.
-Schematic, tt: 12.4 dB as designed against 13.5 dB with the centre tap grounded, a boost of -1.0 dB.
-The antiphase drive does not yet pay for the load that T1 puts on the input, and this stands in
-signoff/pending (gm_boost).
+The isolation without mismatch is set by the symmetry of the schematic alone, so only the mismatch row
+says much before layout. IIP3 is lowest at ss_cold, where the gain is highest, and there the front end
+sets most of it.
+
+The gm-boost is recorded by `make boost` (runs/boost.txt). It compares the chain at typical with the
+same chain in which T1 is uncoupled, its secondary shorted and the centre tap held at RF ground by an
+ideal 200 pF. On the schematic at tt the chain gives 12.4 dB as designed and 10.4 dB with the centre
+tap grounded, a boost of +2.0 dB. C_T is small (0.5 pF) and series-tunes the secondary loop, so the
+tail node is not an RF ground in the design itself (doc/notes/gm_boost_loss.rst).
+
+![IF response at the four corners](doc/plots/if_band.png)
 
 Other design records, all at tt on the schematic, each written by its make target into runs/:
 conversion gain against the LO tail from 50 to 150 percent (`make lo_tail`), the chain with three
 times the settling time (`make settle`), two_tone with the LO tail halved (`make lo_halved`) and the
-shortest bench of each block at the crossings of the bias spread (`make crossings`). The time each
+shortest bench of each block at the crossings of the bias spread (`make crossings`). `make plots`
+draws doc/plots/ from the last sign-off run and runs/lo_tail.txt. The time each
 bench takes is in doc/timing.rst, and the review of the plan with the test that covers each finding is
 in doc/design_review.rst.
 
