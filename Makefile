@@ -21,7 +21,8 @@ signoff: netlists
 	$(TCLSH) scripts/signoff.tcl
 
 record: netlists
-	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml --record
+	$(TCLSH) scripts/signoff.tcl
+	$(TCLSH) scripts/keep_table.tcl
 
 test: netlists
 	$(TCLSH) scripts/test.tcl

@@ -45,12 +45,13 @@ foreach corner $corners {
 }
 set curves [lmap corner $corners {format {'build/plots/if_band_%s.dat' with linespoints title '%s'} $corner $corner}]
 gnuplot "set terminal pngcairo size 640,400 font ',10'
+set termoption noenhanced
 set output 'doc/plots/if_band.png'
 set xlabel 'IF frequency (MHz)'
 set ylabel 'conversion gain (dB)'
 set grid
 set key bottom left
-plot [0:85] [] [join $curves {, }]
+plot \[0:85\] \[\] [join $curves {, }]
 "
 
 # conversion gain against lo tail current
@@ -67,6 +68,7 @@ set stream [open build/plots/lo_tail.dat w]
 puts $stream [join $rows \n]
 close $stream
 gnuplot "set terminal pngcairo size 640,400 font ',10'
+set termoption noenhanced
 set output 'doc/plots/lo_tail.png'
 set xlabel 'LO buffer tail current (percent of nominal)'
 set ylabel 'conversion gain (dB)'
@@ -75,7 +77,7 @@ set ytics nomirror
 set y2tics
 set grid
 set key bottom right
-plot [40:160] 'build/plots/lo_tail.dat' using 1:2 with linespoints title 'cg_db', \
+plot \[40:160\] 'build/plots/lo_tail.dat' using 1:2 with linespoints title 'cg_db', \
      '' using 1:3 axes x1y2 with linespoints title 'steering'
 "
 puts "plots: doc/plots/if_band.png doc/plots/lo_tail.png"

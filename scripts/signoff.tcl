@@ -1,6 +1,6 @@
 # usage: tclsh scripts/signoff.tcl [CONFIG [OPTION...]]
 # Runs the whole sign-off, prints the open items, exits 0 on SIGNOFF PASS or OPEN.
-# Options go to signoff run as they are (--record writes runs/signoff.csv).
+# Options go to signoff run as they are.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root

@@ -19,8 +19,8 @@ foreach bench $benches {
         puts stderr "timing: no time printed for $bench"
         exit 1
     }
-    set runs [regexp -all -line "^$bench tt\[^:\]*:" $output]
-    if {$runs < 1} {
+    set runs [llength [glob -nocomplain -types d build/timing/$bench/spec/$bench/*]]
+    if {$runs < 1 || ![regexp -line "^$bench tt\[^:\]*:" $output]} {
         puts $output
         puts stderr "timing: $bench printed no figures"
         exit 1
@@ -50,8 +50,9 @@ set lines {
     "============"
     ""
     "Each bench was run once at tt with ``signoff sim``, one run at a time and one ngspice thread, on the"
-    "schematic netlists. CPU time is the user and system time of the run and its post script. A bench"
-    "with rows at other supply or code points runs each point at tt too, so it lists more than one run."
+    "schematic netlists. CPU time is the user and system time of the runs and their post scripts. A"
+    "bench with rows at other supply or code points, or with mismatch samples, runs each of them at tt"
+    "too, so it lists more than one run."
     ""
     ".. list-table::"
     "   :header-rows: 1"

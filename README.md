@@ -27,7 +27,7 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 
 Every figure below is from the schematic netlists (xschem, with junction areas and estimated wire
 loads) and comes from the sign-off run of this tree, `make record`, which runs `signoff run
-signoff/mixer.toml --record` and keeps its figures in runs/signoff.csv. Nothing is extracted yet and the real-number model is
+signoff/mixer.toml` and keeps its row table in runs/signoff_table.md. Nothing is extracted yet and the real-number model is
 not built, so no figure is from a layout or from the model.
 
 | Row | Limit | Worst on the schematic | Where |
@@ -66,7 +66,7 @@ Other design records, all at tt on the schematic, each written by its make targe
 conversion gain against the LO tail from 50 to 150 percent (`make lo_tail`), the chain with three
 times the settling time (`make settle`), two_tone with the LO tail halved (`make lo_halved`) and the
 shortest bench of each block at the crossings of the bias spread (`make crossings`). `make plots`
-draws doc/plots/ from the last sign-off run and runs/lo_tail.txt. The time each
+draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot. The time each
 bench takes is in doc/timing.rst, and the review of the plan with the test that covers each finding is
 in doc/design_review.rst.
 
