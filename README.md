@@ -89,7 +89,7 @@ transmission gates, and there is no trim, calibration or sequencing, so nothing 
     make test     # unit tests of the measurement code and the whole sign-off
 
 The project needs the `signoff` command on PATH, besides ngspice, xschem, Tcl with tcllib, make and the
-sky130A kit under PDK_ROOT. `make test` ends with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` and
+sky130A kit under PDK_ROOT. `make plots` also needs gnuplot. `make test` ends with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` and
 prints signoff/pending, the list of everything not met or not built yet. Only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item stands on that list.
 
