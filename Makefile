@@ -2,7 +2,7 @@ CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved timing crossings record plots
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings record plots
 
 all: chain
 
@@ -27,7 +27,7 @@ record: netlists
 test: netlists
 	$(TCLSH) scripts/test.tcl
 
-boost lo_tail settle lo_halved: netlists
+boost lo_tail settle lo_halved passives: netlists
 	$(TCLSH) scripts/record.tcl $@
 
 timing: netlists

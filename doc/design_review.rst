@@ -102,7 +102,9 @@ design record names its file in runs/ and the make target that wrote it.
        with 1.71 V is 8.8 dB, under the plan's 9 dB floor but above the 6 dB limit, and the CMFB tail
        sink keeps only 16 mV above V_dsat at ss hot with low resistance while both margins stay above
        75 degrees. The LO drain and gain rows at 1.71 V, ff_hot and ib_sel = 11 are in the sign-off.
-       Passives against transistor corners are not run yet (signoff/pending: crossing_runs).
+       ``make passives`` (runs/passives.txt) runs the chain at ss_cold and ff_hot with the T1 and
+       coil inductances 10 percent low and high and with a Q of 6, and the gain stays between 8.6 and
+       13.2 dB.
    * - S1
      - The model's one cubic term, fitted on mixer_core alone, leaves out the IF amplifier, so the
        model's IIP3 row can pass at a corner where the chain fails.

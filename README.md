@@ -62,10 +62,11 @@ tail node is not an RF ground in the design itself (doc/notes/gm_boost_loss.rst)
 
 ![IF response at the four corners](doc/plots/if_band.png)
 
-Other design records, all at tt on the schematic, each written by its make target into runs/:
+Other design records, on the schematic and at tt unless named, each written by its make target into runs/:
 conversion gain against the LO tail from 50 to 150 percent (`make lo_tail`), the chain with three
 times the settling time (`make settle`), two_tone with the LO tail halved (`make lo_halved`) and the
-shortest bench of each block at the crossings of the bias spread (`make crossings`). `make plots`
+shortest bench of each block at the crossings of the bias spread (`make crossings`), and the chain
+at ss_cold and ff_hot with the passives 10 percent off in inductance and at a Q of 6 (`make passives`). `make plots`
 draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot. The time each
 bench takes is in doc/timing.rst, and the review of the plan with the test that covers each finding is
 in doc/design_review.rst.
