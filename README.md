@@ -9,26 +9,26 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 1.89 V over -40 to 85 C, for RF from 2.40 to 2.48 GHz.
 
 ```
-                 T1 1:2, antiphase          source coil, centre tap ct
-   rf_in --+--[C_m]-- gnd
-           |
-           +--(T1 primary)    (T1 secondary) tail ---> ct ---+--- s_p ---+
-           |                                                 +--- s_n ---+--+
-           +--[C_in]--> gates of M1/M2                                      |
-                                                                            |
-   lo_p, lo_n --> lo_buffer (CML, R_L) --[C_lo]--> s_p, s_n <---------------+
+  rf_in --+-- C_in ----------> gates of M1/M2 (v_g from the bias through R_G)
+          +-- C_m -----------> vss
+          +-- T1 primary ----> vss
+                 :  1:2, antiphase, k = 0.8
+  tail ------ T1 secondary -- ct --+-- Lc1 -- s_p --> source of M1
+    |                              +-- Lc2 -- s_n --> source of M2
+    +-- C_T --> vss (0.5 pF, series-tunes the secondary loop)
+    +-- tail sink --> vss
 
-   M1/M2 drains d_p, d_n (R_D, C_D) --> if_feedback (R_in, R_F, C_F) --> if_ota --> if_p, if_n
-
-   bias (beta multiplier, start-up, ib_sel1/ib_sel0) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
+  lo_p, lo_n --> lo_buffer (CML, R_L) -- C_lo --> s_p, s_n
+  drains d_p, d_n (R_D, C_D) --> if_feedback (R_in, R_F, C_F) and if_ota (CMFB) --> if_p, if_n
+  bias (beta multiplier, start-up, ib_sel1, ib_sel0) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
 ```
 
 ## Results
 
 Every figure below is from the schematic netlists (xschem, with junction areas and estimated wire
 loads) and comes from the sign-off run of this tree, `make record`, which runs `signoff run
-signoff/mixer.toml` and keeps its row table in runs/signoff_table.md. Nothing is extracted yet and the real-number model is
-not built, so no figure is from a layout or from the model.
+signoff/mixer.toml` and keeps its row table in runs/signoff_table.md. Nothing is extracted yet and
+the real-number model is not built, so no figure is from a layout or from the model.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
