@@ -98,7 +98,8 @@ design record names its file in runs/ and the make target that wrote it.
      - minor
      - Worst cases in the headroom table, ota_loop run at every corner.
      - ``make crossings`` (runs/crossings.txt) runs chain, if_band, ota_loop and bias_start at ss
-       hot with low resistance and at ff hot with 1.71 V. Every row holds there. The gain at ff hot
+       hot with low resistance and at ff hot with 1.71 V. Every row holds there except supply power,
+       which the specification bounds at tt only (32.6 mW at ss hot with low resistance). The gain at ff hot
        with 1.71 V is 8.8 dB, under the plan's 9 dB floor but above the 6 dB limit, and the CMFB tail
        sink keeps only 16 mV above V_dsat at ss hot with low resistance while both margins stay above
        75 degrees. The LO drain and gain rows at 1.71 V, ff_hot and ib_sel = 11 are in the sign-off.
