@@ -1,5 +1,5 @@
 # usage: tclsh scripts/record.tcl RECORD
-# Design records at typical on generated copies of the netlists (scripts/config/variant.toml), written to
+# Design records on generated copies of the netlists (scripts/config/variant.toml), written to
 # runs/RECORD.txt. boost: the gm-boost against T1 uncoupled with its secondary shorted and the
 # centre tap held at RF ground. lo_tail: conversion gain against LO buffer tail current.
 # settle: the chain with three times the settling time. lo_halved: two_tone with the LO tail halved.

@@ -1,6 +1,5 @@
-# usage: tclsh scripts/signoff.tcl [CONFIG [OPTION...]]
+# usage: tclsh scripts/signoff.tcl [CONFIG]
 # Runs the whole sign-off, prints the open items, exits 0 on SIGNOFF PASS or OPEN.
-# Options go to signoff run as they are.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -9,8 +8,7 @@ set config [expr {[llength $argv] ? [lindex $argv 0] : "signoff/mixer.toml"}]
 file mkdir build
 set log [open build/signoff.log w]
 set verdict ""
-set options [lrange $argv 1 end]
-set pipe [open [list | signoff run $config {*}$options 2>@1] r]
+set pipe [open [list | signoff run $config 2>@1] r]
 while {[gets $pipe line] >= 0} {
     puts $line
     puts $log $line
@@ -18,7 +16,7 @@ while {[gets $pipe line] >= 0} {
         set verdict $word
     }
 }
-set status [catch {close $pipe} message options]
+set status [catch {close $pipe} message]
 close $log
 
 puts "\nopen items (signoff/pending):"
