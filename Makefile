@@ -2,7 +2,7 @@ CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings record plots
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings oppoint record plots
 
 all: chain
 
@@ -35,6 +35,9 @@ timing: netlists
 
 crossings: netlists
 	$(TCLSH) scripts/crossings.tcl
+
+oppoint: netlists
+	$(TCLSH) scripts/oppoint.tcl
 
 plots:
 	$(TCLSH) scripts/plots.tcl

@@ -1,4 +1,4 @@
-* chain: conversion at 20 MHz IF, supply power and the gain budget
+* chain: conversion at 20 MHz IF and supply power
 
 .include harness.spice
 
@@ -18,9 +18,7 @@ Rrf rf_src rf_in 50
 .csparam t_from_s={t_settle}
 .csparam t_to_s={t_settle+t_window}
 
-.save v(if_p) v(if_n) v(vdd) i(vdd) l.xdut.xcoils.ls#branch l.xdut.xcoils.lc1#branch
-+ @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-+ v(xdut.d_p) v(xdut.d_n) v(xdut.x_p) v(xdut.x_n) v(xdut.tail) v(xdut.s_p) v(xdut.xrf.xlo.lo_tail) v(xdut.xrf.xlo.lo_dn) v(xdut.xrf.xlo.lo_dp)
+.save v(if_p) v(if_n) v(vdd) i(vdd) v(xdut.d_p) v(xdut.x_p) v(xdut.tail) v(xdut.s_p)
 
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -36,34 +34,14 @@ let i_rf_ua = -1e6*@r.xdut.xfb.xrf_p.rbody[i]
 let i_out_sink_ma = 1e3*@m.xdut.xota.xmsp.msky130_fd_pr__nfet_01v8[id]
 let i_out_source_ma = 1e3*@m.xdut.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) i_rf_ua = $&i_rf_ua i_out_sink_ma = $&i_out_sink_ma i_out_source_ma = $&i_out_source_ma v_if = $&v(if_p)"
-echo "op: v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p) v_lo_tail = $&v(xdut.xrf.xlo.lo_tail) v_lo_drain = $&v(xdut.xrf.xlo.lo_dn)"
+echo "op: v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p)"
 wrdata chain_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 
 run
 let p_supply_mw = -1000*v(vdd)*i(vdd)
 meas tran supply_mw avg p_supply_mw from=$&t_from_s to=$&t_to_s
 
-* lo buffer drain headroom: the lower side's average and the lowest trough
-meas tran lo_dn_avg avg v(xdut.xrf.xlo.lo_dn) from=$&t_from_s to=$&t_to_s
-meas tran lo_dp_avg avg v(xdut.xrf.xlo.lo_dp) from=$&t_from_s to=$&t_to_s
-meas tran lo_dn_low min v(xdut.xrf.xlo.lo_dn) from=$&t_from_s to=$&t_to_s
-meas tran lo_dp_low min v(xdut.xrf.xlo.lo_dp) from=$&t_from_s to=$&t_to_s
-let lo_drain_v = lo_dn_avg
-if lo_dp_avg < lo_dn_avg
-  let lo_drain_v = lo_dp_avg
-end
-let lo_drain_min_v = lo_dn_low
-if lo_dp_low < lo_dn_low
-  let lo_drain_min_v = lo_dp_low
-end
-echo "lo_drain_v = $&lo_drain_v"
-echo "lo_drain_min_v = $&lo_drain_min_v"
-
-let i_m1 = @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-let i_m2 = @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_secondary = l.xdut.xcoils.ls#branch
-let i_coil = l.xdut.xcoils.lc1#branch
 let v_if = v(if_p) - v(if_n)
-linearize v_if i_m1 i_m2 i_secondary i_coil
-wrdata chain.dat v_if i_m1 i_m2 i_secondary i_coil
+linearize v_if
+wrdata chain.dat v_if
 .endc

@@ -439,6 +439,39 @@ proc measure::min_share {times a b t0 t1} {
     return $lowest
 }
 
+# samples of values whose times lie from t0 to t1, t1 left out as in a whole-period window
+proc measure::Window {times values t0 t1} {
+    set times [Reals $times times]
+    set values [Reals $values values]
+    if {[llength $times] != [llength $values]} {
+        Fail "[llength $times] times against [llength $values] values"
+    }
+    set t0 [Real $t0 t0]
+    set t1 [Real $t1 t1]
+    if {$t1 <= $t0} {
+        Fail "window end $t1 is not after its start $t0"
+    }
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $t0 && $time < $t1} {
+            lappend inside $value
+        }
+    }
+    if {![llength $inside]} {
+        Fail "no samples between $t0 and $t1"
+    }
+    return $inside
+}
+
+proc measure::window_mean {times values t0 t1} {
+    set inside [Window $times $values $t0 $t1]
+    return [expr {[tcl::mathop::+ {*}$inside] / double([llength $inside])}]
+}
+
+proc measure::window_min {times values t0 t1} {
+    return [tcl::mathfunc::min {*}[Window $times $values $t0 $t1]]
+}
+
 # bandwidth
 
 proc measure::Ascending {freqs what} {

@@ -4,6 +4,7 @@
 # centre tap held at RF ground. lo_tail: conversion gain against LO buffer tail current.
 # settle: the chain with three times the settling time. lo_halved: two_tone with the LO tail halved.
 # passives: the chain at ss_cold and ff_hot with the T1 and coil inductances 10 percent off and Q of 6.
+# Every record but lo_halved runs oppoint, the chain with its gain budget, on the schematic.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -132,8 +133,8 @@ proc write_record {record lines} {
 lassign $argv record
 switch -- $record {
     boost {
-        set boosted [figures [make_variant as_designed] chain]
-        set plain [figures [make_variant centre_tap_grounded spice/mixer_top.spice centre_tap_grounded] chain]
+        set boosted [figures [make_variant as_designed] oppoint]
+        set plain [figures [make_variant centre_tap_grounded spice/mixer_top.spice centre_tap_grounded] oppoint]
         set lines {}
         foreach key {cg_db rf_ms steering zt_ohm} {
             lappend lines "as_designed.$key = [figure $boosted $key]"
@@ -146,7 +147,7 @@ switch -- $record {
         set lines {}
         foreach {percent factor} {50 0.5 75 0.75 100 1 125 1.25 150 1.5} {
             set name lo_tail_$percent
-            set result [figures [make_variant $name xschem/lo_buffer.spice [list lo_tail_scaled $factor]] chain]
+            set result [figures [make_variant $name xschem/lo_buffer.spice [list lo_tail_scaled $factor]] oppoint]
             set line "$name:"
             foreach key {cg_db steering lo_source_ma min_drain_ratio supply_mw} {
                 append line " $key=[figure $result $key]"
@@ -157,8 +158,8 @@ switch -- $record {
     }
     settle {
         make_variant as_designed
-        set short [figures as_designed chain]
-        set long [figures as_designed chain t_settle=150n]
+        set short [figures as_designed oppoint]
+        set long [figures as_designed oppoint t_settle=150n]
         set lines {}
         foreach key {cg_db supply_mw rf_ms steering} {
             lappend lines "settle_50ns.$key = [figure $short $key]"
@@ -181,7 +182,7 @@ switch -- $record {
             set variant passives_$name
             make_variant $variant spice/passives.spice [list passives_changed $what $value]
             foreach corner {ss_cold ff_hot} {
-                set result [figures $variant chain "" $corner]
+                set result [figures $variant oppoint "" $corner]
                 set line "$variant $corner:"
                 foreach key {cg_db rf_ms steering lo_source_ma supply_mw} {
                     append line " $key=[figure $result $key]"

@@ -595,4 +595,36 @@ test min-share-garbled {a non-numeric sample fails} -body {
     measure::min_share {0 1 2} {1 x 1} {1 1 1} 0 2
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# window mean and minimum
+
+test window-mean-known {mean of a whole period of a sine about an offset, the end sample left out} -body {
+    lassign [record 101 0.01 {0.3 + sin(2 * $pi * $t)}] times values
+    measure::window_mean $times $values 0 1
+} -match within -result {{0.3} 1e-12}
+
+test window-mean-bounds {samples before t0 and from t1 on are left out} -body {
+    measure::window_mean {0 1 2 3 4} {100 1 2 3 -100} 1 4
+} -match within -result {{2} 1e-12}
+
+test window-min-known {lowest sample inside the window, negative values kept} -body {
+    list [measure::window_min {0 1 2 3 4} {-9 0.5 -0.25 0.75 -9} 1 4] \
+        [measure::window_min {0 1 2 3 4} {-9 -0.25 0.5 0.75 -9} 1 4]
+} -match within -result {{-0.25 -0.25} 1e-12}
+
+test window-empty {a window with no samples fails} -body {
+    measure::window_mean {0 1 2} {1 1 1} 5 6
+} -returnCodes error -result {measure::window_mean: no samples between 5.0 and 6.0}
+
+test window-reversed {a window that ends before it starts fails} -body {
+    measure::window_min {0 1 2} {1 1 1} 2 1
+} -returnCodes error -match glob -result {measure::window_min: window end * is not after its start *}
+
+test window-unequal {times and values of unequal length fail} -body {
+    measure::window_mean {0 1 2} {1 1} 0 2
+} -returnCodes error -match glob -result {*3 times against 2 values*}
+
+test window-garbled {a non-numeric sample fails} -body {
+    measure::window_min {0 1 2} {1 1.5O 1} 0 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

@@ -36,31 +36,72 @@ proc write_stimulus {path values} {
     write_table $path [list yes {*}[dict keys $values]] [list [list 1 {*}[dict values $values]]]
 }
 
-proc chain_run {name offset} {
+# if amplitude against a 20 mV source EMF, with lo feedthrough beside it
+proc chain_run {name amplitude} {
     global pi
     set folder [folder $name]
     write_stimulus [file join $folder chain_stimulus.dat] {
         v_rf_emf 0.02 f_rf_hz 2.42e9 f_lo_hz 2.4e9 f_if_hz 2e7 t_from_s 1e-8 t_to_s 6e-8
     }
-
-    # The pair current is a total carrying the rf tone, split by a share that the lo swings
-    # by depth. The rf tone times the lo term puts 1e-4 * depth at the if, so steering reads
-    # the depth and the smaller share bottoms out at 0.5 - depth - |offset|. Before the window
-    # the lo steers harder, down to a share of 0.01, which the figure must leave out.
     set rows {}
     for {set k 0} {$k <= 2400} {incr k} {
         set t [expr {$k * 25e-12}]
         set lo [expr {cos(2 * $pi * 2.4e9 * $t)}]
-        set depth [expr {$k < 400 ? 0.44 : 0.4}]
+        lappend rows [list $t [expr {0.9 + $amplitude * sin(2 * $pi * 2e7 * $t + 0.3) + 2e-3 * $lo}]]
+    }
+    write_table [file join $folder chain.dat] {time v_if} $rows
+    return $folder
+}
+
+# options override the defaults below
+proc oppoint_run {name args} {
+    global pi
+    set options [dict merge {
+        offset 0.05 core_tail_ma 3 m1_vov_mv 60 m2_vov_mv 50 lo_dn 1.3 lo_dp 1.25
+        core_tail_sat 0.2 lo_tail_sat 0.15
+    } $args]
+    set folder [folder $name]
+    write_stimulus [file join $folder oppoint_stimulus.dat] {
+        v_rf_emf 0.02 f_rf_hz 2.42e9 f_lo_hz 2.4e9 f_if_hz 2e7 t_from_s 1e-8 t_to_s 6e-8
+    }
+
+    # ngspice puts the first vector of the op plot in front as its scale
+    set quiescent {if_p 0.92}
+    foreach key {core_tail_ma m1_vov_mv m2_vov_mv} {
+        lappend quiescent $key [dict get $options $key]
+    }
+    lappend quiescent lo_tail_ma 6 core_tail_sat_mv 140 lo_tail_sat_mv 130 ota_tail_sat_mv 390 cmfb_tail_sat_mv 120
+    write_table [file join $folder oppoint_op.dat] [dict keys $quiescent] [list [dict values $quiescent]]
+    write_table [file join $folder oppoint_bias.dat] {if_p i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm} \
+        {{0.92 50 45 1.19 1.2 1.18 700}}
+
+    # The pair current is a total carrying the rf tone, split by a share that the lo swings
+    # by depth. The rf tone times the lo term puts 1e-4 * depth at the if, so steering reads
+    # the depth and the smaller share bottoms out at 0.5 - depth - |offset|. Before the window
+    # the lo steers harder, down to a share of 0.01, and every swing is deeper, which the
+    # figures must leave out. The 25 ps grid meets the lo trough at 625 ps and every period after.
+    set rows {}
+    for {set k 0} {$k <= 2400} {incr k} {
+        set t [expr {$k * 25e-12}]
+        set lo [expr {cos(2 * $pi * 2.4e9 * $t)}]
+        set early [expr {$k < 400}]
+        set depth [expr {$early ? 0.44 : 0.4}]
+        set swing [expr {$early ? 0.3 : 0.2}]
         set total [expr {3e-3 + 1e-4 * sin(2 * $pi * 2.42e9 * $t)}]
-        set share [expr {0.5 + $offset + $depth * $lo}]
+        set share [expr {0.5 + [dict get $options offset] + $depth * $lo}]
         set i_m1 [expr {$total * $share}]
         set i_m2 [expr {$total * (1 - $share)}]
         set i_coil [expr {$i_m1 + 2.5e-3 * cos(2 * $pi * 2.4e9 * $t + 0.6)}]
         set v_if [expr {0.9 + 0.02 * sin(2 * $pi * 2e7 * $t + 0.3) + 2e-3 * $lo}]
-        lappend rows [list $t $v_if $i_m1 $i_m2 [expr {-$total}] $i_coil]
+        set p_supply [expr {20 + 0.5 * sin(2 * $pi * 2e7 * $t) + ($early ? 5 : 0)}]
+        set core_sat [expr {[dict get $options core_tail_sat] + 0.05 * $lo}]
+        set lo_sat [expr {[dict get $options lo_tail_sat] - 0.03 * $lo + ($early ? -0.1 : 0)}]
+        set lo_dn [expr {[dict get $options lo_dn] + $swing * $lo}]
+        set lo_dp [expr {[dict get $options lo_dp] - $swing * $lo}]
+        lappend rows [list $t $v_if $p_supply $i_m1 $i_m2 $i_coil $core_sat $lo_sat $lo_dn $lo_dp]
     }
-    write_table [file join $folder chain.dat] {time v_if i_m1 i_m2 i_secondary i_coil} $rows
+    write_table [file join $folder oppoint.dat] \
+        {time v_if p_supply_mw i_m1 i_m2 i_coil core_tail_sat lo_tail_sat lo_dn lo_dp} $rows
     return $folder
 }
 
@@ -133,6 +174,22 @@ proc lo_leak_run {name} {
         lappend rows [list $t [expr {1e-3 + 0.01 * cos(2 * $pi * 2.4e9 * $t + 0.8) + 3e-3 * cos(2 * $pi * 4.8e9 * $t)}]]
     }
     write_table [file join $folder lo_leak.dat] {time v(rf_in)} $rows
+    return $folder
+}
+
+# lo amplitude at the port against 0 dBm available
+proc core_leak_run {name amplitude} {
+    global pi
+    set folder [folder $name]
+    write_stimulus [file join $folder core_leak_stimulus.dat] {
+        f_lo_hz 2.4e9 p_lo_dbm 0 t_from_s 2e-8 t_to_s 3e-8
+    }
+    set rows {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set t [expr {$k * 25e-12}]
+        lappend rows [list $t [expr {2e-4 + $amplitude * sin(2 * $pi * 2.4e9 * $t - 0.3) + 1e-3 * cos(2 * $pi * 4.8e9 * $t)}]]
+    }
+    write_table [file join $folder core_leak.dat] {time v(rf_in)} $rows
     return $folder
 }
 
@@ -320,37 +377,98 @@ customMatch refused refused
 
 # chain
 
-test chain-1.1 {gain budget, i_m2 carrying the smaller share} -match printed -body {
-    post chain [chain_run chain-1.1 0.05]
-} -result {{cg_db 6.0206 rf_ms 10 steering 0.4 zt_ohm 500 lo_source_ma 2.5 min_drain_ratio 0.05} 1e-4}
+test chain-1.1 {20 mV at the if against a 20 mV source EMF} -match printed -body {
+    post chain [chain_run chain-1.1 0.02]
+} -result {{cg_db 6.0206} 1e-4}
 
-test chain-1.2 {gain budget, i_m1 carrying the smaller share} -match printed -body {
-    post chain [chain_run chain-1.2 -0.05]
-} -result {{cg_db 6.0206 rf_ms 10 steering 0.4 zt_ohm 500 lo_source_ma 2.5 min_drain_ratio 0.05} 1e-4}
+test chain-1.2 {half the if amplitude reads 6 dB lower} -match printed -body {
+    post chain [chain_run chain-1.2 0.01]
+} -result {{cg_db 0} 1e-4}
 
 test chain-2.1 {missing transient file} -match refused -body {
-    set folder [chain_run chain-2.1 0.05]
+    set folder [chain_run chain-2.1 0.02]
     file delete [file join $folder chain.dat]
     post chain $folder
 } -result {measure::read_table: cannot read */chain.dat}
 
-test chain-2.2 {letter in a drain current} -match refused -body {
-    set folder [chain_run chain-2.2 0.05]
-    put_letter [file join $folder chain.dat] 1201 2
+test chain-2.2 {letter in the if voltage} -match refused -body {
+    set folder [chain_run chain-2.2 0.02]
+    put_letter [file join $folder chain.dat] 1201 1
     post chain $folder
 } -result {*/chain.dat line 1201 holds a non-numeric field*}
 
 test chain-2.3 {short row in the transient file} -match refused -body {
-    set folder [chain_run chain-2.3 0.05]
+    set folder [chain_run chain-2.3 0.02]
     drop_field [file join $folder chain.dat] 900
     post chain $folder
-} -result {*/chain.dat line 900 has 5 fields, the first row 6*}
+} -result {*/chain.dat line 900 has 1 fields, the first row 2*}
 
 test chain-2.4 {letter in the source EMF} -match refused -body {
-    set folder [chain_run chain-2.4 0.05]
+    set folder [chain_run chain-2.4 0.02]
     put_letter [file join $folder chain_stimulus.dat] 2 1
     post chain $folder
 } -result {*/chain_stimulus.dat line 2 holds a non-numeric field*}
+
+# operating point
+
+set oppoint_names {cg_db supply_mw rf_ms steering zt_ohm lo_source_ma min_drain_ratio lo_drain_v lo_drain_min_v
+    core_tail_ma lo_tail_ma pair_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv
+    i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm core_tail_sat_min_mv lo_tail_sat_min_mv}
+
+proc oppoint_figures {values} {
+    global oppoint_names
+    set figures {}
+    foreach name $oppoint_names value $values {
+        lappend figures $name $value
+    }
+    return $figures
+}
+
+test oppoint-1.1 {budget and margins, the smaller share, overdrive and drain on the second side} -match printed -body {
+    post oppoint [oppoint_run oppoint-1.1]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 50 140 130 390 120 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
+
+test oppoint-1.2 {the same with every worse side on the first device} -match printed -body {
+    post oppoint [oppoint_run oppoint-1.2 offset -0.05 m1_vov_mv 50 m2_vov_mv 60 lo_dn 1.25 lo_dp 1.3]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 50 140 130 390 120 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
+
+test oppoint-1.3 {negative margins and overdrive keep their sign} -match printed -body {
+    post oppoint [oppoint_run oppoint-1.3 m1_vov_mv -5 core_tail_sat -0.02 lo_tail_sat -0.04]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 -5 140 130 390 120 50 45 1.19 1.2 1.18 700 -70 -70}] 1e-4]
+
+test oppoint-2.1 {quiescent tail current unlike the pair's current under the lo} -match refused -body {
+    post oppoint [oppoint_run oppoint-2.1 core_tail_ma 2]
+} -result {oppoint: quiescent core tail 2 mA against 3 mA in the pair under the lo}
+
+test oppoint-2.2 {missing operating point file} -match refused -body {
+    set folder [oppoint_run oppoint-2.2]
+    file delete [file join $folder oppoint_op.dat]
+    post oppoint $folder
+} -result {measure::read_table: cannot read */oppoint_op.dat}
+
+test oppoint-2.6 {missing bias file} -match refused -body {
+    set folder [oppoint_run oppoint-2.6]
+    file delete [file join $folder oppoint_bias.dat]
+    post oppoint $folder
+} -result {measure::read_table: cannot read */oppoint_bias.dat}
+
+test oppoint-2.3 {letter in a tail margin} -match refused -body {
+    set folder [oppoint_run oppoint-2.3]
+    put_letter [file join $folder oppoint.dat] 1500 7
+    post oppoint $folder
+} -result {*/oppoint.dat line 1500 holds a non-numeric field*}
+
+test oppoint-2.4 {short row in the transient file} -match refused -body {
+    set folder [oppoint_run oppoint-2.4]
+    drop_field [file join $folder oppoint.dat] 700
+    post oppoint $folder
+} -result {*/oppoint.dat line 700 has 9 fields, the first row 10*}
+
+test oppoint-2.5 {letter in the pair overdrive} -match refused -body {
+    set folder [oppoint_run oppoint-2.5]
+    put_letter [file join $folder oppoint_op.dat] 2 3
+    post oppoint $folder
+} -result {*/oppoint_op.dat line 2 holds a non-numeric field*}
 
 # if band
 
@@ -437,6 +555,34 @@ test lo_leak-2.3 {short row in the transient file} -match refused -body {
     drop_field [file join $folder lo_leak.dat] 1000
     post lo_leak $folder
 } -result {*/lo_leak.dat line 1000 has 1 fields, the first row 2*}
+
+# core leakage
+
+test core_leak-1.1 {1 mV of lo at the port against 0 dBm available} -match printed -body {
+    post core_leak [core_leak_run core_leak-1.1 1e-3]
+} -result {{leak_dbm -50 isolation_db 50} 1e-4}
+
+test core_leak-1.2 {twice the amplitude reads 6 dB less isolation} -match printed -body {
+    post core_leak [core_leak_run core_leak-1.2 2e-3]
+} -result {{leak_dbm -43.9794 isolation_db 43.9794} 1e-4}
+
+test core_leak-2.1 {missing stimulus file} -match refused -body {
+    set folder [core_leak_run core_leak-2.1 1e-3]
+    file delete [file join $folder core_leak_stimulus.dat]
+    post core_leak $folder
+} -result {measure::read_table: cannot read */core_leak_stimulus.dat}
+
+test core_leak-2.2 {letter in the port voltage} -match refused -body {
+    set folder [core_leak_run core_leak-2.2 1e-3]
+    put_letter [file join $folder core_leak.dat] 1000 1
+    post core_leak $folder
+} -result {*/core_leak.dat line 1000 holds a non-numeric field*}
+
+test core_leak-2.3 {short row in the transient file} -match refused -body {
+    set folder [core_leak_run core_leak-2.3 1e-3]
+    drop_field [file join $folder core_leak.dat] 1000
+    post core_leak $folder
+} -result {*/core_leak.dat line 1000 has 1 fields, the first row 2*}
 
 # ota loop
 

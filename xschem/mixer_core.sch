@@ -26,29 +26,29 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l16 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=s_n}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {matches M1} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RD1 W=5 L=3.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 0 0 0 {name=RD1 L=3.97 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l20 sig_type=std_logic lab=d_p}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {300 ohm, drains near 1.3 V with I_fb} 430 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RD2 W=5 L=3.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 200 0 0 {name=RD2 L=3.97 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l23 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches RD1} 430 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=24.75 L=24.75 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l25 sig_type=std_logic lab=d_p}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l26 sig_type=std_logic lab=d_n}
-T {2.5 pF across drains, IF pole and LO filter} 830 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CM model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {2.5 pF in two units across drains, IF pole and LO filter} 830 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CM model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l27 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {3.2 pF, L-match with T1 leakage} 830 190 0 0 0.25 0.25 {}
+T {3.2 pF in four 20 um units, L-match with T1 leakage} 830 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l29 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l30 sig_type=std_logic lab=g}
 T {0.8 pF, gate share of the RF drive} 830 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RG W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 400 0 0 {name=RG L=10.04 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l31 sig_type=std_logic lab=g_bias}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l32 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l33 sig_type=std_logic lab=vss}
