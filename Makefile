@@ -1,8 +1,10 @@
 CELLS := mixer_core lo_buffer if_ota bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings oppoint record plots
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings oppoint record plots layout layout_png
 
 all: chain
 
@@ -21,7 +23,7 @@ signoff: netlists
 	$(TCLSH) scripts/signoff.tcl
 
 record: netlists
-	$(TCLSH) scripts/signoff.tcl
+	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml
 	$(TCLSH) scripts/keep_table.tcl
 
 test: netlists
@@ -36,8 +38,25 @@ timing: netlists
 crossings: netlists
 	$(TCLSH) scripts/crossings.tcl
 
+MARGIN_LABEL ?= as_designed
+MARGIN_NOTE ?= the schematics of this tree
+
+.PHONY: margin
+margin: netlists
+	$(TCLSH) scripts/margin.tcl $(MARGIN_LABEL) "$(MARGIN_NOTE)"
+
 oppoint: netlists
 	$(TCLSH) scripts/oppoint.tcl
 
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+# Magic reads a stale cell back from disk and exits 0 on a script error, so the folder is cleared
+# first and the GDS, written last, must be there afterwards
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl </dev/null
+	test -s build/layout/rf_core.gds
+
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/rf_core.gds doc/plots/rf_core_layout.png
