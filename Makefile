@@ -13,26 +13,26 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build/xschem $*
 
-chain: netlists
+chain: netlists layout
 	$(TCLSH) scripts/sim.tcl chain tt
 
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	$(TCLSH) scripts/signoff.tcl
 
-record: netlists
+record: netlists layout
 	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml
 	$(TCLSH) scripts/keep_table.tcl
 
-test: netlists
+test: netlists layout
 	$(TCLSH) scripts/test.tcl
 
 boost lo_tail settle lo_halved passives: netlists
 	$(TCLSH) scripts/record.tcl $@
 
-timing: netlists
+timing: netlists layout
 	$(TCLSH) scripts/timing.tcl
 
 crossings: netlists

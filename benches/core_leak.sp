@@ -9,11 +9,11 @@
 * Its outputs at tt and code 10 stand in, read from the oppoint run at tt of the whole chain on
 * the schematic (make oppoint, runs/oppoint.txt: i_core_ref_ua, i_lo_ref_ua, v_g_v, v_cm_lo_v).
 * The references are currents into the core's own mirror diodes, so the tails follow each corner.
-.param i_core_ref=49.94u i_lo_ref=49.94u v_g_typical=1.188 v_cm_lo_typical=1.2
+.param i_core_ref=49.75u i_lo_ref=49.75u v_g_typical=1.287 v_cm_lo_typical=1.35
 
 * IF feedback input resistors into the OTA input common mode, read from the same run
 * (r_in_ohm, v_ota_in_v)
-.param r_in=699 v_ota_in=1.189
+.param r_in=699 v_ota_in=1.199
 
 Vdd vdd 0 {vdd}
 Iref_core vdd i_core {i_core_ref}

@@ -20,7 +20,7 @@ Xcoils rf_in s_p s_n tail 0 passives
 Xfb d_p d_n x_p x_n if_p if_n 0 if_feedback
 Xota vdd 0 x_p x_n ota_p ota_n v_cm_if i_ota if_ota
 
-* wire loads as in mixer_top
+* wire loads as in mixer_top: nets that leave rf_core, then nets of the IF amplifier
 Cw_rf rf_in 0 40f
 Cw_sp s_p 0 30f
 Cw_sn s_n 0 30f

@@ -6,6 +6,8 @@
 .param p_low_dbm=-30 p_high_dbm=-25
 .param p_tone_dbm=-30 rf_sign=1
 .param v_tone='rf_sign*sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
+* Keep the step at 2.5 ps. At 5 ps the extracted core's numerical floor lifts the IM3 bins at
+* -30 dBm a tone, and the IM3 slope at typical falls to 2.6.
 .param t_settle=50n t_window=100n t_step=2.5p
 
 * two tones in series behind 50 ohm

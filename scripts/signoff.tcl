@@ -1,23 +1,59 @@
-# usage: tclsh scripts/signoff.tcl [CONFIG]
-# Runs the whole sign-off, prints the open items, exits 0 on SIGNOFF PASS or OPEN.
+# usage: tclsh scripts/signoff.tcl [CONFIG...]
+# Runs the whole sign-off of each configuration (by default signoff/mixer.toml and signoff/rf_core.toml),
+# keeps each log as build/signoff_NAME.log, prints the open items, and exits 0 only when every
+# configuration ends in SIGNOFF PASS or OPEN.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set config [expr {[llength $argv] ? [lindex $argv 0] : "signoff/mixer.toml"}]
+set configs [expr {[llength $argv] ? $argv : {signoff/mixer.toml signoff/rf_core.toml}}]
 
-file mkdir build
-set log [open build/signoff.log w]
-set verdict ""
-set pipe [open [list | signoff run $config 2>@1] r]
-while {[gets $pipe line] >= 0} {
-    puts $line
-    puts $log $line
-    if {[regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $line -> word]} {
-        set verdict $word
+proc run_config {config} {
+    set name [file rootname [file tail $config]]
+    set log [open build/signoff_$name.log w]
+    set verdict ""
+    set pipe [open [list | signoff run $config 2>@1] r]
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        puts $log $line
+        if {[regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $line -> word]} {
+            set verdict $word
+        }
+    }
+    set status [catch {close $pipe} message]
+    close $log
+
+    # a run that printed no verdict counts as failed
+    switch -- $verdict {
+        PASS - OPEN {
+            if {$status} {
+                return "exited non-zero after SIGNOFF $verdict: $message"
+            }
+            return ""
+        }
+        "" {
+            return "no verdict line"
+        }
+        default {
+            return "SIGNOFF $verdict"
+        }
     }
 }
-set status [catch {close $pipe} message]
-close $log
+
+file mkdir build
+set failures {}
+set verdicts {}
+foreach config $configs {
+    if {![file exists $config]} {
+        lappend failures "$config: no such configuration"
+        continue
+    }
+    set problem [run_config $config]
+    if {$problem ne ""} {
+        lappend failures "$config: $problem"
+    } else {
+        lappend verdicts $config
+    }
+}
 
 puts "\nopen items (signoff/pending):"
 if {[file exists signoff/pending]} {
@@ -28,22 +64,14 @@ if {[file exists signoff/pending]} {
     puts "  none listed"
 }
 
-# a run that printed no verdict counts as failed
-switch -- $verdict {
-    PASS - OPEN {
-        if {$status} {
-            puts "signoff: exited non-zero after SIGNOFF $verdict: $message"
-            exit 1
-        }
-        puts "signoff: SIGNOFF $verdict"
-        exit 0
-    }
-    "" {
-        puts "signoff: no verdict line"
-        exit 1
-    }
-    default {
-        puts "signoff: SIGNOFF $verdict"
-        exit 1
-    }
+foreach config $verdicts {
+    set name [file rootname [file tail $config]]
+    set stream [open build/signoff_$name.log]
+    regexp {(?n)^(SIGNOFF (?:PASS|OPEN)\M.*)$} [read $stream] -> line
+    close $stream
+    puts "signoff: $config: $line"
 }
+foreach failure $failures {
+    puts "signoff: $failure"
+}
+exit [expr {[llength $failures] > 0}]

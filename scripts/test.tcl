@@ -1,5 +1,5 @@
 # usage: tclsh scripts/test.tcl
-# Unit tests of the measurement code, then the whole sign-off, then one count line.
+# Unit tests of the measurement code, then the whole sign-off of each configuration, then one count line.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -28,11 +28,23 @@ if {[catch {close $unit}] || !$counted} {
     incr failed $bad
 }
 
-# sign-off counts as one case
-if {[catch {exec tclsh scripts/signoff.tcl >@stdout 2>@stderr}]} {
-    incr failed
-} else {
-    incr passed
+# each configuration's sign-off counts as one case, judged by the line signoff.tcl ends with
+set configs {signoff/mixer.toml signoff/rf_core.toml}
+set pipe [open [list | tclsh scripts/signoff.tcl {*}$configs 2>@1] r]
+set results {}
+while {[gets $pipe line] >= 0} {
+    puts $line
+    if {[regexp {^signoff: (\S+): (.*)$} $line -> config result]} {
+        dict set results $config $result
+    }
+}
+catch {close $pipe}
+foreach config $configs {
+    if {[dict exists $results $config] && [regexp {^SIGNOFF (PASS|OPEN)\M} [dict get $results $config]]} {
+        incr passed
+    } else {
+        incr failed
+    }
 }
 
 puts "\ntotal: $passed passed, $failed failed"

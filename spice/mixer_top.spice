@@ -12,12 +12,18 @@ Xfb d_p d_n x_p x_n if_p if_n vss if_feedback
 Xota vdd vss x_p x_n if_p if_n v_cm_if i_ota if_ota
 
 * estimated wire loads, not part of any LVS netlist
+* Every net below runs outside rf_core, so each load stays beside the extracted core, which covers
+* only the wiring inside its own boundary.
+
+* nets that leave rf_core for T1, the source coil and if_feedback
 Cw_rf rf_in vss 40f
 Cw_sp s_p vss 30f
 Cw_sn s_n vss 30f
 Cw_tail tail vss 30f
 Cw_dp d_p vss 25f
 Cw_dn d_n vss 25f
+
+* nets of the IF amplifier, outside rf_core
 Cw_xp x_p vss 15f
 Cw_xn x_n vss 15f
 Cw_ifp if_p vss 40f

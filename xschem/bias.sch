@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {10 uA, 1.25 uA per 1 um finger} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1
 L=2
-W=2
-nf=1
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,11 +70,11 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {unit, long L against CLM} -40 245 0 0 0.2 0.2 {}
+T {moderate inversion, less spread with mobility} -40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN2
 L=2
-W=8
-nf=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,16 +90,16 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l15 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {four units, K = 4} 160 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RREF
+C {sky130_fd_pr/res_generic_nd.sym} 220 400 0 0 {name=RREF
 W=1
-L=36.2
-model=res_high_po
+L=49.4
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 400 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {about 12 kohm, 10 uA at typical} 180 445 0 0 0.2 0.2 {}
+T {n diffusion, about 6 kohm, its tc offsets the mobility} 180 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSP
 L=20
 W=0.42
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {weak pull-up, about 1 uA} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MSX
 L=1
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l24 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l25 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {pulls xs low once ng rises} 460 245 0 0 0.2 0.2 {}
+T {pulls xs low once ng rises, wide for the low ng of MN1} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MST
 L=1
 W=0.42
@@ -537,7 +537,7 @@ C {devices/lab_pin.sym} 420 1100 0 1 {name=l111 sig_type=std_logic lab=vdd}
 T {30 percent} 360 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MREP
 L=0.15
-W=5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -553,7 +553,7 @@ C {devices/lab_pin.sym} 620 1270 0 1 {name=l112 sig_type=std_logic lab=v_g}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l113 sig_type=std_logic lab=v_g}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l114 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {one finger of M1/M2} 560 1345 0 0 0.2 0.2 {}
+T {density of M1/M2} 560 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 1500 0 0 {name=RREP
 W=1
 L=13.3
@@ -589,7 +589,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 1670 0 1 {name=l125 sig_type=std_logic lab=cmlo_t2}
-C {devices/lab_pin.sym} 240 1730 0 1 {name=l126 sig_type=std_logic lab=cmlo_t3}
+C {devices/lab_pin.sym} 240 1730 0 1 {name=l126 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 360 1700 0 0 {name=RCMLO3
 W=0.35
@@ -597,8 +597,8 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 360 1670 0 1 {name=l128 sig_type=std_logic lab=cmlo_t3}
-C {devices/lab_pin.sym} 360 1730 0 1 {name=l129 sig_type=std_logic lab=v_cm_lo}
+C {devices/lab_pin.sym} 360 1670 0 1 {name=l128 sig_type=std_logic lab=v_cm_lo}
+C {devices/lab_pin.sym} 360 1730 0 1 {name=l129 sig_type=std_logic lab=cmlo_b}
 C {devices/lab_pin.sym} 340 1700 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 480 1700 0 0 {name=RCMLO4
 W=0.35
@@ -606,7 +606,7 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 480 1670 0 1 {name=l131 sig_type=std_logic lab=v_cm_lo}
+C {devices/lab_pin.sym} 480 1670 0 1 {name=l131 sig_type=std_logic lab=cmlo_b}
 C {devices/lab_pin.sym} 480 1730 0 1 {name=l132 sig_type=std_logic lab=cmlo_b0}
 C {devices/lab_pin.sym} 460 1700 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 1700 0 0 {name=RCMLO5
@@ -672,7 +672,7 @@ mult=1}
 C {devices/lab_pin.sym} 1320 1670 0 1 {name=l152 sig_type=std_logic lab=cmlo_b6}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 1700 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {8 of 12 units of 30 kohm, 0.667 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
+T {9 of 12 units of 30 kohm, 0.75 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1900 0 0 {name=RCMIF0
 W=0.35
 L=30

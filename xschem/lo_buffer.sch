@@ -42,13 +42,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 800 370 0 1 {name=l19 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {1.8 pF, termination midpoint at RF ground} 830 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {switches 6 mA on 0.45 V differential drive} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches 9 mA on 0.45 V differential drive} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=lo_tail}
@@ -58,7 +58,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=RL1A L=3.75 model=res_hi
 C {devices/lab_pin.sym} 400 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l30 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {two 286 ohm legs, 143 ohm, 0.43 V drop at 3 mA} 430 390 0 0 0.25 0.25 {}
+T {two 286 ohm legs, 143 ohm, 0.64 V drop at 4.5 mA for the source swing} 430 390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 400 0 0 {name=RL1B L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l54 sig_type=std_logic lab=lo_dn}
@@ -72,12 +72,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 300 600 0 0 {name=RL2B L=3.75 model=res_hi
 C {devices/lab_pin.sym} 300 570 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l57 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.5 W=640 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.5 W=960 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=i_lo}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {128 units of MD: 6.0 mA at the 0.32 V tail} 60 380 0 0 0.25 0.25 {}
+T {192 units of MD: 9 mA, wide for margin above vdsat} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=i_lo}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=i_lo}

@@ -14,13 +14,13 @@ C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=tail}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=d_p}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=d_n}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=i_core}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=d_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=s_p}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {1.5 mA at gm/id near 13, 5 um fingers} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5 mA on 8 fingers of 5 um, out of weak inversion at ff cold} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l15 sig_type=std_logic lab=d_n}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l16 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=s_n}
