@@ -8,8 +8,8 @@ array set size {
     lo_tail     {960 0.5 192 8}
     mirror      {5 0.5 1}
     r_drain     {5p73 3.97 1}
-    r_load      {5p73 3.75 2}
-    r_term      {5p73 0.5 2}
+    r_load      {5p73 3.3 2}
+    r_term      {5p73 0.52 2}
     r_gate      {0p69 10.04 1}
     c_ac        {25 25 4 2}
     c_lo        {25 25 4 2}

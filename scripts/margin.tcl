@@ -17,7 +17,7 @@ if {$config eq ""} {
     set config signoff/mixer.toml
 }
 set corners {tt ss_cold ss_hot ff_hot}
-set rows {conversion_gain_margin conversion_gain_lo_weak iip3_margin_lo_range}
+set rows {conversion_gain_margin conversion_gain_lo_weak iip3_margin iip3_margin_lo_range}
 
 proc slurp {path} {
     set stream [open $path]

@@ -20,21 +20,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CAC2 model=cap_mim_m3_1 W=25
 C {devices/lab_pin.sym} 800 170 0 1 {name=l11 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l12 sig_type=std_logic lab=gn}
 T {matches CAC1} 830 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 0 0 0 {name=RT1A L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 0 0 0 {name=RT1A L=0.52 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l13 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l14 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {two 101 ohm legs, half of the 100 ohm termination} 430 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 0 0 0 {name=RT1B L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {two 102 ohm legs, half of the 100 ohm termination, 0.52 um so the drawn body stays over 0.35 um} 430 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 0 0 0 {name=RT1B L=0.52 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l47 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l48 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 200 0 0 {name=RT2A L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 200 0 0 {name=RT2A L=0.52 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l16 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l17 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {matches RT1A, RT1B} 430 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 200 0 0 {name=RT2B L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 200 0 0 {name=RT2B L=0.52 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l50 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l51 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -54,21 +54,21 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matches M3} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=RL1A L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=RL1A L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l30 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {two 286 ohm legs, 143 ohm, 0.64 V drop at 4.5 mA for the source swing} 430 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 400 0 0 {name=RL1B L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {two 259 ohm legs, 130 ohm, 0.58 V drop at 4.5 mA, 0.9 V drain floor at ss hot, 1.71 V and code 11} 430 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 400 0 0 {name=RL1B L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l54 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=RL2A L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=RL2A L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l33 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {matches RL1A, RL1B} 430 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 600 0 0 {name=RL2B L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 600 0 0 {name=RL2B L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 570 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l57 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 sig_type=std_logic lab=vss}
