@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings oppoint record plots layout layout_png
+.PHONY: all netlists chain test unit signoff boost lo_tail settle lo_halved passives timing crossings oppoint record schematic_table plots layout layout_png
 
 all: chain
 
@@ -34,6 +34,9 @@ boost lo_tail settle lo_halved passives: netlists
 
 timing: netlists layout
 	$(TCLSH) scripts/timing.tcl
+
+schematic_table: netlists
+	$(TCLSH) scripts/schematic_table.tcl
 
 crossings: netlists
 	$(TCLSH) scripts/crossings.tcl

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set configs {
-    signoff/mixer.toml {chain if_band two_tone lo_leak ota_loop bias_start s11}
+    signoff/mixer.toml {chain if_band two_tone lo_leak ota_loop bias_start lo_headroom s11}
     signoff/rf_core.toml {core_leak}
 }
 
@@ -51,14 +51,16 @@ foreach {config benches} $configs {
 # whole sign-off of each configuration, every corner, sample and fault
 set whole {}
 set whole_total 0.0
+set whole_wall 0.0
 foreach {config benches} $configs {
     set name [file rootname [file tail $config]]
-    lassign [timed "signoff run $config -j 4 --out build/timing/signoff_$name"] status cpu wall output
+    lassign [timed "signoff run $config -j 8 --out build/timing/signoff_$name"] status cpu wall output
     if {![regexp {(?n)^SIGNOFF (PASS|OPEN)\M} $output]} {
         fail $output "the sign-off of $config gave no verdict of PASS or OPEN"
     }
     set minutes [expr {$cpu / 60.0}]
     set whole_total [expr {$whole_total + $minutes}]
+    set whole_wall [expr {$whole_wall + $wall / 60.0}]
     lappend whole [list $name [format %.1f $minutes] [format %.1f [expr {$wall / 60.0}]]]
     puts "$name sign-off: [format %.1f $minutes] CPU-minutes"
 }
@@ -97,7 +99,7 @@ lappend lines \
     "--------" \
     "" \
     "The whole sign-off of each configuration (every corner, the mismatch samples and the planted faults)" \
-    "was run with four workers." \
+    "was run with eight workers, as CI runs it on eight cores." \
     "" \
     ".. list-table::" \
     "   :header-rows: 1" \
@@ -109,7 +111,8 @@ foreach row $whole {
     lassign $row name minutes wall
     lappend lines "   * - $name" "     - $minutes" "     - $wall"
 }
-lappend lines "" "Both configurations together took [format %.1f $whole_total] CPU-minutes against a budget of 40."
+lappend lines "" "Both configurations together took [format %.1f $whole_total] CPU-minutes and [format %.1f $whole_wall] minutes" \
+    "of wall time, against the 30 minutes of wall time on eight cores that CI is given."
 
 set stream [open doc/timing.rst w]
 puts $stream [join $lines \n]
