@@ -6,6 +6,6 @@ schematic. The kit's generator draws a leg's body 0.16 um shorter than its l, so
 body of 0.34 um, and Magic's full rules flag each of the four bodies under P+ poly.1a (resistor width
 of at least 0.35 um). The kit's KLayout deck passes the same layout, and LVS matches it.
 
-Legs of 0.51 um or more are clean in both decks, so the fix is a longer leg in the schematic, with the
-leg count or width chosen to keep the termination value. Until lo_buffer changes, rf_core fails its
-Magic DRC at these four places and nowhere else.
+Legs of 0.51 um or more are clean in both decks. The legs are now 0.52 um long, which adds about
+1 ohm to each 101 ohm leg, and rf_core passes both decks with zero errors
+(``signoff run signoff/rf_core.toml --only drc,lvs,pex``).
