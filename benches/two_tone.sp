@@ -10,6 +10,10 @@
 * -30 dBm a tone, and the IM3 slope at typical falls to 2.6.
 .param t_settle=50n t_window=100n t_step=2.5p
 
+* On the extracted core the default reltol leaves the IM3 bins on a numerical floor, which bends
+* the IM3 slope at corners where IIP3 is high, and 1e-4 was worse still at ff_hot with a weak LO.
+.options reltol=1e-5
+
 * two tones in series behind 50 ohm
 Vrf1 rf_src rf_mid sin(0 {v_tone} {f_1})
 Vrf2 rf_mid 0 sin(0 {v_tone} {f_2})
