@@ -23,8 +23,8 @@ signoff: netlists layout
 	$(TCLSH) scripts/signoff.tcl
 
 record: netlists layout
-	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml
-	$(TCLSH) scripts/keep_table.tcl
+	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml signoff/rf_core.toml
+	$(TCLSH) scripts/keep_table.tcl mixer rf_core
 
 test: netlists layout
 	$(TCLSH) scripts/test.tcl

@@ -1,10 +1,12 @@
 Design review
 =============
 
-Every finding of the plan's design review and of the second review of the plan is listed here with the
-case that fails, its severity, the fix that was built and the test or run that now covers it. Figures
-are from the schematic netlists. A figure from the sign-off names its bench and corner, and one from a
-design record names its file in runs/ and the make target that wrote it.
+Every finding of the reviews of the plan, of the first circuit and of the plan for the drawn core is
+listed here with the case that fails, its severity, the fix that was built and the test or run that
+now covers it. A figure from the sign-off (``make record``, runs/signoff_table.md) is on the
+extracted rf_core beside the schematic if_ota and bias, and names its bench and corner. A figure from
+a design record names its file in runs/ and the make target that wrote it, and is on the schematic
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +23,19 @@ design record names its file in runs/ and the make target that wrote it.
      - serious
      - LO tail at twice the core tail, tail ratio kept at every ib_sel code, and the rule that the
        fundamental delivered into each source is at least 1.25 (2/pi) I_T.
-     - chain prints lo_source_ma, steering and min_drain_ratio at every corner in the sign-off.
-       ``make lo_tail`` (runs/lo_tail.txt) gives 6.3, 10.9, 12.4, 12.6 and 12.5 dB at 50, 75, 100,
-       125 and 150 percent of the LO tail, so the default sits on the plateau, 0.1 dB below its top.
+     - ``make oppoint`` (runs/oppoint.txt) prints lo_source_ma, steering and min_drain_ratio at every
+       corner and crossing. ``make lo_tail`` (runs/lo_tail.txt) gives 7.9, 11.3, 11.6, 11.5 and
+       11.6 dB at 50, 75, 100, 125 and 150 percent of the 9 mA LO tail, so the default sits on the
+       plateau.
    * - R2
      - The gain budget assumed an ideal transformer. With k = 0.8, the common-mode path of the source
        coil and the leak through C_lo into R_L, the gain fell to about 6 dB at ff_hot.
      - serious
      - Budget rebuilt term by term, L-match C_m at rf_in, transimpedance of 500 ohm, a 9 dB floor on
        the schematic at every corner.
-     - chain prints rf_ms, steering and zt_ohm beside cg_db. conversion_gain at the four corners of
-       the sign-off holds the floor, 9.4 dB at ff_hot being the lowest (see the README's table).
+     - ``make oppoint`` prints rf_ms, steering and zt_ohm beside cg_db. conversion_gain at the four
+       corners of the sign-off holds the floor, 9.6 dB at ff_hot on the extracted core being the
+       lowest.
    * - R3
      - The drains sit above the OTA outputs, so I_fb flows through R_in and R_F into the OTA output
        stage. A loop bench without that current judges the wrong operating point.
@@ -40,15 +44,15 @@ design record names its file in runs/ and the make target that wrote it.
        as its drain source.
      - chain and ota_loop print V_d, the OTA input common mode, I(R_F) and the output-device currents
        at every corner. ota_phase_margin_dm and ota_phase_margin_cm at the slow corners, and
-       ota_loop at all four corners in the sign-off.
+       ota_loop at all four corners in the sign-off, with the extracted core as the drain source.
    * - R4
      - A starved LO tail lowers the fundamental and IM3 together, so a fault planted there cannot
        fail the model's IIP3 row.
      - serious
-     - The model's fault moves the third-order term through the v_g replica ratio. Each planted fault
-       is shown to flip its row before it is committed.
-     - not yet: the model and its fault are not built (signoff/pending: model, fault_vg_replica). The
-       bias start-up fault is a [[fault]] of the sign-off.
+     - The model's fault moves the third-order term through a slip in the bias cell's core-tail
+       mirror leg (see D4). Each planted fault is shown to flip its row before it is committed.
+     - not yet: the model and its fault are not built (signoff/pending: model,
+       fault_core_tail_slip). The bias start-up fault is a [[fault]] of the sign-off.
    * - R5
      - bias_startup could pass with both runs off, a reference from the zero state against a ramp
        stuck in it.
@@ -63,8 +67,8 @@ design record names its file in runs/ and the make target that wrote it.
      - serious
      - Two levels with slope checks, even-order products cancelled by a sign-flipped run.
      - two_tone prints im3_slope and fund_slope for both sides and withholds iip3_dbm when a slope
-       fails. The copy with the LO tail halved (``make lo_halved``, runs/lo_halved.txt) still gives
-       slopes of 2.96 and 1.01 and +1.0 dBm, so it fails neither the slope nor the row. This case is
+       fails. The copy with the LO tail halved (``make lo_halved``, runs/lo_halved.txt) gives slopes
+       of 2.98 to 3.06 and 1.00 and +4.6 dBm, so it fails neither the slope nor the row. This case is
        a listed miss in signoff/pending (lo_halved_case).
    * - R7
      - The highest IF tone can lie inside the band at ff_hot, leaving nothing to interpolate.
@@ -76,7 +80,9 @@ design record names its file in runs/ and the make target that wrote it.
    * - R8
      - The CPU budget did not close, and the settling time was far longer than needed.
      - minor
-     - 40 CPU-minutes in all, about 50 ns of settling, shown by a longer comparison run.
+     - 40 CPU-minutes in all, about 50 ns of settling, shown by a longer comparison run. The
+       extracted core runs about six times slower than the schematic, so the budget that now holds is
+       CI's 30 minutes of wall time on eight cores.
      - doc/timing.rst (``make timing``). ``make settle`` (runs/settle.txt) gives the same cg_db to
        0.001 dB with 150 ns of settling.
    * - R9
@@ -90,22 +96,20 @@ design record names its file in runs/ and the make target that wrote it.
      - minor
      - L-match with C_m. The stretch row is recorded as unmet while it stays so.
      - s11 at every corner in the sign-off. After the front end was reworked for the gm-boost
-       (doc/notes/gm_boost_loss.rst) the worst of the band is -10.9 dB at ss_hot, so the stretch row
-       is met on the schematic.
+       (doc/notes/gm_boost_loss.rst) the worst of the band is -11.1 dB at ss_hot on the extracted
+       core, so the stretch row is met.
    * - R11
      - The bias spread takes the OTA input tail and the resistor-loaded drains near triode at the
        crossings and at the top ib_sel code, and the phase margin can be lowest at ff_hot.
      - minor
      - Worst cases in the headroom table, ota_loop run at every corner.
-     - ``make crossings`` (runs/crossings.txt) runs chain, if_band, ota_loop and bias_start at ss
-       hot with low resistance and at ff hot with 1.71 V. Every row holds there except supply power,
-       which the specification bounds at tt only (32.6 mW at ss hot with low resistance). The gain at ff hot
-       with 1.71 V is 8.8 dB, under the plan's 9 dB floor but above the 6 dB limit, and the CMFB tail
-       sink keeps only 16 mV above V_dsat at ss hot with low resistance while both margins stay above
-       75 degrees. The LO drain and gain rows at 1.71 V, ff_hot and ib_sel = 11 are in the sign-off.
-       ``make passives`` (runs/passives.txt) runs the chain at ss_cold and ff_hot with the T1 and
-       coil inductances 10 percent low and high and with a Q of 6, and the gain stays between 8.6 and
-       13.2 dB.
+     - ``make crossings`` (runs/crossings.txt) runs chain, two_tone, if_band, ota_loop, bias_start and
+       lo_headroom at seven crossings (see C4). Every row holds there except supply power, which the
+       specification bounds at tt only (32.6 mW at ss hot with low resistance). The phase margins
+       stay above 73 degrees, and ``make oppoint`` keeps every tail sink, the CMFB tail included, at
+       least 55 mV above V_dsat at every corner, crossing and code-11 point. ``make passives``
+       (runs/passives.txt) runs the chain at ss_cold and ff_hot with the T1 and coil inductances 10
+       percent low and high and with a Q of 6, and the gain stays between 8.5 and 12.6 dB.
    * - S1
      - The model's one cubic term, fitted on mixer_core alone, leaves out the IF amplifier, so the
        model's IIP3 row can pass at a corner where the chain fails.
@@ -114,20 +118,147 @@ design record names its file in runs/ and the make target that wrote it.
        read at if_p and if_n with the IF load, on the worse IM3 side.
      - not yet for the model: the rule stands in its pending rows. two_tone runs the whole
        mixer_top with the IF load, reports the worse side, and runs at every corner of the sign-off
-       through the project row iip3_chain_corners (+1.2 dBm at ss_cold, the worst corner).
+       through the project row iip3_chain_corners (+6.5 dBm at ss_cold on the extracted core, ``make record``, runs/signoff_table.md on the extracted core).
    * - S2
      - With the plan's 0.6 V drop in R_L, the LO buffer drains fall to 0.75 V at ff_hot with 1.71 V
        and to 0.61 V with ib_sel = 11, where no row looks.
      - serious
-     - R_L is 145 ohm, a nominal drop of 0.43 V at tt. Rows at 1.71 V, ff_hot and ib_sel = 11 hold
-       the drain average to 0.9 V and the gain to 6 dB.
-     - lo_drain_headroom (every corner), lo_drain_headroom_code11 and conversion_gain_code11 in the
-       sign-off, which gives 1.11 V average, a 0.94 V trough and 7.8 dB there.
+     - R_L is 130 ohm, a nominal drop of 0.58 V at tt with the 9 mA LO tail. Rows at 1.71 V,
+       ib_sel = 11, ss_hot and ff_hot hold the drain average to 0.9 V and the gain to 6 dB
+       (doc/notes/lo_drain_code11.rst).
+     - lo_drain_headroom (every corner) and lo_drain_headroom_code11 through the lo_headroom bench,
+       and conversion_gain_code11, in the sign-off: 0.93 V at ss_hot with 1.71 V and code 11, and
+       8.9 dB at ff_hot there.
    * - S3
      - At -20 dBm a tone, the two-tone peak current is 1.07 mA against 1.65 mA of core tail at
        ss_cold, 1.5 times and not 2.5.
      - serious
      - two_tone uses -30 and -25 dBm a tone, a peak of 0.6 mA. The model fit is to use the same
        levels.
-     - two_tone prints both slopes at every corner of the sign-off, between 2.97 and 3.00 for IM3. The
-       model's level rule stands in its pending rows.
+     - two_tone prints both slopes at every corner and LO point of the sign-off, on the extracted core (``make record``) IM3 slopes from 2.74 to 3.04 and fundamental slopes from
+       0.997 to 0.999 at all twelve points, after the fix of doc/notes/two_tone_floor.rst. The model's
+       level rule stands in its pending rows.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was run at its four corners and at crossings of the specification's ranges
+that the locked table does not name. Attempts and their figures are kept in runs/margin.txt
+(``make margin``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - M1/M2 ran at 63 mV of overdrive at tt and in weak inversion at the lowest-current crossing.
+       IIP3 was +1.2 dBm at ss_cold and fell to +1.0 dBm there with the LO 3 dB strong.
+     - serious
+     - Beta multiplier on an n-diffusion resistor in moderate inversion, M1/M2 cut from 100 to
+       40 um, LO tail raised to 9 mA for the swing that the narrower pair needs, v_g replica at the
+       pair's density, R_F 1.73 kohm (doc/notes/pair_weak_inversion.rst). Three recorded attempts
+       before the design met the targets.
+     - Project rows iip3_margin and iip3_margin_lo_range (+3 dBm with the LO at 0 dBm and 3 dB
+       either side) and iip3_chain_corners in the sign-off: +6.5 dBm at ss_cold with the LO at 0 dBm and +5.8 dBm at ff_hot with the LO 3 dB weak, on
+       the extracted core (``make record``, runs/signoff_table.md). ``make crossings``
+       gives at least +4.2 dBm at the seven crossings (+4.15 dBm at ff, -40 C and high
+       resistance with the LO strong). ``make oppoint`` gives a pair overdrive of 148 mV at tt and
+       25 mV at its least, ff, -40 C and high resistance, where the pair is in moderate inversion.
+   * - C2
+     - The beta multiplier's current spanned three times between crossings. At the highest-current
+       crossing the LO tail sink was in triode, and the gain with the LO 3 dB weak fell to 6.3 dB.
+     - serious
+     - v_cm_lo at 0.75 vdd, an LO tail sink of 192 units, the smaller spread of the new reference,
+       and R_L cut to 130 ohm so the LO drains keep 0.9 V at ss_hot with code 11
+       (doc/notes/tail_sink_headroom.rst, doc/notes/lo_drain_code11.rst).
+     - ``make oppoint`` (runs/oppoint.txt): every tail sink at least 55 mV above V_dsat at every
+       corner, at 1.71 V with code 11 at the four corners and at the highest-current crossing (the
+       LO tail 62 mV and the CMFB tail 55 mV at ss, 85 C, low resistance, code 11). Project row
+       conversion_gain_lo_weak in the sign-off: 8.8 dB at ff_hot on the extracted core, and 7.8 dB
+       at ff, 85 C and 1.71 V in ``make crossings``.
+   * - C3
+     - The gain spread from 9.4 dB (ff_hot) to 13.7 dB (ss_hot) with the current spread, and IIP3
+       moved opposite to it.
+     - minor
+     - The n-diffusion reference narrows the core tail to 2.16 to 3.83 mA over the crossings, from
+       1.65 to 5.1 mA.
+     - conversion_gain and conversion_gain_margin at every corner: 9.6 to 12.8 dB on the extracted
+       core. ``make crossings``: 8.8 to 12.6 dB.
+   * - C4
+     - The crossings run held no two_tone and no skewed corner, so C1 was not seen.
+     - serious
+     - The crossings run holds two_tone and lo_headroom, and the crossings ff at -40 C with high
+       resistance (the lowest current), ss at 85 C with low resistance (the highest), ff at 85 C
+       with 1.71 V, and sf and fs at -40 C with high resistance and at 85 C with low resistance, all
+       at 1.71 V.
+     - ``make crossings`` (runs/crossings.txt, on the schematic): every row holds at every crossing
+       except supply power, which is bounded at tt only.
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The model's gain could not be built from its parameters as named, because the steering
+       factor and g_fe are device currents that the extracted core does not expose and Z_T could
+       count the drain division twice.
+     - serious
+     - One conversion transconductance g_c at the drain pins, read through R_in as a bench element,
+       and Z_T with R_D and C_D as its source.
+     - not built yet: the model is pending (signoff/pending: model).
+   * - D2
+     - A model driven by the port voltage reads IIP3 up to 2.2 dB high where S11 is near -10 dB.
+     - serious
+     - The model's input is the incident wave v_s/2, and g_c and a3 are fitted against it.
+     - not built yet: the model is pending.
+   * - D3
+     - Device probes inside rf_core are void once the core is extracted, and chain read the pair's
+       drain currents, so cg_db and supply_mw would be lost at every corner.
+     - serious
+     - Decks of the sign-off read only nets, bench-source currents and devices outside the core. The
+       budget split, the pair's overdrive and the tail-sink margins moved to ``make oppoint`` on the
+       schematic. The LO drain headroom moved to the lo_headroom bench, which instantiates rf_core
+       at the top of the deck (doc/notes/inner_net_probes.rst).
+     - The sign-off of signoff/mixer.toml on the extracted core (``make record``): every bench
+       prints its figures at every corner.
+   * - D4
+     - A v_g replica slip does not change the pair's density, which the tail sink sets, so it
+       cannot move the model's IIP3 below 0 dBm without clipping.
+     - serious
+     - The model's fault is a slip in the bias cell's core-tail mirror leg.
+     - not built yet (signoff/pending: fault_core_tail_slip).
+   * - D5
+     - The C_lo layout fault patches layout/rf_core.tcl, but the GDS is built, so without a build
+       step LVS would judge the old layout.
+     - serious
+     - The fault's build is ``make layout``.
+     - [[fault]] clo_wrong_source of signoff/rf_core.toml, caught by lvs in every sign-off run.
+   * - D6
+     - M1/M2 share only their gate, so their common-centroid row cannot share diffusion. The model
+       fixes compression at IIP3 - 9.6 dB. core_leak's references must be currents into the core's
+       own mirrors. Capacitance-only extraction has no substrate path. The model bench adds CPU
+       time. A MIM unit with MF and no m is not multiplied in LVS.
+     - minor
+     - M1/M2 are an ABBA row of separate diffusion islands with end dummies and a guard ring, and
+       M3/M4 share their source. core_leak feeds i_core and i_lo as currents. Every capacitor of
+       the core is drawn as units of at most 30 um, and the schematic gives the same units with MF,
+       which xschem writes as m. Extracted isolation is marked as capacitance-only. The model's
+       parts are not built yet.
+     - lvs of signoff/rf_core.toml matches uniquely (39 devices and 20 nets in netgen's
+       compare, 14 ports) and drc passes both decks.
+       core_lo_rf_isolation at every corner: 71.7 dB (ss_hot) to 76.4 dB on the extracted core (``make record``,
+       runs/signoff_table_rf_core.md). doc/timing.rst gives the CPU and wall time
+       of both configurations.

@@ -25,51 +25,79 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem, with junction areas and estimated wire
-loads) and comes from the sign-off run of this tree, `make record`, which runs `signoff run
-signoff/mixer.toml` and keeps its row table in runs/signoff_table.md. Nothing is extracted yet and
-the real-number model is not built, so no figure is from a layout or from the model.
+Two columns: the schematic netlists of every block (xschem, with junction areas and estimated wire
+loads), from `make schematic_table` (runs/schematic_table.md, `signoff sim --schematic` of every
+bench of signoff/mixer.toml at every corner and sample of its rows); and the sign-off run, `make record`
+(runs/signoff_table.md, `signoff run signoff/mixer.toml`), in which rf_core (mixer_core with the LO
+buffer) is drawn in Magic and extracted with capacitance only, beside the schematic IF amplifier and
+bias. The sign-off marks its rows "met on the schematic" because the IF amplifier and bias are not
+drawn. The real-number model is not built, so no figure is from a model and its rows stand open in
+signoff/pending. Worst case over the corners of each row; the corner is named after the figure.
 
-| Row | Limit | Worst on the schematic | Where |
+| Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| Conversion gain at 20 MHz IF, typical | at least 0 dB | 12.4 dB | tt |
-| Conversion gain at 20 MHz IF | at least 6 dB | 9.4 dB | ff_hot |
-| IIP3, two-tone run on transistors | at least 0 dBm | +5.3 dBm | tt |
-| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +1.2 dBm | ss_cold |
-| IIP3 from the model | at least 0 dBm | not built | |
-| LO-to-RF isolation | at least 20 dB | 126 dB | ss_hot |
-| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 55.6 dB | tt, sample 2 |
-| IF -3 dB bandwidth | at least 40 MHz | 68.8 MHz | ss_hot |
-| OTA phase margin, differential loop | at least 55 deg | 83.1 deg | ss_cold |
-| OTA phase margin, common-mode loop | at least 55 deg | 83.3 deg | ss_cold |
-| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 0.99998 | ss_cold |
-| Supply power | at most 32 mW | 21.5 mW | tt |
-| LO buffer drain average (project row) | at least 0.9 V | 1.24 V | ss_hot |
-| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | 1.11 V | ff_hot |
-| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 7.8 dB | ff_hot |
-| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -10.9 dB | ss_hot |
-| IIP3 from the model, stretch | at least +5 dBm | not built | |
+| Conversion gain at 20 MHz IF, typical | at least 0 dB | @S_CG_TT@ | 11.8 dB |
+| Conversion gain at 20 MHz IF | at least 6 dB | @S_CG@ | 9.6 dB, ff_hot |
+| IIP3, two-tone run on transistors, typical | at least 0 dBm | @S_IIP3_TT@ | +8.1 dBm |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | @S_IIP3@ | +6.5 dBm, ss_cold |
+| IIP3 from the model | at least 0 dBm | not built | not built |
+| LO-to-RF isolation | at least 20 dB | @S_ISO@ | 71.2 dB, ss_hot |
+| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | @S_ISO_MM@ | 51.8 dB, tt sample 1 |
+| IF -3 dB bandwidth | at least 40 MHz | @S_BW@ | 65.0 MHz, ss_hot |
+| OTA phase margin, differential loop | at least 55 deg | @S_PM_DM@ | 86.5 deg, ss_hot |
+| OTA phase margin, common-mode loop | at least 55 deg | @S_PM_CM@ | 84.2 deg, ss_hot |
+| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | @S_START@ | 1.000 |
+| Supply power, typical | at most 32 mW | @S_SUPPLY@ | 27.2 mW |
+| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | @S_S11@ | -11.1 dB, ss_hot |
+| IIP3 from the model, stretch | at least +5 dBm | not built | not built |
+| Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | not built | not built |
+| LO buffer drain average (project row) | at least 0.9 V | @S_LOD@ | 1.02 V, ss_hot |
+| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | @S_LOD11@ | 0.93 V, ss_hot |
+| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | @S_CG11@ | 8.9 dB, ff_hot |
+| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | @S_IIP3@ | +6.5 dBm, ss_cold |
+| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | @S_IIP3_LO@ | +5.8 dBm, ff_hot, LO weak |
+| Conversion gain (project margin row) | at least 8 dB | @S_CG@ | 9.6 dB, ff_hot |
+| Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | @S_CG_WEAK@ | 8.8 dB, ff_hot |
 
-The isolation without mismatch is set by the symmetry of the schematic alone, so only the mismatch row
-says much before layout. IIP3 is lowest at ss_cold, where the gain is highest, and there the front end
-sets most of it.
+The drawn core alone, `make record` (runs/signoff_table_rf_core.md, `signoff run signoff/rf_core.toml`):
+zero DRC errors in both decks, an LVS match, and LO-to-RF isolation of the extracted core with the
+lumped passives from 71.7 dB (ss_hot) to 76.4 dB against at least 20 dB. The core is 181.8 um by
+205.2 um, 37231 um2. The extraction is capacitance-only, with no substrate path and no wire
+resistance, so the extracted isolation figures are capacitance-only and on the optimistic side; the
+mismatch row is the more telling one.
+
+![rf_core, drawn from the GDS by scripts/layout_png.py](doc/plots/rf_core_layout.png)
 
 The gm-boost is recorded by `make boost` (runs/boost.txt). It compares the chain at typical with the
 same chain in which T1 is uncoupled, its secondary shorted and the centre tap held at RF ground by an
-ideal 200 pF. On the schematic at tt the chain gives 12.4 dB as designed and 10.4 dB with the centre
-tap grounded, a boost of +2.0 dB. C_T is small (0.5 pF) and series-tunes the secondary loop, so the
+ideal 200 pF. On the schematic at tt the chain gives 11.6 dB as designed and 9.0 dB with the centre
+tap grounded, a boost of +2.6 dB. C_T is small (0.5 pF) and series-tunes the secondary loop, so the
 tail node is not an RF ground in the design itself (doc/notes/gm_boost_loss.rst).
 
 ![IF response at the four corners](doc/plots/if_band.png)
 
-Other design records, on the schematic and at tt unless named, each written by its make target into runs/:
-conversion gain against the LO tail from 50 to 150 percent (`make lo_tail`), the chain with three
-times the settling time (`make settle`), two_tone with the LO tail halved (`make lo_halved`) and the
-shortest bench of each block at the crossings of the bias spread (`make crossings`), and the chain
-at ss_cold and ff_hot with the passives 10 percent off in inductance and at a Q of 6 (`make passives`). `make plots`
-draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot. The time each
-bench takes is in doc/timing.rst, and the review of the plan with the test that covers each finding is
-in doc/design_review.rst.
+Other design records, on the schematic and at tt unless named, each written by its make target into
+runs/:
+
+- `make margin` (runs/margin.txt): the margin rows on the first circuit and each recorded attempt at
+  the margin, labelled, with the design as it stands under as_designed.
+- `make crossings` (runs/crossings.txt): chain, two_tone, if_band, ota_loop, bias_start and
+  lo_headroom at seven crossings of the bias spread that the locked corners do not name, the skewed
+  sf and fs among them. Every row holds there except supply power, 32.6 mW at ss_hot_low_r, which
+  stands in signoff/pending; the specification bounds it at tt.
+- `make oppoint` (runs/oppoint.txt): the budget terms, the pair's overdrive and every tail sink's
+  margin above V_dsat at every corner, crossing and code-11 point. These are device probes inside
+  rf_core, so they run on the schematic only (doc/notes/inner_net_probes.rst).
+- `make lo_tail`, `make settle`, `make lo_halved` and `make passives`: conversion gain against the
+  LO tail from 50 to 150 percent, the chain with three times the settling time, two_tone with the LO
+  tail halved, and the chain at ss_cold and ff_hot with the passives 10 percent off in inductance and
+  at a Q of 6.
+
+`make plots` draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot, and `make
+layout_png` draws the layout plot with the klayout module. The time each bench and each whole
+sign-off takes is in doc/timing.rst (`make timing`), the review of the plan with the test that covers
+each finding is in doc/design_review.rst, and each design failure met on the way has a note in
+doc/notes/.
 
 ## Ports
 
@@ -86,13 +114,20 @@ transmission gates, and there is no trim, calibration or sequencing, so nothing 
 
 ## Use
 
-    make          # builds the netlists and runs the chain at typical, printing its figures
-    make test     # unit tests of the measurement code and the whole sign-off
+    make          # builds the netlists, draws the core and runs the chain at typical, printing its figures
+    make layout   # draws rf_core in Magic (build/layout/rf_core.mag and rf_core.gds, not kept)
+    make test     # unit tests of the measurement code and the whole sign-off of both configurations
+    make record   # the whole sign-off of both configurations, with the row tables kept in runs/
 
-The project needs the `signoff` command on PATH, besides ngspice, xschem, Tcl with tcllib, make and the
-sky130A kit under PDK_ROOT. `make plots` also needs gnuplot. `make test` ends with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL` and
-prints signoff/pending, the list of everything not met or not built yet. Only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failing item stands on that list.
+`make test` runs `signoff run` on signoff/mixer.toml (the whole chain, with the extracted core) and on
+signoff/rf_core.toml (the drawn core: DRC in both decks, LVS, extraction and core_leak). Each run ends
+with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `make test` prints signoff/pending, the list
+of everything not met or not built yet. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failing item stands on that list.
+
+The project needs the `signoff` command on PATH, besides ngspice, xschem, Magic, Netgen, KLayout, Tcl
+with tcllib, make and the sky130A kit under PDK_ROOT. `make plots` also needs gnuplot, and `make
+layout_png` a Python with the klayout module ($PYTHON_EXE).
 
 ## Layout of the tree
 
@@ -100,10 +135,11 @@ off. `SIGNOFF OPEN` means that every failing item stands on that list.
 |---|---|
 | xschem/ | leaf cells: mixer_core, lo_buffer, if_ota, bias |
 | spice/ | levels above them: rf_core, passives (lumped T1 and source coil), if_feedback, mixer_top |
+| layout/ | rf_core.tcl, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice decks, one a bench, and their post scripts in benches/post/ |
 | measure/ | measurement library (DFT at a bin, IIP3 with slope checks, bandwidth, phase margin, isolation) |
 | tests/ | unit tests of the measurement library and the post scripts, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| scripts/ | Tcl run scripts behind the make targets, and the configurations of the design records |
+| signoff/ | sign-off configurations of the chain and of the drawn core, the locked limits and the pending list |
+| scripts/ | Tcl run scripts behind the make targets, the configurations of the design records, the layout plot |
 | runs/ | design records written by make targets |
-| doc/ | review table, timing, notes on design failures |
+| doc/ | review table, timing, notes on design failures, plots |
