@@ -66,7 +66,7 @@ lumped passives from 71.7 dB (ss_hot) to 76.4 dB against at least 20 dB. The cor
 resistance, so the extracted isolation figures are capacitance-only and on the optimistic side; the
 mismatch row is the more telling one.
 
-![rf_core, drawn from the GDS by scripts/layout_png.py](doc/plots/rf_core_layout.png)
+![rf_core, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout](doc/plots/rf_core_layout.png)
 
 The gm-boost is recorded by `make boost` (runs/boost.txt). It compares the chain at typical with the
 same chain in which T1 is uncoupled, its secondary shorted and the centre tap held at RF ground by an
@@ -74,7 +74,7 @@ ideal 200 pF. On the schematic at tt the chain gives 11.6 dB as designed and 9.0
 tap grounded, a boost of +2.6 dB. C_T is small (0.5 pF) and series-tunes the secondary loop, so the
 tail node is not an RF ground in the design itself (doc/notes/gm_boost_loss.rst).
 
-![IF response at the four corners](doc/plots/if_band.png)
+![IF response at the four corners, extracted core, from the sign-off run of make record, drawn by make plots](doc/plots/if_band.png)
 
 Other design records, on the schematic and at tt unless named, each written by its make target into
 runs/:
