@@ -36,28 +36,34 @@ signoff/pending. Worst case over the corners of each row; the corner is named af
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| Conversion gain at 20 MHz IF, typical | at least 0 dB | @S_CG_TT@ | 11.8 dB |
-| Conversion gain at 20 MHz IF | at least 6 dB | @S_CG@ | 9.6 dB, ff_hot |
-| IIP3, two-tone run on transistors, typical | at least 0 dBm | @S_IIP3_TT@ | +8.1 dBm |
-| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | @S_IIP3@ | +6.5 dBm, ss_cold |
+| Conversion gain at 20 MHz IF, typical | at least 0 dB | 11.6 dB | 11.8 dB |
+| Conversion gain at 20 MHz IF | at least 6 dB | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
+| IIP3, two-tone run on transistors, typical | at least 0 dBm | +8.0 dBm | +8.1 dBm |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
 | IIP3 from the model | at least 0 dBm | not built | not built |
-| LO-to-RF isolation | at least 20 dB | @S_ISO@ | 71.2 dB, ss_hot |
-| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | @S_ISO_MM@ | 51.8 dB, tt sample 1 |
-| IF -3 dB bandwidth | at least 40 MHz | @S_BW@ | 65.0 MHz, ss_hot |
-| OTA phase margin, differential loop | at least 55 deg | @S_PM_DM@ | 86.5 deg, ss_hot |
-| OTA phase margin, common-mode loop | at least 55 deg | @S_PM_CM@ | 84.2 deg, ss_hot |
-| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | @S_START@ | 1.000 |
-| Supply power, typical | at most 32 mW | @S_SUPPLY@ | 27.2 mW |
-| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | @S_S11@ | -11.1 dB, ss_hot |
+| LO-to-RF isolation | at least 20 dB | 121.6 dB, ss_hot | 71.2 dB, ss_hot |
+| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 53.1 dB, tt sample 7 | 51.8 dB, tt sample 1 |
+| IF -3 dB bandwidth | at least 40 MHz | 66.9 MHz, ss_hot | 65.0 MHz, ss_hot |
+| OTA phase margin, differential loop | at least 55 deg | 86.6 deg, ss_hot | 86.5 deg, ss_hot |
+| OTA phase margin, common-mode loop | at least 55 deg | 84.2 deg, ss_hot | 84.2 deg, ss_hot |
+| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 1.000 | 1.000 |
+| Supply power, typical | at most 32 mW | 27.2 mW | 27.2 mW |
+| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -10.5 dB, ff_hot | -11.1 dB, ss_hot |
 | IIP3 from the model, stretch | at least +5 dBm | not built | not built |
 | Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | not built | not built |
-| LO buffer drain average (project row) | at least 0.9 V | @S_LOD@ | 1.02 V, ss_hot |
-| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | @S_LOD11@ | 0.93 V, ss_hot |
-| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | @S_CG11@ | 8.9 dB, ff_hot |
-| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | @S_IIP3@ | +6.5 dBm, ss_cold |
-| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | @S_IIP3_LO@ | +5.8 dBm, ff_hot, LO weak |
-| Conversion gain (project margin row) | at least 8 dB | @S_CG@ | 9.6 dB, ff_hot |
-| Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | @S_CG_WEAK@ | 8.8 dB, ff_hot |
+| LO buffer drain average (project row) | at least 0.9 V | 1.02 V, ss_hot | 1.02 V, ss_hot |
+| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | 0.92 V, ss_hot | 0.93 V, ss_hot |
+| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 8.4 dB, ff_hot | 8.9 dB, ff_hot |
+| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
+| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | +5.2 dBm, ss_cold, LO strong | +5.8 dBm, ff_hot, LO weak |
+| Conversion gain (project margin row) | at least 8 dB | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
+| Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | 8.3 dB, ff_hot | 8.8 dB, ff_hot |
+
+The isolation without mismatch on the schematic is set by the symmetry of the netlist alone; the
+extracted core's 71 dB comes from its drawn coupling capacitance, and the mismatch row says more than
+either. The extracted core gives 0.2 to 0.5 dB more gain than the schematic. The estimated wire loads
+that the schematic puts on the nets inside the core, which the extraction replaces, are the likely
+cause; that was not checked net by net.
 
 The drawn core alone, `make record` (runs/signoff_table_rf_core.md, `signoff run signoff/rf_core.toml`):
 zero DRC errors in both decks, an LVS match, and LO-to-RF isolation of the extracted core with the

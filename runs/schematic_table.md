@@ -4,7 +4,7 @@
 | Main function at typical: conversion gain at 20 MHz IF | at least 0 | 11.595 | dB | tt | 11.595 | 11.595 | met on the schematic |
 | Main function at every corner: conversion gain at 20 MHz IF | at least 0 | 9.1632 | dB | ff_hot | 9.1632 | 12.624 | met on the schematic |
 | Conversion gain at 20 MHz IF, extracted core | at least 6 | 9.1632 | dB | ff_hot | 9.1632 | 12.624 | met on the schematic |
-| IIP3 from a two-tone run on extracted transistors at typical | at least 0 | 8.0128 | dBm | tt | 8.0128 | 8.0128 | met on the schematic |
+| IIP3 from a two-tone run on extracted transistors at typical | at least 0 | 8.0131 | dBm | tt | 8.0131 | 8.0131 | met on the schematic |
 | LO-to-RF isolation, extracted core | at least 20 | 121.62 | dB | ss_hot | 121.62 | 136.1 | met on the schematic |
 | LO-to-RF isolation over 20 fixed-seed mismatch samples, extracted core | at least 20 | 53.058 | dB | tt sample 7 | 53.058 | 111.15 | met on the schematic |
 | IF -3 dB bandwidth of the conversion gain | at least 40 | 66.938 | MHz | ss_hot | 66.938 | 80 | met on the schematic |
@@ -16,8 +16,8 @@
 | LO buffer drains, average of the lower side: the plan's headroom rule that keeps the CML pair out of triode | at least 0.9 | 1.0161 | V | ss_hot | 1.0161 | 1.2798 | met on the schematic |
 | LO buffer drain headroom at 1.71 V, hot, ib_sel = 11 | at least 0.9 | 0.92299 | V | ss_hot code0=1 vdd=1.71 | 0.92299 | 1.0409 | met on the schematic |
 | Conversion gain at 1.71 V, hot, ib_sel = 11 | at least 6 | 8.3856 | dB | ff_hot code0=1 vdd=1.71 | 8.3856 | 12.473 | met on the schematic |
-| IIP3 of the whole chain on transistors at every corner, IF amplifier included, while the model is not built | at least 0 | 5.5475 | dBm | ss_cold | 5.5475 | 9.1061 | met on the schematic |
-| IIP3 of the whole chain on transistors with the LO at 0 dBm, 3 dB above the specification's limit for the untabled crossings | at least 3 | 5.5475 | dBm | ss_cold | 5.5475 | 9.1061 | met on the schematic |
-| IIP3 of the whole chain on transistors with the LO 3 dB weak and 3 dB strong, 3 dB above the specification's limit | at least 3 | 5.2235 | dBm | ss_cold v_lo=0.631 | 5.2235 | 9.7567 | met on the schematic |
+| IIP3 of the whole chain on transistors at every corner, IF amplifier included, while the model is not built | at least 0 | 5.5476 | dBm | ss_cold | 5.5476 | 9.1112 | met on the schematic |
+| IIP3 of the whole chain on transistors with the LO at 0 dBm, 3 dB above the specification's limit for the untabled crossings | at least 3 | 5.5476 | dBm | ss_cold | 5.5476 | 9.1112 | met on the schematic |
+| IIP3 of the whole chain on transistors with the LO 3 dB weak and 3 dB strong, 3 dB above the specification's limit | at least 3 | 5.224 | dBm | ss_cold v_lo=0.631 | 5.224 | 9.7563 | met on the schematic |
 | Conversion gain at 20 MHz IF, 2 dB above the specification's limit for extraction and the untabled crossings | at least 8 | 9.1632 | dB | ff_hot | 9.1632 | 12.624 | met on the schematic |
 | Conversion gain at 20 MHz IF with the LO 3 dB weak | at least 6 | 8.2902 | dB | ff_hot v_lo=0.3165 | 8.2902 | 12.795 | met on the schematic |
