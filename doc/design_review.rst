@@ -83,7 +83,9 @@ netlists.
      - 40 CPU-minutes in all, about 50 ns of settling, shown by a longer comparison run. The
        extracted core runs about six times slower than the schematic, so the budget that now holds is
        CI's 30 minutes of wall time on eight cores.
-     - doc/timing.rst (``make timing``). ``make settle`` (runs/settle.txt) gives the same cg_db to
+     - doc/timing.rst (``make timing``): both sign-offs took 153.6 CPU-minutes and 24.2 minutes
+       of wall time with eight workers, two_tone at reltol 1e-5 being most of it (about 525 CPU-s a
+       run at tt). ``make settle`` (runs/settle.txt) gives the same cg_db to
        0.001 dB with 150 ns of settling.
    * - R9
      - The LO drive level and the isolation reference were ambiguous by 3 dB.
