@@ -22,8 +22,7 @@ unit:
 signoff: netlists layout
 	$(TCLSH) scripts/signoff.tcl
 
-record: netlists layout
-	$(TCLSH) scripts/signoff.tcl signoff/mixer.toml signoff/rf_core.toml
+record: signoff
 	$(TCLSH) scripts/keep_table.tcl mixer rf_core
 
 test: netlists layout

@@ -81,8 +81,8 @@ netlists.
      - The CPU budget did not close, and the settling time was far longer than needed.
      - minor
      - 40 CPU-minutes in all, about 50 ns of settling, shown by a longer comparison run. The
-       extracted core runs about six times slower than the schematic, so the budget that now holds is
-       CI's 30 minutes of wall time on eight cores.
+       extracted core and two_tone's tighter tolerance took the sign-off well past 40 CPU-minutes,
+       so the budget that now holds is CI's 30 minutes of wall time on eight cores.
      - doc/timing.rst (``make timing``): both sign-offs took 153.6 CPU-minutes and 24.2 minutes
        of wall time with eight workers, two_tone at reltol 1e-5 being most of it (about 525 CPU-s a
        run at tt). ``make settle`` (runs/settle.txt) gives the same cg_db to
@@ -120,7 +120,8 @@ netlists.
        read at if_p and if_n with the IF load, on the worse IM3 side.
      - not yet for the model: the rule stands in its pending rows. two_tone runs the whole
        mixer_top with the IF load, reports the worse side, and runs at every corner of the sign-off
-       through the project row iip3_chain_corners (+6.5 dBm at ss_cold on the extracted core, ``make record``, runs/signoff_table.md on the extracted core).
+       through the project row iip3_chain_corners: +6.5 dBm at ss_cold on the extracted core
+       (``make record``, runs/signoff_table.md).
    * - S2
      - With the plan's 0.6 V drop in R_L, the LO buffer drains fall to 0.75 V at ff_hot with 1.71 V
        and to 0.61 V with ib_sel = 11, where no row looks.
@@ -137,7 +138,8 @@ netlists.
      - serious
      - two_tone uses -30 and -25 dBm a tone, a peak of 0.6 mA. The model fit is to use the same
        levels.
-     - two_tone prints both slopes at every corner and LO point of the sign-off, on the extracted core (``make record``) IM3 slopes from 2.74 to 3.04 and fundamental slopes from
+     - two_tone prints both slopes at every corner and LO point of the sign-off. On the extracted
+       core (``make record``) the IM3 slopes run from 2.74 to 3.04 and the fundamental slopes from
        0.997 to 0.999 at all twelve points, after the fix of doc/notes/two_tone_floor.rst. The model's
        level rule stands in its pending rows.
 
@@ -166,11 +168,12 @@ that the locked table does not name. Attempts and their figures are kept in runs
        pair's density, R_F 1.73 kohm (doc/notes/pair_weak_inversion.rst). Three recorded attempts
        before the design met the targets.
      - Project rows iip3_margin and iip3_margin_lo_range (+3 dBm with the LO at 0 dBm and 3 dB
-       either side) and iip3_chain_corners in the sign-off: +6.5 dBm at ss_cold with the LO at 0 dBm and +5.8 dBm at ff_hot with the LO 3 dB weak, on
-       the extracted core (``make record``, runs/signoff_table.md). ``make crossings``
-       gives at least +4.2 dBm at the seven crossings (+4.15 dBm at ff, -40 C and high
-       resistance with the LO strong). ``make oppoint`` gives a pair overdrive of 148 mV at tt and
-       25 mV at its least, ff, -40 C and high resistance, where the pair is in moderate inversion.
+       either side) and iip3_chain_corners in the sign-off: +6.5 dBm at ss_cold with the LO at
+       0 dBm and +5.8 dBm at ff_hot with the LO 3 dB weak, on the extracted core (``make record``,
+       runs/signoff_table.md). ``make crossings`` gives at least +4.2 dBm at the seven crossings
+       (+4.15 dBm at ff, -40 C and high resistance with the LO strong). ``make oppoint`` gives a
+       pair overdrive of 148 mV at tt and 25 mV at its least, ff, -40 C and high resistance, where
+       the pair is in moderate inversion.
    * - C2
      - The beta multiplier's current spanned three times between crossings. At the highest-current
        crossing the LO tail sink was in triode, and the gain with the LO 3 dB weak fell to 6.3 dB.
@@ -261,6 +264,6 @@ Review of the plan for the drawn core and the model
        parts are not built yet.
      - lvs of signoff/rf_core.toml matches uniquely (39 devices and 20 nets in netgen's
        compare, 14 ports) and drc passes both decks.
-       core_lo_rf_isolation at every corner: 71.7 dB (ss_hot) to 76.4 dB on the extracted core (``make record``,
-       runs/signoff_table_rf_core.md). doc/timing.rst gives the CPU and wall time
+       core_lo_rf_isolation at every corner: 71.7 dB (ss_hot) to 76.4 dB on the extracted core
+       (``make record``, runs/signoff_table_rf_core.md). doc/timing.rst gives the CPU and wall time
        of both configurations.

@@ -30,9 +30,9 @@ loads), from `make schematic_table` (runs/schematic_table.md, `signoff sim --sch
 bench of signoff/mixer.toml at every corner and sample of its rows); and the sign-off run, `make record`
 (runs/signoff_table.md, `signoff run signoff/mixer.toml`), in which rf_core (mixer_core with the LO
 buffer) is drawn in Magic and extracted with capacitance only, beside the schematic IF amplifier and
-bias. The sign-off marks its rows "met on the schematic" because the IF amplifier and bias are not
-drawn. The real-number model is not built, so no figure is from a model and its rows stand open in
-signoff/pending. Worst case over the corners of each row; the corner is named after the figure.
+bias. The sign-off's status column reads "met on the schematic"; its log notes that bias and if_ota
+are simulated from their SPICE netlists with no layout extracted. The real-number model is not
+built, so no figure is from a model and its rows stand open in signoff/pending. Worst case over the corners of each row; the corner is named after the figure.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
