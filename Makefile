@@ -50,6 +50,21 @@ margin: netlists
 oppoint: netlists
 	$(TCLSH) scripts/oppoint.tcl
 
+.PHONY: lo_power compression
+lo_power compression: netlists layout
+	$(TCLSH) scripts/$@.tcl
+
+.PHONY: model_sweep
+model_sweep:
+	$(TCLSH) scripts/model_sweep.tcl
+
+.PHONY: supply_split datasheet
+supply_split: netlists
+	$(TCLSH) scripts/supply_split.tcl
+
+datasheet:
+	$(TCLSH) scripts/datasheet.tcl
+
 plots:
 	$(TCLSH) scripts/plots.tcl
 

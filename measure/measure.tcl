@@ -391,6 +391,79 @@ proc measure::iip3_checked {pin_low fund_low im3_low pin_high fund_high im3_high
     return $result
 }
 
+# third-order term from two-tone bins
+
+# For y = gain (x + c3 x^3) driven by two tones of amplitude x, the IM3 bin at 2 f_a - f_b is
+# (3/4) c3 gain x^3 in the phase of fund_a^2 conj(fund_b), so that ratio is (3/4) c3 / gain^2
+# and carries the sign of c3 whatever the sign or delay of the linear path. A ratio within 30 deg
+# of quadrature, as a feedback amplifier's memory gives, leaves the sign undecided (sign 0).
+proc measure::cubic {amplitude fund_a fund_b im3} {
+    variable pi
+    set amplitude [Positive $amplitude amplitude]
+    lassign [Complex $fund_a fund_a] ar ai
+    lassign [Complex $fund_b fund_b] br bi
+    lassign [Complex $im3 im3] mr mi
+
+    set sr [expr {$ar * $ar - $ai * $ai}]
+    set si [expr {2.0 * $ar * $ai}]
+    set dr [expr {$sr * $br + $si * $bi}]
+    set di [expr {$si * $br - $sr * $bi}]
+    set norm [expr {$dr * $dr + $di * $di}]
+    if {$norm == 0} {
+        Fail "a fundamental bin is zero"
+    }
+    set rr [expr {($mr * $dr + $mi * $di) / $norm}]
+    set ri [expr {($mi * $dr - $mr * $di) / $norm}]
+    if {$rr == 0 && $ri == 0} {
+        Fail "the IM3 bin is zero"
+    }
+
+    set phase [expr {atan2($ri, $rr) * 180.0 / $pi}]
+    if {abs($phase) < 60.0} {
+        set sign 1
+    } elseif {abs($phase) > 120.0} {
+        set sign -1
+    } else {
+        set sign 0
+    }
+    set gain [expr {hypot($ar, $ai) / $amplitude}]
+    set size [Finite [expr {4.0 / 3.0 * hypot($rr, $ri) * $gain * $gain}] c3]
+    return [dict create gain $gain c3_size $size sign $sign phase_deg $phase]
+}
+
+# the value of largest magnitude, sign kept
+proc measure::largest_magnitude {values} {
+    set best ""
+    foreach value [Reals $values values] {
+        if {$best eq "" || abs($value) > abs($best)} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# one-pole fit of a transimpedance sweep: magnitude at the first frequency and its -3 dB point
+proc measure::pole {freqs re im} {
+    set freqs [Reals $freqs freqs]
+    set re [Reals $re re]
+    set im [Reals $im im]
+    if {[llength $freqs] != [llength $re] || [llength $freqs] != [llength $im]} {
+        Fail "[llength $freqs] frequencies against [llength $re] real and [llength $im] imaginary parts"
+    }
+    set gains {}
+    foreach x $re y $im {
+        if {$x == 0 && $y == 0} {
+            Fail "zero transimpedance in the sweep"
+        }
+        lappend gains [expr {20.0 * log10(hypot($x, $y))}]
+    }
+    set band [bandwidth $freqs $gains]
+    if {[dict get $band bound] ne "interpolated"} {
+        Fail "no -3 dB point below [lindex $freqs end] Hz"
+    }
+    return [dict create z_t [expr {10 ** ([lindex $gains 0] / 20.0)}] f_p [dict get $band bw_mhz]]
+}
+
 proc measure::lowest {values} {
     return [tcl::mathfunc::min {*}[Reals $values values]]
 }

@@ -1,6 +1,7 @@
 # usage: tclsh scripts/signoff.tcl [CONFIG...]
 # Runs the whole sign-off of each configuration (by default signoff/mixer.toml and signoff/rf_core.toml),
-# keeps each log as build/signoff_NAME.log, prints the open items, and exits 0 only when every
+# keeps each log as build/signoff_NAME.log and its CPU and wall time as build/signoff_NAME.time,
+# prints the open items, and exits 0 only when every
 # configuration ends in SIGNOFF PASS or OPEN.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,10 +10,18 @@ set configs [expr {[llength $argv] ? $argv : {signoff/mixer.toml signoff/rf_core
 
 proc run_config {config} {
     set name [file rootname [file tail $config]]
+    file delete build/signoff_$name.time
     set log [open build/signoff_$name.log w]
     set verdict ""
-    set pipe [open [list | signoff run $config 2>@1] r]
+    set timed "TIMEFORMAT='signoff-time cpu %U %S wall %R'; time signoff run $config"
+    set pipe [open [list | bash -c $timed 2>@1] r]
     while {[gets $pipe line] >= 0} {
+        if {[regexp {^signoff-time cpu ([0-9.]+) ([0-9.]+) wall ([0-9.]+)$} $line -> user system wall]} {
+            set stream [open build/signoff_$name.time w]
+            puts $stream [format "cpu_minutes %.1f\nwall_minutes %.1f" [expr {($user + $system) / 60.0}] [expr {$wall / 60.0}]]
+            close $stream
+            continue
+        }
         puts $line
         puts $log $line
         if {[regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $line -> word]} {

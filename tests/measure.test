@@ -627,4 +627,99 @@ test window-garbled {a non-numeric sample fails} -body {
     measure::window_min {0 1 2} {1 1.5O 1} 0 2
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# two-tone bins of y = gain (x + c3 x^3) through a path of phase delay, as {fund_a fund_b im3}
+proc cubic_bins {gain c3 x phase_a phase_b} {
+    set a [expr {$gain * $x}]
+    set m [expr {0.75 * $c3 * $gain * $x ** 3}]
+    set phase_m [expr {2 * $phase_a - $phase_b}]
+    list [list [expr {$a * cos($phase_a)}] [expr {$a * sin($phase_a)}]] \
+        [list [expr {$a * cos($phase_b)}] [expr {$a * sin($phase_b)}]] \
+        [list [expr {$m * cos($phase_m)}] [expr {$m * sin($phase_m)}]]
+}
+
+proc signed {result} {
+    expr {[dict get $result sign] * [dict get $result c3_size]}
+}
+
+test cubic-1.1 {known gain and compressive cubic through a delay} -match within -body {
+    set result [measure::cubic 0.01 {*}[cubic_bins 0.02 -0.5 0.01 0.7 -2.1]]
+    list [dict get $result gain] [signed $result]
+} -result {{0.02 -0.5} 1e-9}
+
+test cubic-1.2 {expansive cubic keeps its sign} -match within -body {
+    signed [measure::cubic 0.01 {*}[cubic_bins 0.02 0.5 0.01 -1.3 2.9]]
+} -result {0.5 1e-9}
+
+test cubic-1.3 {an inverting path does not flip the sign of c3} -match within -body {
+    signed [measure::cubic 0.01 {*}[cubic_bins -0.02 -0.5 0.01 0.2 0.4]]
+} -result {-0.5 1e-9}
+
+test cubic-1.4 {twice the amplitude for the same bins halves the gain} -match within -body {
+    set bins [cubic_bins 0.02 -0.5 0.01 0.3 0.1]
+    set result [measure::cubic 0.02 {*}$bins]
+    list [dict get $result gain] [expr {[signed $result] / -0.5}]
+} -result {{0.01 0.25} 1e-9}
+
+test cubic-1.5 {IM3 in quadrature keeps its size and leaves the sign undecided} -body {
+    lassign [cubic_bins 0.02 -0.5 0.01 0.0 0.0] fund_a fund_b im3
+    set result [measure::cubic 0.01 $fund_a $fund_b [list 0.0 [lindex $im3 0]]]
+    list [dict get $result sign] [format %.6f [dict get $result c3_size]] [format %.1f [dict get $result phase_deg]]
+} -result {0 0.500000 -90.0}
+
+test cubic-1.6 {a zero fundamental fails} -body {
+    measure::cubic 0.01 {0 0} {1e-4 0} {1e-9 0}
+} -returnCodes error -match glob -result {*fundamental bin is zero}
+
+test cubic-1.7 {a garbled bin fails} -body {
+    measure::cubic 0.01 {1e-4 0} {1e-4} {1e-9 0}
+} -returnCodes error -match glob -result {*not a complex pair*}
+
+test largest-1.1 {largest magnitude in either order, sign kept} -body {
+    list [measure::largest_magnitude {-0.3 0.2}] [measure::largest_magnitude {0.2 -0.3}] \
+        [measure::largest_magnitude {0.4 -0.3}] [measure::largest_magnitude {-0.3 0.4}]
+} -result {-0.3 -0.3 0.4 0.4}
+
+test largest-1.2 {a missing value fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*not a non-empty list*}
+
+# one pole z0 / (1 + j f / fp) on a log grid, 20 points a decade from 1 MHz to 1 GHz, as {freqs re im}
+proc one_pole {z0 fp} {
+    set freqs {}
+    set re {}
+    set im {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {1e6 * 10 ** ($k / 20.0)}]
+        set x [expr {$f / $fp}]
+        lappend freqs $f
+        lappend re [expr {$z0 / (1 + $x * $x)}]
+        lappend im [expr {-$z0 * $x / (1 + $x * $x)}]
+    }
+    list $freqs $re $im
+}
+
+test pole-1.1 {known 60 MHz pole under 1.7 kohm} -match within -body {
+    set result [measure::pole {*}[one_pole 1700 60e6]]
+    list [expr {[dict get $result z_t] / 1700}] [expr {[dict get $result f_p] / 60e6}]
+} -result {{1 1} 0.01}
+
+test pole-1.2 {known 250 MHz pole under 850 ohm} -match within -body {
+    set result [measure::pole {*}[one_pole 850 250e6]]
+    list [expr {[dict get $result z_t] / 850}] [expr {[dict get $result f_p] / 250e6}]
+} -result {{1 1} 0.01}
+
+test pole-1.3 {no -3 dB point inside the sweep fails} -body {
+    measure::pole {*}[one_pole 1700 5e9]
+} -returnCodes error -match glob -result {*no -3 dB point*}
+
+test pole-1.4 {a short column fails} -body {
+    lassign [one_pole 1700 60e6] freqs re im
+    measure::pole $freqs [lrange $re 1 end] $im
+} -returnCodes error -match glob -result {*frequencies against*}
+
+test pole-1.5 {a garbled value fails} -body {
+    lassign [one_pole 1700 60e6] freqs re im
+    measure::pole $freqs [lreplace $re 3 3 1.2.3] $im
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests
