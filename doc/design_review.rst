@@ -51,8 +51,10 @@ netlists.
      - serious
      - The model's fault moves the third-order term through a slip in the bias cell's core-tail
        mirror leg (see D4). Each planted fault is shown to flip its row before it is committed.
-     - not yet: the model and its fault are not built (signoff/pending: model,
-       fault_core_tail_slip). The bias start-up fault is a [[fault]] of the sign-off.
+     - not met: four finger counts of the core-tail leg were tried at ss_cold, and none kept both
+       slope checks of the model's fit in band, so the fault is not planted and stays in
+       signoff/pending (fault_core_tail_slip, see D4). The bias start-up fault is a [[fault]] of
+       the sign-off.
    * - R5
      - bias_startup could pass with both runs off, a reference from the zero state against a ramp
        stuck in it.
@@ -223,12 +225,21 @@ Review of the plan for the drawn core and the model
      - serious
      - One conversion transconductance g_c at the drain pins, read through R_in as a bench element,
        and Z_T with R_D and C_D as its source.
-     - not built yet: the model is pending (signoff/pending: model).
+     - The model bench (benches/model.tcl) reads g_c as the odd-order drain-pin current through
+       R_in at 20 MHz against the incident wave, and Z_T as v_if over the same pin current with R_D
+       and C_D of mixer_core as the source. At tt the model's gain is 11.99 dB against 11.84 dB on
+       transistors, so model_gain_error_db is 0.15 dB (sign-off run, runs/signoff_table.md). The fits
+       have known-answer tests (tests/measure.test: cubic, pole) and the model's arithmetic has its
+       own (tests/model.test).
    * - D2
      - A model driven by the port voltage reads IIP3 up to 2.2 dB high where S11 is near -10 dB.
      - serious
      - The model's input is the incident wave v_s/2, and g_c and a3 are fitted against it.
-     - not built yet: the model is pending.
+     - The model's input in model/mixer_model.sv is v = v_s/2, and benches/model.tcl fits g_c and a3
+       against the amplitude of v, sqrt(2 x 50 ohm x P). The iip3 row stands beside
+       iip3_chain_corners in the sign-off: +7.8 dBm against +8.1 dBm on transistors at tt and +6.5
+       dBm against +7.2 dBm at ss_hot. At ss_cold and ff_hot the fit misses its slope check and the
+       row is open (signoff/pending: mixer:spec:iip3, doc/notes/model_core_floor.rst).
    * - D3
      - Device probes inside rf_core are void once the core is extracted, and chain read the pair's
        drain currents, so cg_db and supply_mw would be lost at every corner.
@@ -244,7 +255,11 @@ Review of the plan for the drawn core and the model
        cannot move the model's IIP3 below 0 dBm without clipping.
      - serious
      - The model's fault is a slip in the bias cell's core-tail mirror leg.
-     - not built yet (signoff/pending: fault_core_tail_slip).
+     - not met. Slips of MCORE0 from 28 fingers to 8, 18, 48 and 82 were run through the model
+       bench at ss_cold. Each left the core's IM3 slope outside 3 +/- 0.3 (1.89, 3.43, 2.29 and 1.29
+       on the side that sets a3), so the bench prints no IIP3 and the slip would be caught only as a
+       crash. The fault is not planted and the item stays in signoff/pending
+       (fault_core_tail_slip). The design was not changed to make it catchable.
    * - D5
      - The C_lo layout fault patches layout/rf_core.tcl, but the GDS is built, so without a build
        step LVS would judge the old layout.
@@ -260,10 +275,13 @@ Review of the plan for the drawn core and the model
      - M1/M2 are an ABBA row of separate diffusion islands with end dummies and a guard ring, and
        M3/M4 share their source. core_leak feeds i_core and i_lo as currents. Every capacitor of
        the core is drawn as units of at most 30 um, and the schematic gives the same units with MF,
-       which xschem writes as m. Extracted isolation is marked as capacitance-only. The model's
-       parts are not built yet.
+       which xschem writes as m. Extracted isolation is marked as capacitance-only. LO range and
+       compression come from transistor records (make lo_power, make compression), and the model
+       serves the fine-grid record of output and IM3 against input power (make model_sweep).
      - lvs of signoff/rf_core.toml matches uniquely (39 devices and 20 nets in netgen's
        compare, 14 ports) and drc passes both decks.
        core_lo_rf_isolation at every corner: 71.7 dB (ss_hot) to 76.4 dB on the extracted core
-       (``make record``, runs/signoff_table_rf_core.md). doc/timing.rst gives the CPU and wall time
-       of both configurations.
+       (``make record``, runs/signoff_table_rf_core.md). The CPU and wall time of both
+       configurations with the model bench are kept by the sign-off run (runs/signoff_time.txt);
+       doc/timing.rst holds the per-bench figures of the last ``make timing``, before the model
+       bench was added.

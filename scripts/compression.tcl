@@ -233,8 +233,14 @@ foreach corner $corners {
         set gain [dict get $figures cg_db]
         set emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($power / 10.0))}]
         set output [expr {1e3 * $emf * 10 ** ($gain / 20.0) / 2}]
-        set change [expr {$small eq "" ? "none" : [format %+.3f [expr {$gain - $small}]]}]
-        set supply [expr {[dict exists $figures supply_mw] ? [dict get $figures supply_mw] : "none"}]
+        set change none
+        if {$small ne ""} {
+            set change [format %+.3f [expr {$gain - $small}]]
+        }
+        set supply none
+        if {[dict exists $figures supply_mw]} {
+            set supply [dict get $figures supply_mw]
+        }
         lappend lines [format "%-8s %-8s %-10s %-9.4g %s" [signed $power] $gain $change $output $supply]
     }
     foreach message $failed {

@@ -433,7 +433,7 @@ proc datasheet::number {value unit} {
         V { set text [format %.3f $value] }
         default { set text [format %.5f $value] }
     }
-    if {$unit in {dBm} && $value > 0} {
+    if {$unit eq "dBm" && $value > 0} {
         set text +$text
     }
     return [string trim "$text $unit"]
@@ -571,7 +571,8 @@ proc datasheet::join_row {config row schematic extracted} {
             set model [dict get $cells model]
             set transistor [dict get $cells extracted]
             if {[dict exists $model value] && [dict exists $transistor value]} {
-                set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+                # a difference of two levels in dBm is in dB
+                set unit [expr {[dict exists $row unit] ? [string map {dBm dB} [dict get $row unit]] : ""}]
                 set difference [expr {[dict get $model value] - [dict get $transistor value]}]
                 dict set cells difference [dict create text [string trim "[format %+.2f $difference] $unit"] value $difference]
             } else {
@@ -770,9 +771,12 @@ proc datasheet::pin_part {mag spice} {
                 }
             }
         } elseif {[regexp {^rlabel (\w+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (\S+)$} $line -> label_layer x1 y1 x2 y2 net]} {
-            dict set labels $net [list $label_layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            set label [list $net $label_layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
             lappend xs $x1 $x2
             lappend ys $y1 $y2
+        } elseif {[regexp {^port \d+ } $line] && [info exists label]} {
+            dict set labels [lindex $label 0] [lrange $label 1 end]
+            unset label
         }
     }
     if {![llength $xs]} {
@@ -846,11 +850,11 @@ if {[catch {
     datasheet::known_rows $config $schematic runs/schematic_values.csv
     datasheet::known_rows $config $extracted $extracted_path
 
-    set intro "Every row of signoff/mixer.toml, the specification's rows first, with one line a corner and point. The schematic column is from runs/schematic_values.csv ([dict get $schematic title])."
+    set intro "Every row of signoff/mixer.toml, the specification's rows first, with one line a corner and point. The schematic column is from runs/schematic_values.csv, kept from the last make schematic_table run (signoff sim --schematic of every bench)."
     if {$extracted_path eq "runs/signoff_values.csv"} {
-        append intro " The extracted and model columns are from $extracted_path ([dict get $extracted title])."
+        append intro " The extracted and model columns are from $extracted_path, kept by make record from the sign-off run of signoff/mixer.toml, in which rf_core is extracted and if_ota and bias are schematic."
     } else {
-        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, read from $extracted_path because runs/signoff_values.csv was not kept yet."
+        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core is extracted and if_ota and bias are schematic, read from $extracted_path because runs/signoff_values.csv was not kept yet."
     }
     append intro " Where a run has no line for a corner the cell reads \"not run\", and where its line has no figure it reads \"no value\". Rows that the model does not cover have no model column."
 

@@ -249,7 +249,7 @@ if {![llength $holding]} {
     }
 }
 if {[llength $shortfalls]} {
-    lappend lines "They do not hold at [join $shortfalls {; }]."
+    lappend lines "They are not met, or not measured, at [join $shortfalls {; }]."
 }
 lappend lines "" "The runs took [format %.0f $minutes] minutes with signoff sim -j 3."
 

@@ -101,14 +101,20 @@ foreach line [split [slurp $record] \n] {
             fund_upper $fund_upper im3_upper $im3_upper]
     }
 }
+# a corner where the model bench gave no parameters is left out and named on the plot
 set worst ""
+set missing {}
 foreach corner $corners {
     if {![dict exists $sweep $corner iip3] || ![string is double -strict [dict get $sweep $corner iip3]]} {
-        fail "$record has no model iip3_dbm at $corner"
+        lappend missing $corner
+        continue
     }
     if {$worst eq "" || [dict get $sweep $corner iip3] < [dict get $sweep $worst iip3]} {
         set worst $corner
     }
+}
+if {$worst eq "" || "tt" in $missing} {
+    fail "$record has no model iip3_dbm at tt"
 }
 
 # each corner on the side of its lower extrapolated IIP3
@@ -159,6 +165,7 @@ foreach corner $shown color [lrange $colors 0 [llength $shown]-1] {
 gnuplot "set terminal pngcairo size 640,400 font ',10'
 set termoption noenhanced
 set output 'doc/plots/model_sweep.png'
+[expr {[llength $missing] ? "set title 'no model parameters at [join $missing {, }]'" : ""}]
 set xlabel 'input power per tone (dBm)'
 set ylabel 'IF output (dBV)'
 set grid

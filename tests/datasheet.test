@@ -154,7 +154,7 @@ test datasheet-3.2 {missing values: no line is not run, an empty value is no val
 
 test datasheet-3.3 {a row in the extracted values and not in the schematic values} -body {
     texts iip3_corners missing.csv known.csv
-} -result {{tt {+5.50 dBm} {not run} {+8.00 dBm} {-2.50 dBm}} {ss_cold {+3.25 dBm} {not run} {+6.50 dBm} {-3.25 dBm}} {ff_hot {+7.00 dBm} {not run} {+9.00 dBm} {-2.00 dBm}}}
+} -result {{tt {+5.50 dBm} {not run} {+8.00 dBm} {-2.50 dB}} {ss_cold {+3.25 dBm} {not run} {+6.50 dBm} {-3.25 dB}} {ff_hot {+7.00 dBm} {not run} {+9.00 dBm} {-2.00 dB}}}
 
 test datasheet-3.4 {a row in the schematic values and not in the extracted values} -body {
     texts iip3_lo_range missing.csv partial.csv
@@ -162,7 +162,7 @@ test datasheet-3.4 {a row in the schematic values and not in the extracted value
 
 test datasheet-3.5 {a model row holds the two-tone figure of the same corner in the transistor columns} -body {
     lindex [texts iip3 missing.csv known.csv] 1
-} -result {ss_cold {+3.25 dBm} {not run} {+6.50 dBm} {-3.25 dBm}}
+} -result {ss_cold {+3.25 dBm} {not run} {+6.50 dBm} {-3.25 dB}}
 
 test datasheet-3.6 {the worst mismatch sample is named} -body {
     texts isolation_mismatch known.csv known.csv

@@ -1,0 +1,292 @@
+aalder-mix datasheet
+====================
+
+The design
+----------
+
+aalder-mix is a 2.4 GHz down-conversion mixer for the receive path of a low-IF radio on SKY130. It is a
+transformer-coupled, gm-boosted, source-pumped NMOS transconductance mixer in single-balanced form,
+followed by a differential IF amplifier. The IP contains four blocks: the mixer core, a CML LO buffer
+with resistor loads, a fully differential two-stage Miller OTA with continuous-time common-mode
+feedback, and a beta-multiplier bias with its start-up circuit. The mixer core and the LO buffer are
+drawn together as one cell, rf_core. T1 and the source coil are lumped models with a coupling of 0.8
+and a Q of 8, and stay outside the drawn core.
+
+::
+
+      rf_in --+-- C_in ----------> gates of M1/M2 (v_g from the bias through R_G)
+              +-- C_m -----------> vss
+              +-- T1 primary ----> vss
+                     :  1:2, antiphase, k = 0.8
+      tail ------ T1 secondary -- ct --+-- Lc1 -- s_p --> source of M1
+        |                              +-- Lc2 -- s_n --> source of M2
+        +-- C_T --> vss (0.5 pF, series-tunes the secondary loop)
+        +-- tail sink --> vss
+
+      lo_p, lo_n --> lo_buffer (CML, R_L) -- C_lo --> s_p, s_n
+      drains d_p, d_n (R_D, C_D) --> if_feedback (R_in, R_F, C_F) and if_ota (CMFB) --> if_p, if_n
+      bias (beta multiplier, start-up, ib_sel1, ib_sel0) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
+
+RF drives the common gates of the pair M1/M2, and the differential LO drives the two sources through
+C_lo. T1 feeds the inverted RF into the centre tap of the source coil, so the gate-source swing and the
+effective transconductance of the pair are boosted. The LO buffer's tail is about three times the
+core's (9.1 mA against 3.0 mA at tt in runs/oppoint.txt, make oppoint), because its output current,
+not its voltage swing, must steer the tail current between M1 and M2. The LO cancels at the RF port by the symmetry of the pair, C_lo and R_L. The differential
+drain current is filtered by R_D and C_D and converted to the IF voltage by the OTA with its feedback
+network. The gate bias v_g comes from a replica at the pair's current density, so the tail tracks the
+threshold voltage.
+
+The IP has no logic and nothing is clocked. There is no trim or calibration, so every figure is
+untrimmed.
+
+Ports of mixer_top
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - rf_in
+     - input
+     - single-ended RF, 2.40 to 2.48 GHz, 50 ohm source, DC grounded through the T1 primary
+   * - lo_p, lo_n
+     - input
+     - differential LO, AC coupled on chip
+   * - if_p, if_n
+     - output
+     - differential IF, common mode near vdd/2, for 10 kohm in parallel with 2 pF between if_p and if_n
+   * - ib_sel1, ib_sel0
+     - static input
+     - bias code, tied to vdd or vss (see "Bias codes")
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF band
+     - 2.40 to 2.48 GHz, from a 50 ohm source
+   * - LO drive
+     - 0 dBm available in total from two antiphase 50 ohm sources, each of 0.447 V EMF amplitude
+       (v_lo), at 2.400 GHz for the rows
+   * - IF load
+     - 10 kohm in parallel with 2 pF, differential
+   * - Bias code
+     - ib_sel = 10 for every row, except the rows at 1.71 V with ib_sel = 11
+
+An LO power of P dBm sets v_lo = 0.447 V times 10^(P/20). The rows at "LO 3 dB weak" and "LO 3 dB
+strong" run at v_lo = 0.3165 V and 0.631 V. The LO power range below is the span over which the
+specification's conversion gain and IIP3 limits hold at every corner in the LO power sweep on the
+extracted core.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part lo_range
+   :end-before: .. part compression
+
+The rows are judged at four corners, which signoff/mixer.limits.toml locks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 85 C
+     - low
+
+Bias codes
+----------
+
+ib_sel1 and ib_sel0 are static pins that switch mirror legs of the bias cell through transmission
+gates. The core tail, the LO tail and the v_g replica are scaled together, so the ratio of the LO tail
+to the core tail is kept at every code. The OTA's current and the beta multiplier's reference are
+not switched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ib_sel1, ib_sel0
+     - Core and LO tails, percent of nominal
+   * - 00
+     - 70
+   * - 01
+     - 85
+   * - 10
+     - 100 (default, every row)
+   * - 11
+     - 115
+
+The percentages are the widths of the switched mirror legs in xschem/bias.sch. Only the rows
+``lo_drain_headroom_code11`` and ``conversion_gain_code11`` run at a code other than 10.
+
+Supply current per block
+------------------------
+
+Each block is fed from its own supply in the testbench benches/supply_split.sp, which places the
+blocks of mixer_top with their wire loads and drives them as the chain bench does (LO at 0 dBm, an RF
+tone of -30 dBm at 2.42 GHz). The currents are averages from 50 to 100 ns on the schematic. The mixer
+core and the LO buffer share the one vdd pin of rf_core. The LO buffer's figure is the average drain
+current of its tail sink, which carries all that the LO buffer draws, and the mixer core's is the rest
+of the rf_core current. The mixer core's figure includes the current that the drains pass through R_in
+and R_F into the OTA outputs. The reference currents of the core, LO and OTA mirrors are counted in the
+bias cell's figure. The total is checked against supply_mw of the chain in runs/oppoint.txt (make
+oppoint) at each corner.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part supply
+   :end-before: .. part pins
+
+Rows
+----
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part rows
+   :end-before: .. part end
+
+The model
+---------
+
+model/mixer_model.sv is a real-number SystemVerilog model, simulated in Icarus. Its input v is the
+incident wave v_s/2 of the 50 ohm source, so that gain and IIP3 are referred to available power as
+the rows are. s is a steering waveform at f_LO whose fundamental amplitude is 2.
+
+::
+
+    i_c(t)   = g_c * s(t) * (v(t) + a3 * v(t)^3)
+    v_x      = Z_T(f) * i_c,  Z_T(f) = z_t / (1 + j f / f_p)
+    v_if     = v_x + b3 * v_x^3
+    v_rf_lo  = v_lo * 10^(-isolation_db / 20)
+
+With the front end alone, ``CG = 20 log10(g_c z_t)`` and ``IIP3 = A^2 / (2 x 50 ohm)``, where
+``A = 2 sqrt(1 / (3 |a3|))`` is the amplitude of v at the intercept. The pole is applied as the
+step-invariant map of Z_T(f) at the simulation's sample rate of 64 samples a LO period.
+
+Every parameter comes from block testbenches at the same corner as the row, never from the chain's
+own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - g_c, a3
+     - transconductance of the core to the drain pins and its third-order term
+     - benches/model_core.sp: rf_core with the passives and the real bias cell, drain pins loaded by
+       R_in into a bench source at the OTA's input common mode. Two-tone at 2.42 and 2.43 GHz, -30 and
+       -25 dBm a tone, each run with the RF sign flipped, read as the differential current through R_in
+       against v_s/2.
+   * - z_t, f_p
+     - transimpedance of the IF amplifier from the drain pins and its pole
+     - benches/model_if.sp: if_ota with if_feedback and the IF load, driven at the drain pins by a
+       differential current through R_D in parallel with C_D as in the core, small-signal sweep
+   * - b3
+     - third-order term of the IF amplifier
+     - benches/model_if.sp, two tones at 20 and 30 MHz in the same setup
+   * - isolation_db
+     - LO leak back to the RF port
+     - benches/model_core.sp, the f_LO power delivered into the 50 ohm at rf_in
+
+The model bench is the command bench ``model`` of signoff/mixer.toml (benches/model.tcl). It runs
+the two block decks on the netlists of the sign-off, so it sees the extracted core, fits the
+parameters, and then drives the model with a 20 MHz conversion tone and with the specification's two
+tones. It prints model.cg_db and model.iip3_dbm, measured on the model's own output by the project's
+measurement library, together with the fitted parameters. A failed fit or simulation ends the bench
+with an error, so the row has no figure.
+
+The model's gain is held within 1 dB of the extracted transistors at tt by the goal
+model_gain_error_db. The difference columns of the rows ``function_typical`` and
+``iip3_chain_corners`` give the model minus the extracted transistors for gain at tt and for IIP3 at
+every corner.
+
+The model has no LO-power input, and a pure cubic fixes the 1 dB compression point at IIP3 - 9.6 dB.
+The LO power range above and the compression below therefore come from transistor runs on the
+extracted core, runs/lo_power.txt (make lo_power) and runs/compression.txt (make compression). The
+model serves the long records that need its speed, such as output and IM3 against input power over a
+fine grid at every corner (runs/model_sweep.txt, make model_sweep).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part compression
+   :end-before: .. part supply
+
+The drawn core
+--------------
+
+rf_core (mixer_core and lo_buffer) is drawn in Magic by layout/rf_core.tcl (make layout) from the
+kit's device generators. M1/M2 form a common-centroid row of separate diffusion islands, R_D and R_L
+are interdigitated with end dummies, and every large capacitor is an array of equal MIM units. The two
+C_lo, the LO routes and the drain routes are mirror images about the core's axis. Every port is
+labelled on metal in the top cell. T1, the source coil and the IF amplifier are outside the cell.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part pins
+   :end-before: .. part rows
+
+Isolation
+---------
+
+The extraction of rf_core is capacitance only. It has no substrate path and no wire resistance, so
+the extracted LO-to-RF isolation is on the optimistic side. On the schematic the isolation without
+mismatch is set by the symmetry of the netlist alone. The row ``lo_rf_isolation_mismatch``, over 20
+fixed-seed mismatch samples, is therefore the telling one. The drawn core alone with the lumped
+passives is judged in the sign-off run of signoff/rf_core.toml (make record,
+runs/signoff_table_rf_core.md).
+
+No noise figure is given.
+
+Plots
+-----
+
+.. figure:: plots/if_band.png
+
+   IF response at the four corners on the extracted core, from the sign-off run of make record, drawn
+   by make plots.
+
+.. figure:: plots/lo_power.png
+
+   Conversion gain and IIP3 against LO power at every corner on the extracted core, from
+   runs/lo_power.txt (make lo_power), drawn by make plots.
+
+.. figure:: plots/model_sweep.png
+
+   Output fundamental and IM3 against input power from the model, with the transistor two-tone points
+   beside it, from runs/model_sweep.txt (make model_sweep), drawn by make plots.
+
+.. figure:: plots/rf_core_layout.png
+
+   rf_core, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout.

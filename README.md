@@ -94,6 +94,15 @@ runs/:
 - `make oppoint` (runs/oppoint.txt): the budget terms, the pair's overdrive and every tail sink's
   margin above V_dsat at every corner, crossing and code-11 point. These are device probes inside
   rf_core, so they run on the schematic only (doc/notes/inner_net_probes.rst).
+- `make lo_power` (runs/lo_power.txt) and `make compression` (runs/compression.txt): conversion gain
+  and IIP3 against LO power from -6 to +6 dBm, and conversion gain against RF power with the 1 dB
+  compression point, at every corner on the extracted core. The model has no LO-power input and
+  fixes compression by its form, so these come from transistor runs.
+- `make model_sweep` (runs/model_sweep.txt): output and IM3 against input power over a 1 dB grid
+  from the model at every corner, with the parameters of the last sign-off run and its transistor
+  two-tone points beside them.
+- `make supply_split` (runs/supply_split.txt): supply current of each block at every corner, on the
+  schematic.
 - `make lo_tail`, `make settle`, `make lo_halved` and `make passives`: conversion gain against the
   LO tail from 50 to 150 percent, the chain with three times the settling time, two_tone with the LO
   tail halved, and the chain at ss_cold and ff_hot with the passives 10 percent off in inductance and
@@ -131,8 +140,8 @@ with `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `make test` prints si
 of everything not met or not built yet. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failing item stands on that list.
 
-The project needs the `signoff` command on PATH, besides ngspice, xschem, Magic, Netgen, KLayout, Tcl
-with tcllib, make and the sky130A kit under PDK_ROOT. `make plots` also needs gnuplot, and `make
+The project needs the `signoff` command on PATH, besides ngspice, Icarus Verilog (iverilog and vvp, for
+the model), xschem, Magic, Netgen, KLayout, Tcl with tcllib, make and the sky130A kit under PDK_ROOT. `make plots` also needs gnuplot, and `make
 layout_png` a Python with the klayout module ($PYTHON_EXE).
 
 ## Layout of the tree
@@ -142,10 +151,11 @@ layout_png` a Python with the klayout module ($PYTHON_EXE).
 | xschem/ | leaf cells: mixer_core, lo_buffer, if_ota, bias |
 | spice/ | levels above them: rf_core, passives (lumped T1 and source coil), if_feedback, mixer_top |
 | layout/ | rf_core.tcl, the Magic script that draws the core from the kit's device generators |
-| benches/ | ngspice decks, one a bench, and their post scripts in benches/post/ |
-| measure/ | measurement library (DFT at a bin, IIP3 with slope checks, bandwidth, phase margin, isolation) |
-| tests/ | unit tests of the measurement library and the post scripts, planted faults in tests/faults/ |
+| benches/ | ngspice decks, one a bench, and their post scripts in benches/post/; model.tcl drives the model bench and its block decks model_core.sp and model_if.sp |
+| model/ | the real-number SystemVerilog model (mixer_model.sv, its testbench) and model.tcl, which runs it in Icarus and measures its output |
+| measure/ | measurement library (DFT at a bin, IIP3 with slope checks, cubic and pole fits, bandwidth, phase margin, isolation) |
+| tests/ | unit tests of the measurement library, the model, the post scripts and the record scripts, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the chain and of the drawn core, the locked limits and the pending list |
 | scripts/ | Tcl run scripts behind the make targets, the configurations of the design records, the layout plot |
 | runs/ | design records written by make targets |
-| doc/ | review table, timing, notes on design failures, plots |
+| doc/ | datasheet, review table, timing, notes on design failures, plots |
