@@ -229,6 +229,52 @@ tones. It prints model.cg_db and model.iip3_dbm, measured on the model's own out
 measurement library, together with the fitted parameters. A failed fit or simulation ends the bench
 with an error, so the row has no figure.
 
+The sign-off run of signoff/mixer.toml kept in runs/signoff_table.md (make test, run by .ci/run on a
+clean clone) gave these model figures, read from the model bench's own output at each corner
+(build/signoff/mixer/spec/model/CORNER/command.log of that run), beside the extracted transistors of
+the same run (chain and two_tone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain
+     - Transistor gain
+     - Model IIP3
+     - Transistor IIP3
+     - Core alone, from a3
+   * - tt
+     - 11.99 dB
+     - 11.84 dB
+     - +7.82 dBm
+     - +8.14 dBm
+     - +9.08 dBm
+   * - ss_cold
+     - no figure
+     - 12.72 dB
+     - no figure
+     - +6.47 dBm
+     - no figure
+   * - ss_hot
+     - 12.99 dB
+     - 12.76 dB
+     - +6.50 dBm
+     - +7.59 dBm
+     - +8.31 dBm
+   * - ff_hot
+     - no figure
+     - 9.63 dB
+     - no figure
+     - +9.16 dBm
+     - no figure
+
+At ss_cold and ff_hot the fit of a3 misses its IM3 slope check (2.61 and 3.63 against 3 +/- 0.3 on the
+side that sets a3), so the bench ends with an error and the rows iip3 and iip3_plus5 stand open in
+signoff/pending (doc/notes/model_core_floor.rst). Where the model has a figure it reads 0.15 to 0.23
+dB of gain above the transistors and 0.3 to 1.1 dB of IIP3 below them. The amplifier's IM3 lies near
+quadrature to its fundamentals, so b3 takes the sign of a3, which adds the two terms and is the
+pessimistic choice.
+
 The model's gain is held within 1 dB of the extracted transistors at tt by the goal
 model_gain_error_db. The difference columns of the rows ``function_typical`` and
 ``iip3_chain_corners`` give the model minus the extracted transistors for gain at tt and for IIP3 at

@@ -228,7 +228,7 @@ Review of the plan for the drawn core and the model
      - The model bench (benches/model.tcl) reads g_c as the odd-order drain-pin current through
        R_in at 20 MHz against the incident wave, and Z_T as v_if over the same pin current with R_D
        and C_D of mixer_core as the source. At tt the model's gain is 11.99 dB against 11.84 dB on
-       transistors, so model_gain_error_db is 0.15 dB (sign-off run, runs/signoff_table.md). The fits
+       transistors, so model_gain_error_db is 0.15 dB (sign-off run kept in runs/signoff_table.md, from .ci/run on a clean clone). The fits
        have known-answer tests (tests/measure.test: cubic, pole) and the model's arithmetic has its
        own (tests/model.test).
    * - D2
@@ -238,7 +238,7 @@ Review of the plan for the drawn core and the model
      - The model's input in model/mixer_model.sv is v = v_s/2, and benches/model.tcl fits g_c and a3
        against the amplitude of v, sqrt(2 x 50 ohm x P). The iip3 row stands beside
        iip3_chain_corners in the sign-off: +7.8 dBm against +8.1 dBm on transistors at tt and +6.5
-       dBm against +7.2 dBm at ss_hot. At ss_cold and ff_hot the fit misses its slope check and the
+       dBm against +7.6 dBm at ss_hot. At ss_cold and ff_hot the fit misses its slope check and the
        row is open (signoff/pending: mixer:spec:iip3, doc/notes/model_core_floor.rst).
    * - D3
      - Device probes inside rf_core are void once the core is extracted, and chain read the pair's

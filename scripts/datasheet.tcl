@@ -852,7 +852,7 @@ if {[catch {
 
     set intro "Every row of signoff/mixer.toml, the specification's rows first, with one line a corner and point. The schematic column is from runs/schematic_values.csv, kept from the last make schematic_table run (signoff sim --schematic of every bench)."
     if {$extracted_path eq "runs/signoff_values.csv"} {
-        append intro " The extracted and model columns are from $extracted_path, kept by make record from the sign-off run of signoff/mixer.toml, in which rf_core is extracted and if_ota and bias are schematic."
+        append intro " The extracted and model columns are from $extracted_path, kept by scripts/keep_table.tcl from the sign-off run of signoff/mixer.toml that its first line names, in which rf_core is extracted and if_ota and bias are schematic. A row that the sign-off does not measure at every corner has no per-corner values there, so its model cells read not run."
     } else {
         append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core is extracted and if_ota and bias are schematic, read from $extracted_path because runs/signoff_values.csv was not kept yet."
     }
@@ -863,7 +863,7 @@ if {[catch {
         compression [datasheet::compression_part runs/compression.txt] \
         supply [datasheet::supply_part runs/supply_split.txt] \
         pins [datasheet::pin_part build/layout/rf_core.mag spice/rf_core.spice] \
-        rows "$intro\n\n[datasheet::rows_part $config $schematic $extracted {"make schematic_table" "make record"}]"]
+        rows "$intro\n\n[datasheet::rows_part $config $schematic $extracted {"make schematic_table" "sign-off run"}]"]
 } message]} {
     puts stderr $message
     exit 1

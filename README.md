@@ -25,39 +25,43 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 
 ## Results
 
-Two columns: the schematic netlists of every block (xschem, with junction areas and estimated wire
-loads), from `make schematic_table` (runs/schematic_table.md, `signoff sim --schematic` of every
-bench of signoff/mixer.toml at every corner and sample of its rows); and the sign-off run, `make record`
-(runs/signoff_table.md, `signoff run signoff/mixer.toml`), in which rf_core (mixer_core with the LO
-buffer) is drawn in Magic and extracted with capacitance only, beside the schematic IF amplifier and
-bias. The sign-off's status column reads "met on the schematic"; its log notes that bias and if_ota
-are simulated from their SPICE netlists with no layout extracted. The real-number model is not
-built, so no figure is from a model and its rows stand open in signoff/pending. Worst case over the corners of each row; the corner is named after the figure.
+Three columns. The model column is the real-number model (model/mixer_model.sv in Icarus) with the
+parameters that the model bench fits at each corner from block runs of the extracted rf_core and the
+IF amplifier. The schematic column is the schematic netlists of every block (xschem, with junction
+areas and estimated wire loads), from `make schematic_table` (runs/schematic_table.md, `signoff sim
+--schematic` of every bench of signoff/mixer.toml at every corner and sample of its rows). The extracted
+column is the sign-off run of signoff/mixer.toml (runs/signoff_table.md, kept by scripts/keep_table.tcl
+from `make test` as .ci/run ran it on a clean clone), in which rf_core (mixer_core with the LO buffer) is
+drawn in Magic and extracted with capacitance only, beside the schematic IF amplifier and bias. The
+sign-off's status column reads "met on the schematic"; its log notes that bias and if_ota are simulated
+from their SPICE netlists with no layout extracted. Worst case over the corners of each row; the corner
+is named after the figure. Every row at every corner, with the three columns side by side, is in
+doc/datasheet.rst.
 
-| Row | Limit | Schematic | Extracted core |
-|---|---|---|---|
-| Conversion gain at 20 MHz IF, typical | at least 0 dB | 11.6 dB | 11.8 dB |
-| Conversion gain at 20 MHz IF | at least 6 dB | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
-| IIP3, two-tone run on transistors, typical | at least 0 dBm | +8.0 dBm | +8.1 dBm |
-| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
-| IIP3 from the model | at least 0 dBm | not built | not built |
-| LO-to-RF isolation | at least 20 dB | 121.6 dB, ss_hot | 71.2 dB, ss_hot |
-| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | 53.1 dB, tt sample 7 | 51.8 dB, tt sample 1 |
-| IF -3 dB bandwidth | at least 40 MHz | 66.9 MHz, ss_hot | 65.0 MHz, ss_hot |
-| OTA phase margin, differential loop | at least 55 deg | 86.6 deg, ss_hot | 86.5 deg, ss_hot |
-| OTA phase margin, common-mode loop | at least 55 deg | 84.2 deg, ss_hot | 84.2 deg, ss_hot |
-| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | 1.000 | 1.000 |
-| Supply power, typical | at most 32 mW | 27.2 mW | 27.2 mW |
-| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | -10.5 dB, ff_hot | -11.1 dB, ss_hot |
-| IIP3 from the model, stretch | at least +5 dBm | not built | not built |
-| Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | not built | not built |
-| LO buffer drain average (project row) | at least 0.9 V | 1.02 V, ss_hot | 1.02 V, ss_hot |
-| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | 0.92 V, ss_hot | 0.93 V, ss_hot |
-| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | 8.4 dB, ff_hot | 8.9 dB, ff_hot |
-| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
-| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | +5.2 dBm, ss_cold, LO strong | +5.8 dBm, ff_hot, LO weak |
-| Conversion gain (project margin row) | at least 8 dB | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
-| Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | 8.3 dB, ff_hot | 8.8 dB, ff_hot |
+| Row | Limit | Model | Schematic | Extracted core |
+|---|---|---|---|---|
+| Conversion gain at 20 MHz IF, typical | at least 0 dB | 12.0 dB | 11.6 dB | 11.8 dB |
+| Conversion gain at 20 MHz IF | at least 6 dB | 12.0 dB, tt; no figure at ss_cold, ff_hot | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
+| IIP3, two-tone run on transistors, typical | at least 0 dBm | — | +8.0 dBm | +8.1 dBm |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +6.5 dBm, ss_hot; no figure at ss_cold, ff_hot | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
+| IIP3 from the model | at least 0 dBm | +6.5 dBm, ss_hot (+7.8 at tt); no figure at ss_cold, ff_hot: open | — | — |
+| LO-to-RF isolation | at least 20 dB | 71.2 dB, ss_hot, the fitted leak; no figure at ss_cold, ff_hot | 121.6 dB, ss_hot | 71.2 dB, ss_hot |
+| LO-to-RF isolation, 20 mismatch samples | at least 20 dB | — | 53.1 dB, tt sample 7 | 51.8 dB, tt sample 1 |
+| IF -3 dB bandwidth | at least 40 MHz | — | 66.9 MHz, ss_hot | 65.0 MHz, ss_hot |
+| OTA phase margin, differential loop | at least 55 deg | — | 86.6 deg, ss_hot | 86.5 deg, ss_hot |
+| OTA phase margin, common-mode loop | at least 55 deg | — | 84.2 deg, ss_hot | 84.2 deg, ss_hot |
+| Bias start-up, current ratio after each ramp | 0.95 to 1.05 | — | 1.000 | 1.000 |
+| Supply power, typical | at most 32 mW | — | 27.2 mW | 27.2 mW |
+| S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | — | -10.5 dB, ff_hot | -11.1 dB, ss_hot |
+| IIP3 from the model, stretch | at least +5 dBm | +6.5 dBm, ss_hot; no figure at ss_cold, ff_hot | — | — |
+| Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | 12.0 dB; 0.15 dB | — | — |
+| LO buffer drain average (project row) | at least 0.9 V | — | 1.02 V, ss_hot | 1.02 V, ss_hot |
+| LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | — | 0.92 V, ss_hot | 0.93 V, ss_hot |
+| Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | — | 8.4 dB, ff_hot | 8.9 dB, ff_hot |
+| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | — | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
+| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | — | +5.2 dBm, ss_cold, LO strong | +5.8 dBm, ff_hot, LO weak |
+| Conversion gain (project margin row) | at least 8 dB | — | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
+| Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | — | 8.3 dB, ff_hot | 8.8 dB, ff_hot |
 
 The isolation without mismatch on the schematic is set by the symmetry of the netlist alone; the
 extracted core's 71 dB comes from its drawn coupling capacitance, and the mismatch row says more than
@@ -68,7 +72,7 @@ cause; that was not checked net by net.
 The drawn core alone, `make record` (runs/signoff_table_rf_core.md, `signoff run signoff/rf_core.toml`):
 zero DRC errors in both decks, an LVS match, and LO-to-RF isolation of the extracted core with the
 lumped passives from 71.7 dB (ss_hot) to 76.4 dB against at least 20 dB. The core is 181.8 um by
-205.2 um, 37231 um2. The extraction is capacitance-only, with no substrate path and no wire
+204.8 um, 37231 um2. The extraction is capacitance-only, with no substrate path and no wire
 resistance, so the extracted isolation figures are capacitance-only and on the optimistic side; the
 mismatch row is the more telling one.
 
@@ -110,7 +114,10 @@ runs/:
 
 `make plots` draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot, and `make
 layout_png` draws the layout plot with the klayout module. The time each bench and each whole
-sign-off takes is in doc/timing.rst (`make timing`), the review of the plan with the test that covers
+sign-off took before the model bench was added is in doc/timing.rst (`make timing`). The sign-off run
+with the model bench keeps its CPU and wall time in runs/signoff_time.txt: 268.0 CPU-minutes and 54.2
+wall minutes for signoff/mixer.toml on a clean clone, while other record runs shared the machine, against
+the 30 minutes that CI is given (signoff/pending: ci_time_budget). The review of the plan with the test that covers
 each finding is in doc/design_review.rst, and each design failure met on the way has a note in
 doc/notes/.
 
