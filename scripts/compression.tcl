@@ -88,21 +88,7 @@ proc fail {message} {
     exit 1
 }
 
-# the supply of every corner, from the locked limits
-proc corner_supplies {path} {
-    set supplies {}
-    set inside 0
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line -> section]} {
-            set inside [expr {$section eq "corner"}]
-            set name ""
-        } elseif {$inside && [regexp {^\s*name\s*=\s*"(\w+)"} $line -> name]} {
-        } elseif {$inside && $name ne "" && [regexp {^\s*vdd\s*=\s*([0-9.]+)} $line -> vdd]} {
-            dict set supplies $name $vdd
-        }
-    }
-    return $supplies
-}
+source [file join [file dirname [info script]] corners.tcl]
 
 set supplies [corner_supplies signoff/mixer.limits.toml]
 foreach corner $corners {

@@ -26,21 +26,7 @@ proc fail {message} {
     exit 1
 }
 
-# the supply of every corner, from the locked limits
-proc corner_supplies {path} {
-    set supplies {}
-    set inside 0
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line -> section]} {
-            set inside [expr {$section eq "corner"}]
-            set name ""
-        } elseif {$inside && [regexp {^\s*name\s*=\s*"(\w+)"} $line -> name]} {
-        } elseif {$inside && $name ne "" && [regexp {^\s*vdd\s*=\s*([0-9.]+)} $line -> vdd]} {
-            dict set supplies $name $vdd
-        }
-    }
-    return $supplies
-}
+source [file join [file dirname [info script]] corners.tcl]
 
 # 0 dBm is v_lo = 0.447 V, the EMF of each antiphase source behind 50 ohm
 proc lo_amplitude {dbm} {
