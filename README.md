@@ -115,8 +115,8 @@ runs/:
 `make plots` draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot, and `make
 layout_png` draws the layout plot with the klayout module. The time each bench and each whole
 sign-off took before the model bench was added is in doc/timing.rst (`make timing`). The sign-off run
-with the model bench keeps its CPU and wall time in runs/signoff_time.txt: 268.0 CPU-minutes and 54.2
-wall minutes for signoff/mixer.toml on a clean clone, while other record runs shared the machine, against
+with the model bench keeps its CPU and wall time in runs/signoff_time.txt: 252.3 CPU-minutes and 36.6
+wall minutes for signoff/mixer.toml on a clean clone, and the whole of .ci/run 37.6 minutes, against
 the 30 minutes that CI is given (signoff/pending: ci_time_budget). The review of the plan with the test that covers
 each finding is in doc/design_review.rst, and each design failure met on the way has a note in
 doc/notes/.
