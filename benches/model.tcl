@@ -64,11 +64,20 @@ proc spice {deck outputs} {
     }
 }
 
+# each table is read once, because every bin of a run comes from the same file
+proc table {path} {
+    global tables
+    if {![info exists tables($path)]} {
+        set tables($path) [measure::read_table $path]
+    }
+    return $tables($path)
+}
+
 # odd-order part of one bin: half the difference of the normal and flipped runs
 proc odd_bin {prefix level column freq} {
     global folder t_from t_to
     foreach sign {normal flipped} {
-        set data [measure::read_table [file join $folder ${prefix}_${level}_$sign.dat]]
+        set data [table [file join $folder ${prefix}_${level}_$sign.dat]]
         set bin($sign) [measure::bin [measure::column $data time] [measure::column $data $column] $freq $t_from $t_to]
     }
     measure::flip_combine $bin(normal) $bin(flipped)
@@ -136,10 +145,10 @@ set a3 [expr {[dict get $core fit sign] * [dict get $core fit c3_size]}]
 
 # the LO leak is even in the rf, so the sum of the two signs keeps it
 foreach sign {normal flipped} {
-    set data [measure::read_table [file join $folder model_core_low_$sign.dat]]
+    set data [table [file join $folder model_core_low_$sign.dat]]
     set leak_bin($sign) [measure::bin [measure::column $data time] [measure::column $data v_rf] $f_lo_hz $t_from $t_to]
 }
-set leak [measure::scale [measure::sub $leak_bin(normal) [measure::scale $leak_bin(flipped) -1]] 0.5]
+set leak [measure::flip_combine $leak_bin(normal) [measure::scale $leak_bin(flipped) -1]]
 set isolation_db [measure::isolation_db [measure::magnitude $leak] 50 0]
 
 # IF amplifier: Z_T and f_p from the pin current, b3 from two tones at IF
