@@ -1,5 +1,6 @@
 bias_start: bias start-up from 0 V with the whole chain as its load
 
+.include ../spice/rf_core.spice
 .include ../spice/mixer_top.spice
 
 * code 10, RF and LO idle behind their source resistors, IF load

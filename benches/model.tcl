@@ -1,176 +1,125 @@
 # usage: tclsh benches/model.tcl, from the project's root, with the SIGNOFF_ variables of a command bench
 
-set root [pwd]
-source [file join $root measure measure.tcl]
-source [file join $root model model.tcl]
+source [file join [pwd] benches command.tcl]
+source [file join $command::root model model.tcl]
+
+set folder [command::start model]
 
 proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
+    command::fail $message
 }
 
-# SPICE_USERINIT_DIR holds the sign-off's .spiceinit (compatibility mode, one thread), so the run
-# folder must not hold one of its own
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SPICE_USERINIT_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-if {![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
-    fail "no .spiceinit in $env(SPICE_USERINIT_DIR)"
-}
-file delete [file join $folder .spiceinit]
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
+namespace eval core {
+    variable f_lo 2.4e9
+    variable f_1 2.42e9
+    variable f_2 2.43e9
+
+    # levels on a 5 dB grid through the first one, never above top or under bottom
+    variable first_dbm -15
+    variable top_dbm -10
+    variable bottom_dbm -45
+
+    variable t_settle 20e-9
+    variable t_window 100e-9
+    variable t_step 2.5e-12
 }
 
-proc write {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
-proc first {table name} {
-    lindex [measure::column $table $name] 0
-}
-
-# one deck of benches/ in the run folder, one thread
-# ngspice ends 0 after most errors, so its log and the tables it must write decide.
-proc spice {deck outputs} {
-    global root folder
-    file copy -force [file join $root benches $deck.sp] [file join $folder $deck.sp]
-    foreach output $outputs {
-        file delete [file join $folder $output]
-    }
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b $deck.sp -o $deck.log" 2>@1} message]
-    set stream [open [file join $folder $deck.log]]
-    set log [read $stream]
-    close $stream
-    if {$status} {
-        fail "$deck: ngspice failed: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|doAnalyses|simulation\(s\) aborted|timestep too small} $line]} {
-            fail "$deck: $line"
-        }
-    }
-    foreach output $outputs {
-        if {![file exists [file join $folder $output]]} {
-            fail "$deck wrote no $output"
-        }
-    }
-}
-
-# each table is read once, because every bin of a run comes from the same file
-proc table {path} {
-    global tables
-    if {![info exists tables($path)]} {
-        set tables($path) [measure::read_table $path]
-    }
-    return $tables($path)
-}
-
-# odd-order part of one bin: half the difference of the normal and flipped runs
-proc odd_bin {prefix level column freq} {
-    global folder t_from t_to
+# the odd bins of the drain-pin current at one level
+proc core::level {dbm} {
+    variable f_lo
+    variable f_1
+    variable f_2
+    variable t_settle
+    variable t_window
+    variable t_step
+    set prefix model_core_[command::level_name $dbm]
+    command::spice model_core {model_core_op.dat model_core_normal.dat model_core_flipped.dat} \
+        [dict create p_tone_dbm $dbm t_step $t_step t_settle $t_settle t_window $t_window]
     foreach sign {normal flipped} {
-        set data [table [file join $folder ${prefix}_${level}_$sign.dat]]
-        set bin($sign) [measure::bin [measure::column $data time] [measure::column $data $column] $freq $t_from $t_to]
+        file rename -force [file join $command::folder model_core_$sign.dat] \
+            [file join $command::folder ${prefix}_$sign.dat]
     }
-    measure::flip_combine $bin(normal) $bin(flipped)
+    command::two_tone_bins $prefix i_pin [expr {$f_1 - $f_lo}] [expr {$f_2 - $f_lo}] \
+        $t_settle [expr {$t_settle + $t_window}]
 }
 
 # cubic of each side at the lower level; the side of larger IM3 sets the figure and must hold
 # both slope checks, while the other side may sit in a cancellation notch
-proc two_tone_fit {prefix column levels amplitude fund_1 fund_2} {
-    set im3_lower [expr {2 * $fund_1 - $fund_2}]
-    set im3_upper [expr {2 * $fund_2 - $fund_1}]
-    foreach level {low high} {
-        foreach freq [list $fund_1 $fund_2 $im3_lower $im3_upper] {
-            dict set bins $level $freq [odd_bin $prefix $level $column $freq]
-        }
-    }
-    set sides {}
-    foreach {fund_a fund_b im3} [list $fund_1 $fund_2 $im3_lower $fund_2 $fund_1 $im3_upper] {
-        set arguments {}
-        foreach level {low high} dbm $levels {
-            lappend arguments $dbm [measure::magnitude [dict get $bins $level $fund_a]] \
-                [measure::magnitude [dict get $bins $level $im3]]
-        }
-        set side [measure::iip3 {*}$arguments]
-        dict set side arguments $arguments
-        dict set side im3_mhz [expr {$im3 / 1e6}]
-        dict set side fit [measure::cubic $amplitude \
-            [dict get $bins low $fund_a] [dict get $bins low $fund_b] [dict get $bins low $im3]]
-        lappend sides $side
-    }
-    set size [measure::largest_magnitude [lmap side $sides {dict get $side fit c3_size}]]
-    foreach side $sides {
-        if {[dict get $side fit c3_size] == $size} {
-            if {[catch {measure::iip3_checked {*}[dict get $side arguments]} message]} {
-                fail "$prefix: IM3 at [dict get $side im3_mhz] MHz: $message"
+proc two_tone_fit {result amplitude} {
+    set low [dict get $result bins low]
+    lassign [dict get $low lower] fund_1 im3_lower
+    lassign [dict get $low upper] fund_2 im3_upper
+    set fits [dict create \
+        lower [measure::cubic $amplitude $fund_1 $fund_2 $im3_lower] \
+        upper [measure::cubic $amplitude $fund_2 $fund_1 $im3_upper]]
+    set size [measure::largest_magnitude [lmap side {lower upper} {dict get $fits $side c3_size}]]
+    foreach side {lower upper} {
+        if {[dict get $fits $side c3_size] == $size} {
+            set check [dict get $result sides $side check]
+            if {$check ne ""} {
+                fail "$side side of the IM3 sets the fit and misses its check: $check"
             }
-            return [dict create sides $sides fit [dict get $side fit] im3_mhz [dict get $side im3_mhz]]
+            return [dict create side $side fit [dict get $fits $side] gain [dict get $fits lower gain]]
         }
     }
 }
 
-# project's spice files and the configured netlists
-write [file join $folder model_cells.spice] [join [list \
-    ".include $env(SIGNOFF_HEADER)" \
-    ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root spice passives.spice]" \
-    ".include [file join $root spice if_feedback.spice]" ""] \n]
+# the configured netlists and the project's SPICE levels
+command::cells model_cells {spice/passives.spice spice/if_feedback.spice}
 
-# rf_core: g_c and a3 against the incident wave, and the LO leak at rf_in
-spice model_core {model_core_stimulus.dat model_core_op.dat model_core_low_normal.dat
-    model_core_low_flipped.dat model_core_high_normal.dat model_core_high_flipped.dat}
-set stimulus [measure::read_table [file join $folder model_core_stimulus.dat]]
-foreach name {f_lo_hz f_1_hz f_2_hz p_low p_high t_from_s t_to_s} {
-    set $name [first $stimulus $name]
+# rf_core: g_c and a3 against the incident wave, from levels that follow its own intercept
+if {[catch {measure::two_tone_levels core::level $core::first_dbm $core::top_dbm $core::bottom_dbm} levels]} {
+    fail "model_core: $levels"
 }
-set t_from $t_from_s
-set t_to $t_to_s
-set amplitudes [lmap dbm [list $p_low $p_high] {expr {sqrt(2 * 50 * 1e-3 * 10 ** ($dbm / 10.0))}}]
-set core [two_tone_fit model_core i_pin [list $p_low $p_high] [lindex $amplitudes 0] \
-    [expr {$f_1_hz - $f_lo_hz}] [expr {$f_2_hz - $f_lo_hz}]]
-set g_c [dict get [lindex [dict get $core sides] 0] fit gain]
+lassign [dict get $levels levels] p_low p_high
+set core [two_tone_fit $levels [model::Amplitude $p_low]]
+set g_c [dict get $core gain]
+set im3_mhz [expr {[dict get $core side] eq "lower" ? 10 : 40}]
 if {[dict get $core fit sign] == 0} {
-    fail "model_core: IM3 at [dict get $core im3_mhz] MHz lies [format %.1f [dict get $core fit phase_deg]] deg from its fundamentals' phase, so the sign of a3 is undecided"
+    fail "model_core: IM3 at $im3_mhz MHz lies [format %.1f [dict get $core fit phase_deg]] deg from its fundamentals' phase, so the sign of a3 is undecided"
 }
 set a3 [expr {[dict get $core fit sign] * [dict get $core fit c3_size]}]
 
 # the LO leak is even in the rf, so the sum of the two signs keeps it
-foreach sign {normal flipped} {
-    set data [table [file join $folder model_core_low_$sign.dat]]
-    set leak_bin($sign) [measure::bin [measure::column $data time] [measure::column $data v_rf] $f_lo_hz $t_from $t_to]
-}
-set leak [measure::flip_combine $leak_bin(normal) [measure::scale $leak_bin(flipped) -1]]
+set prefix model_core_[command::level_name $p_low]
+set t_to [expr {$core::t_settle + $core::t_window}]
+set leak [measure::flip_combine [command::bin ${prefix}_normal.dat v_rf $core::f_lo $core::t_settle $t_to] \
+    [measure::scale [command::bin ${prefix}_flipped.dat v_rf $core::f_lo $core::t_settle $t_to] -1]]
 set isolation_db [measure::isolation_db [measure::magnitude $leak] 50 0]
 
 # IF amplifier: Z_T and f_p from the pin current, b3 from two tones at IF
-set op [measure::read_table [file join $folder model_core_op.dat]]
-write [file join $folder model_pins.spice] [format ".param v_pin_p=%.9g v_pin_n=%.9g\n" \
-    [first $op v_pin_p] [first $op v_pin_n]]
-spice model_if {model_if_stimulus.dat model_if_ac.dat model_if_low_normal.dat model_if_low_flipped.dat
+command::write [file join $folder model_pins.spice] [format ".param v_pin_p=%.9g v_pin_n=%.9g\n" \
+    [command::first model_core_op.dat v_pin_p] [command::first model_core_op.dat v_pin_n]]
+command::spice model_if {model_if_stimulus.dat model_if_ac.dat model_if_low_normal.dat model_if_low_flipped.dat
     model_if_high_normal.dat model_if_high_flipped.dat}
-set stimulus [measure::read_table [file join $folder model_if_stimulus.dat]]
 foreach name {f_a_hz f_b_hz i_low_a i_high_a t_from_s t_to_s} {
-    set $name [first $stimulus $name]
+    set $name [command::first model_if_stimulus.dat $name]
 }
-set t_from $t_from_s
-set t_to $t_to_s
-set ac [measure::read_table [file join $folder model_if_ac.dat]]
+set ac [command::table model_if_ac.dat]
 set pole [measure::pole [measure::column $ac frequency] [measure::column $ac real(z_t)] \
     [measure::column $ac imag(z_t)]]
-set levels [lmap current [list $i_low_a $i_high_a] {expr {20 * log10($current)}}]
-set amplifier [two_tone_fit model_if v_if $levels $i_low_a $f_a_hz $f_b_hz]
+
+# both levels of the amplifier's own fit, named by the tone current in dB against 1 A
+set amplifier_levels [dict create sides {} bins {}]
+foreach level {low high} current [list $i_low_a $i_high_a] {
+    set bins [command::two_tone_bins model_if_$level v_if $f_a_hz $f_b_hz $t_from_s $t_to_s]
+    dict set amplifier_levels bins $level $bins
+}
+foreach side {lower upper} {
+    set arguments {}
+    foreach level {low high} current [list $i_low_a $i_high_a] {
+        lappend arguments [expr {20 * log10($current)}] \
+            {*}[lmap z [dict get $amplifier_levels bins $level $side] {measure::magnitude $z}]
+    }
+    set figures [measure::iip3 {*}$arguments]
+    dict set figures check [expr {[catch {measure::iip3_checked {*}$arguments} message] ? $message : ""}]
+    dict set amplifier_levels sides $side $figures
+}
+set amplifier [two_tone_fit $amplifier_levels $i_low_a]
+
 # The loop's memory can turn the amplifier's IM3 near quadrature to its fundamentals. Its sign
 # is then taken as that of a3, so that the two terms add, which is the pessimistic choice.
-set b3 [expr {[dict get $amplifier fit c3_size] / [dict get $amplifier fit gain] ** 2}]
+set b3 [expr {[dict get $amplifier fit c3_size] / [dict get $amplifier gain] ** 2}]
 if {[dict get $amplifier fit sign] != 0} {
     set b3 [expr {[dict get $amplifier fit sign] * $b3}]
 } elseif {$a3 < 0} {
@@ -197,13 +146,15 @@ measure::report b3 $b3
 measure::report b3_phase_deg [dict get $amplifier fit phase_deg]
 measure::report a3_phase_deg [dict get $core fit phase_deg]
 measure::report isolation_db $isolation_db
-foreach side [dict get $core sides] name {lower upper} {
-    measure::report core_im3_slope_$name [dict get $side im3_slope]
-    measure::report core_fund_slope_$name [dict get $side fund_slope]
+measure::report core_p_low_dbm $p_low
+measure::report core_p_high_dbm $p_high
+foreach side {lower upper} {
+    measure::report core_im3_slope_$side [dict get $levels sides $side im3_slope]
+    measure::report core_fund_slope_$side [dict get $levels sides $side fund_slope]
 }
-measure::report core_im3_mhz [dict get $core im3_mhz]
-foreach side [dict get $amplifier sides] name {lower upper} {
-    measure::report if_im3_slope_$name [dict get $side im3_slope]
+measure::report core_im3_mhz $im3_mhz
+foreach side {lower upper} {
+    measure::report if_im3_slope_$side [dict get $amplifier_levels sides $side im3_slope]
 }
 foreach name {im3_slope_lower im3_slope_upper} {
     if {[dict exists $result $name]} {

@@ -1,16 +1,12 @@
-* model_core: drain-pin current of rf_core against the incident wave, two levels, rf sign flipped
+* model_core: drain-pin current of rf_core against the incident wave at one level, rf sign flipped
 
 .include model_cells.spice
 
+.include model_core_params.spice
+
 .param f_lo=2.4g f_1=2.42g f_2=2.43g v_lo=0.447
-.param p_low_dbm=-30 p_high_dbm=-25
-.param p_tone_dbm=-30 rf_sign=1
+.param rf_sign=1
 .param v_tone='rf_sign*sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
-* The trapezoidal error of the LO-rate current leaves a floor near the IM3 bins. At 2.5 ps it bent
-* the IM3 slope at -30 dBm a tone from 2.85 to 2.69 at typical, so the low level steps at 1.25 ps,
-* while at -25 dBm the IM3 bins read the same at both steps.
-.param t_settle=20n t_window=100n t_step=1.25p
-.param t_step_low=1.25p t_step_high=2.5p
 .param code1=1 code0=0
 .options reltol=1e-5
 
@@ -56,16 +52,6 @@ Ecm out_cm 0 v_cm_if 0 1
 Cx_p x_p 0 1u
 Cx_n x_n 0 1u
 
-.csparam f_lo_hz={f_lo}
-.csparam f_1_hz={f_1}
-.csparam f_2_hz={f_2}
-.csparam p_low={p_low_dbm}
-.csparam p_high={p_high_dbm}
-.csparam step_low={t_step_low}
-.csparam step_high={t_step_high}
-.csparam t_from_s={t_settle}
-.csparam t_to_s={t_settle+t_window}
-
 .save i(Vsense_p) i(Vsense_n) v(rf_in) v(d_p) v(d_n)
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -73,7 +59,6 @@ Cx_n x_n 0 1u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata model_core_stimulus.dat f_lo_hz f_1_hz f_2_hz p_low p_high t_from_s t_to_s
 
 * dc levels that the IF bench holds its drain pins at
 op
@@ -82,16 +67,11 @@ let v_pin_n = v(d_n)
 let i_pin_ua = 1e6*(i(Vsense_p) + i(Vsense_n))/2
 wrdata model_core_op.dat v_pin_p v_pin_n i_pin_ua
 
-* low level, normal and flipped
-alterparam p_tone_dbm=$&p_low
-alterparam t_step=$&step_low
-alterparam rf_sign=1
-reset
 run
 let i_pin = (i(Vsense_p) - i(Vsense_n))/2
 let v_rf = v(rf_in)
 linearize i_pin v_rf
-wrdata model_core_low_normal.dat i_pin v_rf
+wrdata model_core_normal.dat i_pin v_rf
 
 alterparam rf_sign=-1
 reset
@@ -99,24 +79,5 @@ run
 let i_pin = (i(Vsense_p) - i(Vsense_n))/2
 let v_rf = v(rf_in)
 linearize i_pin v_rf
-wrdata model_core_low_flipped.dat i_pin v_rf
-
-* high level, normal and flipped
-alterparam p_tone_dbm=$&p_high
-alterparam t_step=$&step_high
-alterparam rf_sign=1
-reset
-run
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-let v_rf = v(rf_in)
-linearize i_pin v_rf
-wrdata model_core_high_normal.dat i_pin v_rf
-
-alterparam rf_sign=-1
-reset
-run
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-let v_rf = v(rf_in)
-linearize i_pin v_rf
-wrdata model_core_high_flipped.dat i_pin v_rf
+wrdata model_core_flipped.dat i_pin v_rf
 .endc

@@ -391,6 +391,125 @@ proc measure::iip3_checked {pin_low fund_low im3_low pin_high fund_high im3_high
     return $result
 }
 
+# two-tone levels that follow the intercept
+
+# intercept from one level, as the intercept of a slope-3 line through its IM3
+proc measure::intercept_dbm {pin fund im3} {
+    set pin [Real $pin pin]
+    return [expr {$pin + ([db [Positive $fund fund]] - [db [Positive $im3 im3]]) / 2.0}]
+}
+
+# Levels on a 5 dB grid through the first level. The upper level lies at most 18 dB under the
+# intercept, where two equal tones compress each fundamental by 3 P / P_IIP3, about 0.4 dB, and
+# never above top; the lower one lies 5 dB under it and never under bottom.
+proc measure::tone_levels {iip3_dbm first_dbm top_dbm bottom_dbm} {
+    set iip3_dbm [Real $iip3_dbm iip3_dbm]
+    set first_dbm [Real $first_dbm first_dbm]
+    set top_dbm [Real $top_dbm top_dbm]
+    set bottom_dbm [Real $bottom_dbm bottom_dbm]
+    set offset [expr {($top_dbm - $first_dbm) / 5.0}]
+    if {abs($offset - round($offset)) > 1e-9} {
+        Fail "top $top_dbm dBm is not on the 5 dB grid through $first_dbm dBm"
+    }
+    set steps [expr {floor(($iip3_dbm - 18.0 - $first_dbm) / 5.0 + 1e-9)}]
+    set upper [expr {min($top_dbm, $first_dbm + 5.0 * $steps)}]
+    set lower [expr {$upper - 5.0}]
+    if {$lower < $bottom_dbm - 1e-9} {
+        Fail "an intercept of [format %.2f $iip3_dbm] dBm needs a lower level of $lower dBm, under $bottom_dbm dBm"
+    }
+    return [list $lower $upper]
+}
+
+# A pair holds where its upper level is at most 18 dB under the intercept and either sits at top
+# or the next pair up would not hold, both within 0.5 dB, so that the intercepts of two nearby
+# levels cannot toss the choice between neighbouring pairs.
+proc measure::levels_hold {iip3_dbm lower upper top_dbm} {
+    set iip3_dbm [Real $iip3_dbm iip3_dbm]
+    set upper [Real $upper upper]
+    set top_dbm [Real $top_dbm top_dbm]
+    set headroom [expr {$iip3_dbm - 18.0 - $upper}]
+    return [expr {$headroom >= -0.5 && ($upper >= $top_dbm - 1e-9 || $headroom < 5.5)}]
+}
+
+# Two-tone intercept at levels chosen from the run's own estimate. run is a command prefix that,
+# given a tone power in dBm, returns {lower {FUND IM3} upper {FUND IM3}} as complex bins of the
+# odd-order output, the lower side being IM3 at 2 f1 - f2 against f1. The side of the lower
+# intercept sets the levels. Each side is returned with its figure, slopes and the slope check's
+# message, empty where both slopes hold.
+proc measure::two_tone_levels {run first_dbm top_dbm bottom_dbm} {
+    set first_dbm [Real $first_dbm first_dbm]
+    set measured [dict create]
+    set order {}
+
+    set bins [RunLevel $run $first_dbm]
+    dict set measured $first_dbm $bins
+    lappend order $first_dbm
+    set estimate [lowest [lmap side {lower upper} {
+        intercept_dbm $first_dbm {*}[lmap z [dict get $bins $side] {magnitude $z}]
+    }]]
+    set pair [tone_levels $estimate $first_dbm $top_dbm $bottom_dbm]
+
+    set tried {}
+    while 1 {
+        lappend tried $pair
+        lassign $pair lower upper
+        foreach level $pair {
+            if {![dict exists $measured $level]} {
+                dict set measured $level [RunLevel $run $level]
+                lappend order $level
+            }
+        }
+
+        set sides [dict create]
+        foreach side {lower upper} {
+            set arguments {}
+            foreach level $pair {
+                lappend arguments $level {*}[lmap z [dict get $measured $level $side] {magnitude $z}]
+            }
+            set figures [iip3 {*}$arguments]
+            set message ""
+            if {[catch {iip3_checked {*}$arguments} message]} {
+                regsub {^measure::\S+: } $message "" message
+            } else {
+                set message ""
+            }
+            dict set figures check $message
+            dict set sides $side $figures
+        }
+        set iip3_dbm [lowest [lmap side {lower upper} {dict get $sides $side iip3_dbm}]]
+        if {[levels_hold $iip3_dbm $lower $upper $top_dbm]} {
+            break
+        }
+        set pair [tone_levels $iip3_dbm $first_dbm $top_dbm $bottom_dbm]
+        if {$pair in $tried} {
+            Fail "levels do not settle: [join $tried { then }] for [format %.2f $iip3_dbm] dBm"
+        }
+    }
+    return [dict create estimate_dbm $estimate levels $pair runs $order sides $sides \
+        iip3_dbm $iip3_dbm bins [dict create low [dict get $measured $lower] high [dict get $measured $upper]]]
+}
+
+proc measure::RunLevel {run dbm} {
+    if {[catch {uplevel #0 [list {*}$run $dbm]} bins options]} {
+        if {[dict get $options -errorcode] eq "MEASURE"} {
+            return -options $options $bins
+        }
+        Fail "run at $dbm dBm failed: $bins"
+    }
+    if {[catch {dict size $bins}] || [llength [dict keys $bins]] != 2} {
+        Fail "run at $dbm dBm gave no {lower {FUND IM3} upper {FUND IM3}}: \"$bins\""
+    }
+    foreach side {lower upper} {
+        if {![dict exists $bins $side] || [catch {llength [dict get $bins $side]} length] || $length != 2} {
+            Fail "run at $dbm dBm gave no $side side {FUND IM3}: \"$bins\""
+        }
+        foreach z [dict get $bins $side] what {fundamental IM3} {
+            Complex $z "$side $what bin at $dbm dBm"
+        }
+    }
+    return $bins
+}
+
 # third-order term from two-tone bins
 
 # For y = gain (x + c3 x^3) driven by two tones of amplitude x, the IM3 bin at 2 f_a - f_b is

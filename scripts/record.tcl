@@ -32,7 +32,7 @@ proc fail {message} {
 proc make_variant {name {file ""} {edit ""}} {
     set folder build/variant/$name
     file delete -force $folder
-    foreach source [concat [glob build/xschem/*.spice] [glob spice/*.spice] [glob benches/*.sp] benches/harness.spice] {
+    foreach source [concat [glob build/xschem/*.spice] [glob spice/*.spice] [glob benches/*.sp] [glob benches/*.spice]] {
         set target $folder/[file tail [file dirname $source]]/[file tail $source]
         spill $target [slurp $source]
     }

@@ -1,6 +1,5 @@
 * aalder-mix: the whole chain
 
-.include rf_core.spice
 .include passives.spice
 .include if_feedback.spice
 

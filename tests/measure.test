@@ -722,4 +722,117 @@ test pole-1.5 {a garbled value fails} -body {
     measure::pole $freqs [lreplace $re 3 3 1.2.3] $im
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# levels that follow the intercept
+
+test tone_levels-1.1 {levels against the intercept, the top pair capped} -body {
+    lmap iip3 {15 8 7.9 5 3 2.9 -5} {measure::tone_levels $iip3 -15 -10 -45}
+} -result {{-15.0 -10.0} {-15.0 -10.0} {-20.0 -15.0} {-20.0 -15.0} {-20.0 -15.0} {-25.0 -20.0} {-30.0 -25.0}}
+
+test tone_levels-1.2 {an intercept too low for the bottom level fails} -body {
+    measure::tone_levels -23 -15 -10 -45
+} -returnCodes error -match glob -result {*needs a lower level of -50.0 dBm, under -45.0 dBm}
+
+test tone_levels-1.3 {a top off the grid fails} -body {
+    measure::tone_levels 8 -15 -12 -45
+} -returnCodes error -match glob -result {*not on the 5 dB grid*}
+
+test tone_levels-1.4 {a garbled intercept fails} -body {
+    measure::tone_levels 8dB -15 -10 -45
+} -returnCodes error -match glob -result {*iip3_dbm is not a finite number*}
+
+test levels_hold-1.1 {a pair holds inside its window and at the top} -body {
+    lmap case {{3 -20 -15} {7.9 -20 -15} {2.6 -20 -15} {2.4 -20 -15} {8.6 -20 -15} {20 -15 -10}} {
+        measure::levels_hold {*}$case -10
+    }
+} -result {1 1 1 0 0 1}
+
+# odd-order bins of y = gain (x + c3 x^3 + c5 x^5) for two equal tones at the incident-wave
+# amplitude of dbm, with c3 set by the intercept; floor_dbc adds a part linear in the drive to
+# each IM3 bin, in phase with it, and each side's IM3 is scaled by its factor
+proc synthetic {iip3 c5_ratio floor_dbc factors dbm} {
+    global pi
+    set c3 [expr {-4.0 / (3.0 * 0.1 * 10 ** ($iip3 / 10.0))}]
+    set c5 [expr {$c5_ratio * $c3 * $c3}]
+    set x [expr {sqrt(0.1 * 10 ** ($dbm / 10.0))}]
+    set gain 0.02
+    set fund [expr {$gain * ($x + 9.0 / 4 * $c3 * $x ** 3 + 25.0 / 4 * $c5 * $x ** 5)}]
+    set im3 [expr {$gain * (3.0 / 4 * $c3 * $x ** 3 + 25.0 / 8 * $c5 * $x ** 5)}]
+    set floor [expr {-$gain * $x * 10 ** ($floor_dbc / 20.0)}]
+    lassign $factors lower upper
+    return [dict create \
+        lower [list [list $fund 0.0] [list [expr {$lower * ($im3 + $floor)}] 0.0]] \
+        upper [list [list $fund 0.0] [list [expr {$upper * ($im3 + $floor)}] 0.0]]]
+}
+
+proc level_fit {args} {
+    set result [measure::two_tone_levels [list synthetic {*}$args] -15 -10 -45]
+    list [dict get $result levels] [dict get $result runs] [format %.2f [dict get $result iip3_dbm]] \
+        [lmap side {lower upper} {dict get $result sides $side check}]
+}
+
+test two_tone_levels-1.1 {intercept of +15 dBm over a -90 dBc floor, at the top pair} -body {
+    lassign [level_fit 15 1.2 -90 {1 1}] levels runs iip3 checks
+    list $levels $runs [expr {abs($iip3 - 15) <= 0.2}] $checks
+} -result {{-15.0 -10.0} {-15.0 -10.0} 1 {{} {}}}
+
+test two_tone_levels-1.2 {intercept of -5 dBm, tanh-like, levels moved down from the estimate} -body {
+    lassign [level_fit -5 1.2 -90 {1 1}] levels runs iip3 checks
+    list $levels [lindex $runs 0] [expr {abs($iip3 + 5) <= 0.2}] $checks
+} -result {{-30.0 -25.0} -15.0 1 {{} {}}}
+
+test two_tone_levels-1.3 {a healthy +5 dBm intercept costs two levels} -body {
+    lassign [level_fit 5 1.2 -90 {1 1}] levels runs iip3 checks
+    list $levels $runs [expr {abs($iip3 - 5) <= 0.2}] $checks
+} -result {{-20.0 -15.0} {-15.0 -20.0} 1 {{} {}}}
+
+test two_tone_levels-1.4 {the side of larger IM3 sets the figure, lower side worse} -body {
+    lassign [level_fit 6 1.2 -90 {1 0.5}] levels runs iip3 checks
+    list $levels [expr {abs($iip3 - 6) <= 0.2}]
+} -result {{-20.0 -15.0} 1}
+
+test two_tone_levels-1.5 {the side of larger IM3 sets the figure, upper side worse} -body {
+    lassign [level_fit 6 1.2 -90 {0.5 1}] levels runs iip3 checks
+    list $levels [expr {abs($iip3 - 6) <= 0.2}]
+} -result {{-20.0 -15.0} 1}
+
+test two_tone_levels-1.6 {a side in a cancellation notch does not move the levels} -body {
+    set result [measure::two_tone_levels [list synthetic 4 1.2 -90 {0.05 1}] -15 -10 -45]
+    list [dict get $result levels] [format %.1f [dict get $result sides lower iip3_dbm]] \
+        [expr {abs([dict get $result iip3_dbm] - 4) <= 0.2}]
+} -result {{-20.0 -15.0} 17.0 1}
+
+test two_tone_levels-1.7 {a floor of -60 dBc bends the slope and the check says so} -body {
+    lassign [level_fit 15 0 -60 {1 1}] levels runs iip3 checks
+    list $levels [string match {im3_slope * is outside 3 +/- 0.3} [lindex $checks 0]]
+} -result {{-15.0 -10.0} 1}
+
+test two_tone_levels-1.8 {an intercept at fixed -20 and -15 dBm would compress: +0 dBm moves down} -body {
+    lassign [level_fit 0 1.2 -90 {1 1}] levels runs iip3 checks
+    list $levels [expr {abs($iip3) <= 0.2}] $checks
+} -result {{-25.0 -20.0} 1 {{} {}}}
+
+proc garbled_run {dbm} {
+    return {lower {{1 0} {1e-3}} upper {{1 0} {1e-3 0}}}
+}
+
+proc failing_run {dbm} {
+    error "ngspice wrote no table"
+}
+
+test two_tone_levels-2.1 {a garbled bin fails} -body {
+    measure::two_tone_levels garbled_run -15 -10 -45
+} -returnCodes error -match glob -result {*lower IM3 bin at -15.0 dBm is not a complex pair*}
+
+test two_tone_levels-2.2 {a missing side fails} -body {
+    measure::two_tone_levels [list apply {{dbm} {return {lower {{1 0} {1e-3 0}} middle {}}}}] -15 -10 -45
+} -returnCodes error -match glob -result {*gave no upper side*}
+
+test two_tone_levels-2.3 {a run that fails is named with its level} -body {
+    measure::two_tone_levels failing_run -15 -10 -45
+} -returnCodes error -result {measure::two_tone_levels: run at -15.0 dBm failed: ngspice wrote no table}
+
+test two_tone_levels-2.4 {a zero IM3 fails} -body {
+    measure::two_tone_levels [list apply {{dbm} {return {lower {{1 0} {0 0}} upper {{1 0} {1e-3 0}}}}}] -15 -10 -45
+} -returnCodes error -match glob -result {*im3 must be positive*}
+
 cleanupTests

@@ -1,0 +1,91 @@
+# usage: tclsh benches/two_tone.tcl              from the project's root, as a command bench
+#        tclsh benches/two_tone.tcl --from DIR   the same figures from the tables already in DIR
+
+source [file join [pwd] benches command.tcl]
+
+namespace eval two_tone {
+    variable f_lo 2.4e9
+    variable f_1 2.42e9
+    variable f_2 2.43e9
+
+    # levels on a 5 dB grid through the first one, never above top or under bottom
+    variable first_dbm -15
+    variable top_dbm -10
+    variable bottom_dbm -45
+
+    variable t_settle 50e-9
+    variable t_window 100e-9
+    variable t_step 2.5e-12
+    variable simulate 1
+}
+
+proc two_tone::prefix {dbm} {
+    return two_tone_[command::level_name $dbm]
+}
+
+# the odd bins of one level, simulated first unless its tables are already there
+proc two_tone::level {dbm} {
+    variable f_lo
+    variable f_1
+    variable f_2
+    variable t_settle
+    variable t_window
+    variable t_step
+    variable simulate
+    set prefix [prefix $dbm]
+    if {$simulate} {
+        command::spice two_tone {two_tone_normal.dat two_tone_flipped.dat} [dict create \
+            p_tone_dbm $dbm t_step $t_step t_settle $t_settle t_window $t_window]
+        foreach sign {normal flipped} {
+            file rename -force [file join $command::folder two_tone_$sign.dat] \
+                [file join $command::folder ${prefix}_$sign.dat]
+        }
+    }
+    command::two_tone_bins $prefix v_if [expr {$f_1 - $f_lo}] [expr {$f_2 - $f_lo}] \
+        $t_settle [expr {$t_settle + $t_window}]
+}
+
+# both slopes of each side, then the worse side's intercept where both sides hold them
+proc two_tone::report {result} {
+    lassign [dict get $result levels] low high
+    measure::report p_low_dbm $low
+    measure::report p_high_dbm $high
+    measure::report estimate_dbm [dict get $result estimate_dbm]
+    set withheld {}
+    set figures {}
+    foreach side {lower upper} {
+        set figures_of_side [dict get $result sides $side]
+        measure::report im3_slope [dict get $figures_of_side im3_slope]
+        measure::report fund_slope [dict get $figures_of_side fund_slope]
+        if {[dict get $figures_of_side check] ne ""} {
+            lappend withheld "$side side: [dict get $figures_of_side check]"
+        } else {
+            lappend figures [dict get $figures_of_side iip3_dbm]
+        }
+    }
+    if {[llength $withheld]} {
+        puts "note: iip3 withheld, [join $withheld {; }]"
+    } else {
+        measure::report iip3_dbm [measure::lowest $figures]
+    }
+}
+
+if {[lindex $argv 0] eq "--from"} {
+    if {[llength $argv] != 2} {
+        command::fail "usage: tclsh benches/two_tone.tcl \[--from DIR\]"
+    }
+    set command::name two_tone
+    set command::folder [lindex $argv 1]
+    set two_tone::simulate 0
+} elseif {[llength $argv]} {
+    command::fail "usage: tclsh benches/two_tone.tcl \[--from DIR\]"
+} else {
+    command::start two_tone
+    command::cells two_tone_cells {spice/mixer_top.spice benches/sources.spice}
+}
+
+if {[catch {measure::two_tone_levels two_tone::level $two_tone::first_dbm $two_tone::top_dbm \
+        $two_tone::bottom_dbm} result]} {
+    command::fail $result
+}
+two_tone::report $result
