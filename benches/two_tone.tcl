@@ -1,4 +1,5 @@
 # usage: tclsh benches/two_tone.tcl              from the project's root, as a command bench
+#        tclsh benches/two_tone.tcl --tree DIR   the same, with the deck and SPICE levels of the copy in DIR
 #        tclsh benches/two_tone.tcl --from DIR   the same figures from the tables already in DIR
 
 source [file join [pwd] benches command.tcl]
@@ -70,16 +71,20 @@ proc two_tone::report {result} {
     }
 }
 
-if {[lindex $argv 0] eq "--from"} {
-    if {[llength $argv] != 2} {
-        command::fail "usage: tclsh benches/two_tone.tcl \[--from DIR\]"
-    }
-    set command::name two_tone
-    set command::folder [lindex $argv 1]
+set command::name two_tone
+lassign $argv option path
+if {$option eq "--from" && [llength $argv] == 2} {
+    set command::folder $path
     set two_tone::simulate 0
-} elseif {[llength $argv]} {
-    command::fail "usage: tclsh benches/two_tone.tcl \[--from DIR\]"
 } else {
+    if {$option eq "--tree" && [llength $argv] == 2} {
+        if {![file isdirectory $path]} {
+            command::fail "no folder $path"
+        }
+        set command::root [file normalize $path]
+    } elseif {[llength $argv]} {
+        command::fail "usage: tclsh benches/two_tone.tcl \[--tree DIR | --from DIR\]"
+    }
     command::start two_tone
     command::cells two_tone_cells {spice/mixer_top.spice benches/sources.spice}
 }

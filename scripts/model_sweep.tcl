@@ -5,8 +5,14 @@ source [file join [file dirname [file normalize [info script]]] .. model model.t
 
 namespace eval model_sweep {
     variable corners {tt ss_cold ss_hot ff_hot}
-    variable tables {two_tone_stimulus two_tone_low_normal two_tone_low_flipped
-        two_tone_high_normal two_tone_high_flipped}
+
+    # Tones and window as benches/two_tone.tcl bins them. The slopes that the bench printed are
+    # compared with those of the tables, so a change there cannot pass unseen.
+    variable f_lo 2.4e9
+    variable f_1 2.42e9
+    variable f_2 2.43e9
+    variable t_from 50e-9
+    variable t_to 150e-9
 }
 
 proc model_sweep::Fail {message} {
@@ -110,52 +116,125 @@ proc model_sweep::intercept {rows side {ceiling -30}} {
         fund_slope $fund_slope im3_slope $im3_slope points $count]
 }
 
+# figures that the two_tone bench printed into command.log, each name with its values in order
+proc model_sweep::printed {folder} {
+    set path [file join $folder command.log]
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail "cannot read $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set figures [dict create]
+    set notes {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
+            dict lappend figures $name [Number $value "$name in $path"]
+        } elseif {[regexp {^note: (.*)$} $line -> note]} {
+            lappend notes $note
+        }
+    }
+
+    foreach {name count} {p_low_dbm 1 p_high_dbm 1 im3_slope 2 fund_slope 2} {
+        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
+            Fail "$path holds [expr {[dict exists $figures $name] ? [llength [dict get $figures $name]] : 0}] values of $name, not $count"
+        }
+    }
+    if {[dict get $figures p_high_dbm] <= [dict get $figures p_low_dbm]} {
+        Fail "$path: p_high_dbm [dict get $figures p_high_dbm] is not above p_low_dbm [dict get $figures p_low_dbm]"
+    }
+    if {[dict exists $figures iip3_dbm]} {
+        if {[llength [dict get $figures iip3_dbm]] != 1} {
+            Fail "$path holds more than one iip3_dbm"
+        }
+    } elseif {![llength [lsearch -all -glob $notes "iip3 withheld, *"]]} {
+        Fail "$path holds neither iip3_dbm nor a note that withholds it"
+    }
+    return $figures
+}
+
+# file names of a level, as the bench writes them: m15 for -15 dBm, m17p5 for -17.5 dBm
+proc model_sweep::level_name {dbm} {
+    string map {- m . p} [format %g [Number $dbm level]]
+}
+
+# the tables of the two levels that a two_tone run printed
+proc model_sweep::tables {figures} {
+    set names {}
+    foreach level [list [dict get $figures p_low_dbm] [dict get $figures p_high_dbm]] {
+        foreach sign {normal flipped} {
+            lappend names two_tone_[level_name $level]_$sign.dat
+        }
+    }
+    return $names
+}
+
 # the tables of a two_tone run folder that are not there
 proc model_sweep::missing_tables {folder} {
-    variable tables
-    lmap name $tables {
-        if {[file isfile [file join $folder $name.dat]]} {
+    lmap name [tables [printed $folder]] {
+        if {[file isfile [file join $folder $name]]} {
             continue
         }
-        string cat $name .dat
+        set name
     }
 }
 
-# fundamental and IM3 of both sides at the two levels of a two_tone run, as its post script bins them
+# Fundamental and IM3 of both sides at the two levels of a two_tone run, binned as the bench bins
+# them. Both slopes of each side, and the intercept where one was printed, must match the bench's.
 proc model_sweep::transistor_points {folder} {
-    set stimulus [measure::read_table [file join $folder two_tone_stimulus.dat]]
-    foreach name {f_lo_hz f_1_hz f_2_hz p_low p_high t_from_s t_to_s} {
-        set $name [Number [lindex [measure::column $stimulus $name] 0] "$name of two_tone_stimulus.dat"]
-    }
-    if {$p_high <= $p_low} {
-        Fail "$folder: p_high $p_high is not above p_low $p_low"
-    }
+    variable f_lo
+    variable f_1
+    variable f_2
+    variable t_from
+    variable t_to
+    set figures [printed $folder]
     set sides [dict create \
-        lower [list [expr {$f_1_hz - $f_lo_hz}] [expr {2 * $f_1_hz - $f_2_hz - $f_lo_hz}]] \
-        upper [list [expr {$f_2_hz - $f_lo_hz}] [expr {2 * $f_2_hz - $f_1_hz - $f_lo_hz}]]]
+        lower [list [expr {$f_1 - $f_lo}] [expr {2 * $f_1 - $f_2 - $f_lo}]] \
+        upper [list [expr {$f_2 - $f_lo}] [expr {2 * $f_2 - $f_1 - $f_lo}]]]
 
     set rows {}
-    foreach level {low high} pin [list $p_low $p_high] {
+    foreach pin [list [dict get $figures p_low_dbm] [dict get $figures p_high_dbm]] {
         foreach sign {normal flipped} {
-            set table [measure::read_table [file join $folder two_tone_${level}_$sign.dat]]
+            set table [measure::read_table [file join $folder two_tone_[level_name $pin]_$sign.dat]]
             set data($sign) [list [measure::column $table time] [measure::column $table v_if]]
         }
         set row [dict create pin_dbm $pin]
         dict for {side freqs} $sides {
             foreach freq $freqs name {fund im3} {
-                set normal [measure::bin {*}$data(normal) $freq $t_from_s $t_to_s]
-                set flipped [measure::bin {*}$data(flipped) $freq $t_from_s $t_to_s]
+                set normal [measure::bin {*}$data(normal) $freq $t_from $t_to]
+                set flipped [measure::bin {*}$data(flipped) $freq $t_from $t_to]
                 dict set row ${name}_dbv_$side \
                     [measure::db [measure::magnitude [measure::flip_combine $normal $flipped]]]
             }
         }
         lappend rows $row
     }
+
+    # the bench prints six significant digits
+    set intercepts {}
+    foreach side {lower upper} index {0 1} {
+        set binned [transistor_iip3 $rows $side]
+        foreach name {im3_slope fund_slope} {
+            set value [lindex [dict get $figures $name] $index]
+            if {abs([dict get $binned $name] - $value) > 1e-4} {
+                Fail "$folder: $side $name [format %.6g [dict get $binned $name]] from the tables against $value printed"
+            }
+        }
+        if {[dict exists $binned iip3_dbm]} {
+            lappend intercepts [dict get $binned iip3_dbm]
+        }
+    }
+    if {[dict exists $figures iip3_dbm]} {
+        set value [dict get $figures iip3_dbm]
+        if {[llength $intercepts] != 2 || abs([measure::lowest $intercepts] - $value) > 1e-3} {
+            Fail "$folder: iip3_dbm $value printed, the tables give [expr {[llength $intercepts] == 2 ? [format %.6g [measure::lowest $intercepts]] : "none on one side"}]"
+        }
+    }
     return $rows
 }
 
 # IIP3 and slopes of one side from the two transistor points, the IIP3 withheld on the slope
-# limits as the two_tone post script withholds it
+# limits as the two_tone bench withholds it
 proc model_sweep::transistor_iip3 {rows side} {
     Side $side
     if {[catch {llength $rows} count] || $count != 2} {
@@ -255,7 +334,8 @@ lappend lines "" [join [list \
     "The lower side is the fundamental at f1 with IM3 at 2 f1 - f2, and the upper side f2 with 2 f2 - f1." \
     "model.cg_db and model.iip3_dbm are those of model::measure, as the model bench prints them." \
     "The extrapolated IIP3 of a side is where the lines of slope 1 and 3 through the model's points at or below $ceiling dBm meet, and the slopes given are fitted to the same points." \
-    "The transistor points are binned from the two_tone tables of the same run folder, and the IIP3 of each side is taken from them as the two_tone post script takes it, withheld when a slope misses its limit."]]
+    "The transistor points are binned from the two_tone tables of the same run folder at the two tone powers that the bench chose from its own intercept and printed in its command.log (p_low_dbm and p_high_dbm)." \
+    "The IIP3 of each side is taken from them as the bench takes it, at the lower power and withheld when a slope misses its limit, and the slopes must match those that the bench printed."]]
 
 set failures {}
 foreach corner $model_sweep::corners {
@@ -304,16 +384,22 @@ foreach corner $model_sweep::corners {
     # transistor
     set points {}
     set two_tone [file join $run spec two_tone $corner]
-    set absent [model_sweep::missing_tables $two_tone]
-    if {[llength $absent] == [llength $model_sweep::tables]} {
-        lappend lines "transistor: no points, as [shown $two_tone] holds no two_tone tables"
+    if {![file exists [file join $two_tone command.log]]} {
+        lappend lines "transistor: no points, as [shown $two_tone] holds no command.log of a two_tone run"
+    } elseif {[catch {model_sweep::missing_tables $two_tone} absent]} {
+        lappend failures "$corner: $absent"
+        lappend lines "transistor: failed, $absent"
+    } elseif {[llength $absent] == 4} {
+        lappend lines "transistor: no points, as [shown $two_tone] holds none of [join $absent {, }]"
     } elseif {[llength $absent]} {
-        lappend lines "transistor: no points, as [shown $two_tone] lacks [join $absent {, }]"
+        lappend failures "$corner: [shown $two_tone] lacks [join $absent {, }]"
+        lappend lines "transistor: failed, as [shown $two_tone] lacks [join $absent {, }]"
     } elseif {[catch {model_sweep::transistor_points $two_tone} result]} {
         lappend failures "$corner: [shown $two_tone]: $result"
         lappend lines "transistor: failed, $result"
     } else {
         set points $result
+        lappend lines "transistor levels: [pairs [list p_low_dbm [dict get [lindex $points 0] pin_dbm] p_high_dbm [dict get [lindex $points 1] pin_dbm]]]"
         foreach side {lower upper} {
             if {[catch {model_sweep::transistor_iip3 $points $side} figures]} {
                 lappend failures "$corner: [shown $two_tone]: $figures"

@@ -72,8 +72,10 @@ set lines {
     "============"
     ""
     "Each bench was run once at tt with ``signoff sim``, one run at a time and one ngspice thread. CPU time"
-    "is the user and system time of the runs and their post scripts. A bench with rows at other supply or"
-    "code points, or with mismatch samples, runs each of them at tt too, so it lists more than one run."
+    "is the user and system time of the runs, their post scripts and the decks that a command bench runs."
+    "A bench with rows at other supply or code points, or with mismatch samples, runs each of them at tt"
+    "too, so it lists more than one run. A run of two_tone holds two or three tone powers, as its own"
+    "intercept sets them, each a pair of transients with the RF sign flipped."
     ""
 }
 dict for {name words} $netlists {

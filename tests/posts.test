@@ -128,23 +128,20 @@ proc if_band_run {name gains} {
     return $folder
 }
 
-# each side as {iip3_dbm im3_slope fund_slope}, with 0 dB gain and slopes referred to -30 dBm
-proc two_tone_run {name lower upper} {
+# Each side is {iip3_dbm im3_slope fund_slope} at 0 dB gain, its lines drawn through reference dBm.
+# levels maps each tone power to the name that its tables carry.
+proc two_tone_run {name levels reference lower upper} {
     global pi
     set folder [folder $name]
-    write_stimulus [file join $folder two_tone_stimulus.dat] {
-        f_lo_hz 2.4e9 f_1_hz 2.42e9 f_2_hz 2.43e9 p_low -30 p_high -25 t_from_s 5e-8 t_to_s 1.5e-7
-    }
-
-    foreach level {low high} pin {-30 -25} {
+    dict for {level level_name} $levels {
         foreach side {lower upper} figures [list $lower $upper] {
             lassign $figures iip3 im3_slope fund_slope
-            set fund($side) [expr {10 ** ((-30 + $fund_slope * ($pin + 30)) / 20.0)}]
-            set im3($side) [expr {10 ** ((-90 - 2 * $iip3 + $im3_slope * ($pin + 30)) / 20.0)}]
+            set fund($side) [expr {10 ** (($reference + $fund_slope * ($level - $reference)) / 20.0)}]
+            set im3($side) [expr {10 ** ((3 * $reference - 2 * $iip3 + $im3_slope * ($level - $reference)) / 20.0)}]
         }
 
-        # odd-order products follow the rf sign; the even-order ones, f2 - f1 on the lower
-        # im3 at 10 MHz among them, do not
+        # odd-order products follow the rf sign; the even-order ones, f2 - f1 on the lower im3 at
+        # 10 MHz and the second harmonic of 20 MHz on the upper one at 40 MHz, do not
         foreach run {normal flipped} sign {1 -1} {
             set rows {}
             for {set k 0} {$k <= 600} {incr k} {
@@ -153,10 +150,11 @@ proc two_tone_run {name lower upper} {
                     + $fund(upper) * sin(2 * $pi * 3e7 * $t + 0.5)
                     + $im3(lower) * sin(2 * $pi * 1e7 * $t + 1.1)
                     + $im3(upper) * sin(2 * $pi * 4e7 * $t - 0.4)}]
-                set even [expr {0.9 + 1e-3 * sin(2 * $pi * 1e7 * $t + 2.0) + 5e-4 * cos(2 * $pi * 5e7 * $t)}]
+                set even [expr {0.9 + 1e-3 * sin(2 * $pi * 1e7 * $t + 2.0) + 1e-3 * cos(2 * $pi * 4e7 * $t + 0.7)
+                    + 5e-4 * cos(2 * $pi * 5e7 * $t)}]
                 lappend rows [list $t [expr {$sign * $odd + $even}]]
             }
-            write_table [file join $folder two_tone_${level}_$run.dat] {time v_if} $rows
+            write_table [file join $folder two_tone_${level_name}_$run.dat] {time v_if} $rows
         }
     }
     return $folder
@@ -317,16 +315,15 @@ proc drop_field {path line} {
     write_lines $path $lines
 }
 
-# running a post script
+# running a post script or a command bench
 
 # exit status, printed figures as name value pairs, other lines, standard error
-proc post {bench folder} {
-    global root scratch env
-    set env(SIGNOFF_DIR) $folder
+proc run_script {arguments} {
+    global root scratch
     set errors [file join $scratch stderr.txt]
     set here [pwd]
     cd $root
-    set channel [open |[list [info nameofexecutable] [file join benches post $bench.tcl] 2> $errors] r]
+    set channel [open |[list [info nameofexecutable] {*}$arguments 2> $errors] r]
     cd $here
     set output [read $channel]
     set status 0
@@ -334,7 +331,6 @@ proc post {bench folder} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    unset env(SIGNOFF_DIR)
 
     set figures {}
     set notes {}
@@ -349,6 +345,19 @@ proc post {bench folder} {
     set text [string trim [read $channel]]
     close $channel
     return [list $status $figures $notes $text]
+}
+
+proc post {bench folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set result [run_script [list [file join benches post $bench.tcl]]]
+    unset env(SIGNOFF_DIR)
+    return $result
+}
+
+# a command bench on the tables already in folder
+proc from {bench folder} {
+    run_script [list [file join benches $bench.tcl] --from $folder]
 }
 
 # a clean exit with the figures in order, expected as {figures tolerance ?notes?}
@@ -501,36 +510,74 @@ test if_band-2.3 {short row in the transient file} -match refused -body {
 
 # two tone
 
+# The first level is -15 dBm. An estimate of +3.75 dBm puts the pair at -20 and -15 dBm, +9 dBm
+# at the top pair of -15 and -10 dBm, and -5 dBm at -30 and -25 dBm.
+set pair_20 {-15 m15 -20 m20}
+set pair_top {-15 m15 -10 m10}
+set pair_30 {-15 m15 -30 m30 -25 m25}
+
 test two_tone-1.1 {lower side worse} -match printed -body {
-    post two_tone [two_tone_run two_tone-1.1 {4 3.1 1} {7 2.9 0.96}]
-} -result {{im3_slope 3.1 fund_slope 1 im3_slope 2.9 fund_slope 0.96 iip3_dbm 4} 1e-4}
+    from two_tone [two_tone_run two_tone-1.1 $pair_20 -20 {4 3.1 1} {7 2.9 0.96}]
+} -result {{p_low_dbm -20 p_high_dbm -15 estimate_dbm 3.75 im3_slope 3.1 fund_slope 1
+    im3_slope 2.9 fund_slope 0.96 iip3_dbm 4} 1e-4}
 
 test two_tone-1.2 {upper side worse} -match printed -body {
-    post two_tone [two_tone_run two_tone-1.2 {7 2.9 0.96} {4 3.1 1}]
-} -result {{im3_slope 2.9 fund_slope 0.96 im3_slope 3.1 fund_slope 1 iip3_dbm 4} 1e-4}
+    from two_tone [two_tone_run two_tone-1.2 $pair_20 -20 {7 2.9 0.96} {4 3.1 1}]
+} -result {{p_low_dbm -20 p_high_dbm -15 estimate_dbm 3.75 im3_slope 2.9 fund_slope 0.96
+    im3_slope 3.1 fund_slope 1 iip3_dbm 4} 1e-4}
 
-test two_tone-1.3 {IM3 slope of 2 on one side withholds the intercept} -match printed -body {
-    post two_tone [two_tone_run two_tone-1.3 {4 3 1} {7 2 1}]
-} -result {{im3_slope 3 fund_slope 1 im3_slope 2 fund_slope 1} 1e-4
-    {note: iip3 withheld, upper side: *im3_slope 2 is outside 3 +/- 0.3}}
+test two_tone-1.3 {a high intercept takes the top pair and reuses the first level} -match printed -body {
+    from two_tone [two_tone_run two_tone-1.3 $pair_top -15 {11 3 1} {9 3 1}]
+} -result {{p_low_dbm -15 p_high_dbm -10 estimate_dbm 9 im3_slope 3 fund_slope 1
+    im3_slope 3 fund_slope 1 iip3_dbm 9} 1e-4}
 
-test two_tone-2.1 {missing flipped run at the high level} -match refused -body {
-    set folder [two_tone_run two_tone-2.1 {4 3 1} {7 3 1}]
-    file delete [file join $folder two_tone_high_flipped.dat]
-    post two_tone $folder
-} -result {measure::read_table: cannot read */two_tone_high_flipped.dat}
+test two_tone-1.4 {a low intercept moves both levels under the first} -match printed -body {
+    from two_tone [two_tone_run two_tone-1.4 $pair_30 -30 {-5 3 1} {-3 3 1}]
+} -result {{p_low_dbm -30 p_high_dbm -25 estimate_dbm -5 im3_slope 3 fund_slope 1
+    im3_slope 3 fund_slope 1 iip3_dbm -5} 1e-4}
 
-test two_tone-2.2 {letter in the normal run at the low level} -match refused -body {
-    set folder [two_tone_run two_tone-2.2 {4 3 1} {7 3 1}]
-    put_letter [file join $folder two_tone_low_normal.dat] 350 1
-    post two_tone $folder
-} -result {*/two_tone_low_normal.dat line 350 holds a non-numeric field*}
+test two_tone-1.5 {IM3 slope of 2 on one side withholds the intercept} -match printed -body {
+    from two_tone [two_tone_run two_tone-1.5 $pair_20 -20 {4 3 1} {7 2 1}]
+} -result {{p_low_dbm -20 p_high_dbm -15 estimate_dbm 4 im3_slope 3 fund_slope 1 im3_slope 2 fund_slope 1} 1e-4
+    {note: iip3 withheld, upper side: im3_slope 2 is outside 3 +/- 0.3}}
 
-test two_tone-2.3 {short row in the normal run at the high level} -match refused -body {
-    set folder [two_tone_run two_tone-2.3 {4 3 1} {7 3 1}]
-    drop_field [file join $folder two_tone_high_normal.dat] 500
-    post two_tone $folder
-} -result {*/two_tone_high_normal.dat line 500 has 1 fields, the first row 2*}
+test two_tone-1.6 {both sides out of their bands, each named} -match printed -body {
+    from two_tone [two_tone_run two_tone-1.6 $pair_20 -20 {4 3 0.8} {7 3.5 1}]
+} -result {{p_low_dbm -20 p_high_dbm -15 estimate_dbm 3.5 im3_slope 3 fund_slope 0.8 im3_slope 3.5 fund_slope 1} 1e-4
+    {note: iip3 withheld, lower side: fund_slope 0.8 is outside 1 +/- 0.1; upper side: im3_slope 3.5 is outside 3 +/- 0.3}}
+
+test two_tone-2.1 {missing flipped run at the lower level of the pair} -match refused -body {
+    set folder [two_tone_run two_tone-2.1 $pair_30 -30 {-5 3 1} {-3 3 1}]
+    file delete [file join $folder two_tone_m30_flipped.dat]
+    from two_tone $folder
+} -result {two_tone: measure::*: cannot read */two_tone_m30_flipped.dat}
+
+test two_tone-2.2 {missing normal run at the top level} -match refused -body {
+    set folder [two_tone_run two_tone-2.2 $pair_top -15 {11 3 1} {9 3 1}]
+    file delete [file join $folder two_tone_m10_normal.dat]
+    from two_tone $folder
+} -result {two_tone: measure::*: cannot read */two_tone_m10_normal.dat}
+
+test two_tone-2.3 {tables at the -30 dBm pair only, without the first level} -match refused -body {
+    set folder [two_tone_run two_tone-2.3 {-30 m30 -25 m25} -30 {-5 3 1} {-3 3 1}]
+    from two_tone $folder
+} -result {two_tone: measure::*: cannot read */two_tone_m15_normal.dat}
+
+test two_tone-2.4 {letter in the normal run at the lower level} -match refused -body {
+    set folder [two_tone_run two_tone-2.4 $pair_20 -20 {4 3 1} {7 3 1}]
+    put_letter [file join $folder two_tone_m20_normal.dat] 350 1
+    from two_tone $folder
+} -result {two_tone: */two_tone_m20_normal.dat line 350 holds a non-numeric field*}
+
+test two_tone-2.5 {short row in the flipped run at the first level} -match refused -body {
+    set folder [two_tone_run two_tone-2.5 $pair_20 -20 {4 3 1} {7 3 1}]
+    drop_field [file join $folder two_tone_m15_flipped.dat] 500
+    from two_tone $folder
+} -result {two_tone: */two_tone_m15_flipped.dat line 500 has 1 fields, the first row 2*}
+
+test two_tone-2.6 {no folder named} -match refused -body {
+    run_script [list [file join benches two_tone.tcl] --from]
+} -result {two_tone: usage: tclsh benches/two_tone.tcl *}
 
 # lo leakage
 
