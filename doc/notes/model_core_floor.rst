@@ -50,3 +50,32 @@ specification's, so it was not kept.
 Fix: benches/model_core.sp runs the -30 dBm level at 1.25 ps and the -25 dBm level at 2.5 ps, and the
 bench takes a3 from the side of larger IM3, which must hold both slope checks. The slopes of the other
 side are printed and not judged.
+
+Levels that follow the intercept
+--------------------------------
+
+Cause, as found: the floor scales with the tones, so it sits at a fixed distance under the
+fundamental, while the IM3 of a fixed pair of levels falls 2 dB for every dB of intercept. At -30
+dBm a tone and an intercept near +8 dBm the IM3 lay only 12 to 14 dB above the floor. No fixed pair
+serves every circuit the rows judge, because two equal tones compress each fundamental by 3 P /
+P_IIP3 and a pair high enough to clear the floor at +10 dBm compresses a +0 dBm block so far that
+its fundamental slope leaves 1 +/- 0.1.
+
+Fix: the core fit and two_tone choose their levels from the run's own intercept
+(measure::two_tone_levels). A first level at -15 dBm a tone gives an estimate, and the pair is
+taken on the 5 dB grid through it, with the upper level at most 18 dB under the intercept and at
+most -10 dBm, and the lower one 5 dB under that. The IM3 of the lower level then lies 46 to 56 dB
+under its fundamental, so at least 28 dB above the floor of a 5 ps step. A healthy circuit, whose
+intercept lies above +3 dBm, reuses the first level and costs two levels, as the fixed pair did.
+The pair is checked again against the intercept it measures, with 0.5 dB of hysteresis, and moved
+if the estimate was off. Known-answer tests at intercepts of -5, 0, +5 and +15 dBm, with a floor
+in phase with the IM3 and a fifth-order term, are in tests/measure.test.
+
+With the levels moved, the step is no longer what holds the figure. At the highest intercept that a
+row judges (ff_hot, LO 3 dB strong) the pair -15/-10 dBm gave +10.29 dBm at 2.5 ps and +10.30 dBm
+at 5 ps on the chain, and +11.27 and +11.35 dBm on the core fit (make im3_sweep, runs/im3_sweep.txt).
+Both benches now step at 5 ps. Single runs of benches/two_tone.sp at that point and -15 dBm a tone,
+5 ps, one at a time beside other runs, showed the rest: a settling time of 20 ns against 60 ns
+moved the odd IM3 bins by 0.07 dB (10 MHz) and 0.12 dB (40 MHz), and reltol 1e-4 took 224 CPU-s
+against 220 s at 1e-5 while moving the 10 MHz bin by 0.10 dB. two_tone therefore settles for 20 ns
+at reltol 1e-5.
