@@ -3,10 +3,10 @@
 .include model_cells.spice
 .include model_pins.spice
 
+.include model_if_params.spice
+
 .param f_a=20meg f_b=30meg
-.param i_low=60u i_high=106.7u
-.param i_tone=60u if_sign=1
-.param t_settle=50n t_window=100n t_step=50p
+.param if_sign=1
 .param code1=1 code0=0
 .options reltol=1e-5
 
@@ -46,59 +46,61 @@ Cw_ifn if_n 0 40f
 Rload if_p if_n 10k
 Cload if_p if_n 2p
 
-.csparam f_a_hz={f_a}
-.csparam f_b_hz={f_b}
-.csparam i_low_a={i_low}
-.csparam i_high_a={i_high}
-.csparam t_from_s={t_settle}
-.csparam t_to_s={t_settle+t_window}
+* The same drain network loaded as model_core loads it, R_in into a held virtual ground, driven
+* by the same ac current. Its pin current is the one that g_c is fitted against, so the
+* amplifier's transimpedance is referred to it, not to the pin current of the amplifier's own
+* input, which its loop lets fall with frequency.
+xrd_rp r_p vdd 0 sky130_fd_pr__res_high_po_5p73 l=3.97
+xrd_rn r_n vdd 0 sky130_fd_pr__res_high_po_5p73 l=3.97
+xcd_r r_p r_n sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75 mf=2 m=2
+Lhold_rp r_p hold_p 1
+Lhold_rn r_n hold_n 1
+Cw_rp r_p 0 25f
+Cw_rn r_n 0 25f
+Iref r_n r_p dc 0 ac 1
+Vref_p r_p rpin_p 0
+Vref_n r_n rpin_n 0
+xrin_rp rpin_p vg_p 0 sky130_fd_pr__res_high_po w=2 l=3.07
+xrin_rn rpin_n vg_n 0 sky130_fd_pr__res_high_po w=2 l=3.07
+xrf_rp vg_p out_cm 0 sky130_fd_pr__res_high_po w=2 l=9.42
+xrf_rn vg_n out_cm 0 sky130_fd_pr__res_high_po w=2 l=9.42
+Ecm out_cm 0 v_cm_if 0 1
+Cvg_p vg_p 0 1u
+Cvg_n vg_n 0 1u
 
-.save v(if_p) v(if_n) i(Vsense_p) i(Vsense_n)
-.tran {t_step} {t_settle+t_window} 0 {t_step}
+.csparam analysis_ac={analysis_ac}
+
+.save v(if_p) v(if_n) i(Vsense_p) i(Vsense_n) i(Vref_p) i(Vref_n)
+.tran {t_step} {t_settle+2*t_window} 0 {t_step}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata model_if_stimulus.dat f_a_hz f_b_hz i_low_a i_high_a t_from_s t_to_s
 
-* transimpedance from the pin current
-ac dec 20 1meg 1g
-let z_t = (v(if_p) - v(if_n)) / ((i(Vsense_p) - i(Vsense_n))/2)
-wrdata model_if_ac.dat z_t
+if analysis_ac > 0
+* drive-referred, pin-referred and fit-referred transimpedances, on a log grid and at the tones
+  ac dec 20 1meg 1g
+  let z_drive = v(if_p) - v(if_n)
+  let z_pin = z_drive / ((i(Vsense_p) - i(Vsense_n))/2)
+  let z_t = z_drive / ((i(Vref_p) - i(Vref_n))/2)
+  wrdata model_if_ac.dat z_drive z_pin z_t
+  ac lin 7 20meg 80meg
+  let z_drive = v(if_p) - v(if_n)
+  let z_t = z_drive / ((i(Vref_p) - i(Vref_n))/2)
+  wrdata model_if_tones.dat z_drive z_t
+else
+* two tones at IF, normal and flipped
+  run
+  let v_if = v(if_p) - v(if_n)
+  linearize v_if
+  wrdata model_if_normal.dat v_if
 
-* two tones at IF, two levels, each normal and flipped
-alterparam i_tone=$&i_low_a
-alterparam if_sign=1
-reset
-run
-let v_if = v(if_p) - v(if_n)
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-linearize v_if i_pin
-wrdata model_if_low_normal.dat v_if i_pin
-
-alterparam if_sign=-1
-reset
-run
-let v_if = v(if_p) - v(if_n)
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-linearize v_if i_pin
-wrdata model_if_low_flipped.dat v_if i_pin
-
-alterparam i_tone=$&i_high_a
-alterparam if_sign=1
-reset
-run
-let v_if = v(if_p) - v(if_n)
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-linearize v_if i_pin
-wrdata model_if_high_normal.dat v_if i_pin
-
-alterparam if_sign=-1
-reset
-run
-let v_if = v(if_p) - v(if_n)
-let i_pin = (i(Vsense_p) - i(Vsense_n))/2
-linearize v_if i_pin
-wrdata model_if_high_flipped.dat v_if i_pin
+  alterparam if_sign=-1
+  reset
+  run
+  let v_if = v(if_p) - v(if_n)
+  linearize v_if
+  wrdata model_if_flipped.dat v_if
+end
 .endc

@@ -51,10 +51,10 @@ netlists.
      - serious
      - The model's fault moves the third-order term through a slip in the bias cell's core-tail
        mirror leg (see D4). Each planted fault is shown to flip its row before it is committed.
-     - not met: four finger counts of the core-tail leg were tried at ss_cold, and none kept both
-       slope checks of the model's fit in band, so the fault is not planted and stays in
-       signoff/pending (fault_core_tail_slip, see D4). The bias start-up fault is a [[fault]] of
-       the sign-off.
+     - Four finger counts of the core-tail leg were tried at ss_cold on the floor-bound fit, and
+       none kept both slope checks in band. The model's fault is now the R_F slip of E2
+       (rf_decimal_slip), which moves the IF term of the model's IIP3. The bias start-up fault is a
+       [[fault]] of the sign-off.
    * - R5
      - bias_startup could pass with both runs off, a reference from the zero state against a ramp
        stuck in it.
@@ -138,12 +138,12 @@ netlists.
      - At -20 dBm a tone, the two-tone peak current is 1.07 mA against 1.65 mA of core tail at
        ss_cold, 1.5 times and not 2.5.
      - serious
-     - two_tone uses -30 and -25 dBm a tone, a peak of 0.6 mA. The model fit is to use the same
-       levels.
-     - two_tone prints both slopes at every corner and LO point of the sign-off. On the extracted
-       core (``make record``) the IM3 slopes run from 2.74 to 3.04 and the fundamental slopes from
-       0.997 to 0.999 at all twelve points, after the fix of doc/notes/two_tone_floor.rst. The model's
-       level rule stands in its pending rows.
+     - two_tone used -30 and -25 dBm a tone, a peak of 0.6 mA. That pair read IM3 on the
+       transient's floor (E1), and the levels now follow each run's intercept, with the upper level
+       at most 18 dB under it, where two tones compress each fundamental by 0.4 dB.
+     - Both slopes of both sides are printed at every point of the sign-off, and the fundamental
+       slope stays within 1 +/- 0.1 at every point, which bounds the compression that the peak
+       current causes (E2).
 
 Review of the first circuit
 ---------------------------
@@ -255,11 +255,10 @@ Review of the plan for the drawn core and the model
        cannot move the model's IIP3 below 0 dBm without clipping.
      - serious
      - The model's fault is a slip in the bias cell's core-tail mirror leg.
-     - not met. Slips of MCORE0 from 28 fingers to 8, 18, 48 and 82 were run through the model
-       bench at ss_cold. Each left the core's IM3 slope outside 3 +/- 0.3 (1.89, 3.43, 2.29 and 1.29
-       on the side that sets a3), so the bench prints no IIP3 and the slip would be caught only as a
-       crash. The fault is not planted and the item stays in signoff/pending
-       (fault_core_tail_slip). The design was not changed to make it catchable.
+     - The core-tail slips of MCORE0 (8, 18, 48 and 82 fingers for 28) left the core's IM3 slope
+       outside 3 +/- 0.3 on the old fit at -30 and -25 dBm, and with the fit at -20 and -15 dBm the
+       slip to 8 fingers moved the model's IIP3 by only 0.7 dB, because a code-10 core tail keeps
+       MCORE2's 12 fingers. The model's fault is the R_F slip of E2 instead (rf_decimal_slip).
    * - D5
      - The C_lo layout fault patches layout/rf_core.tcl, but the GDS is built, so without a build
        step LVS would judge the old layout.
@@ -285,3 +284,73 @@ Review of the plan for the drawn core and the model
        configurations with the model bench are kept by the sign-off run (runs/signoff_time.txt);
        doc/timing.rst holds the per-bench figures of the last ``make timing``, before the model
        bench was added.
+
+Review of the drawn core, the model and the plan beyond it
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - The two-tone fits read IM3 12 to 14 dB above the transient's floor at -30 dBm a tone, so the
+       slope could be off by 0.4. The model's core fit gave no figure at ss_cold (2.61) and ff_hot
+       (3.63).
+     - serious
+     - Levels follow each run's own intercept (measure::two_tone_levels), so the lower level's IM3
+       lies 46 to 56 dB under its fundamental, at least 28 dB above the floor of a 5 ps step
+       (doc/notes/model_core_floor.rst).
+     - ``make im3_sweep`` (runs/im3_sweep.txt) records the odd and even bins from -35 to -10 dBm.
+       spec:iip3 at the four corners of the sign-off: @E1_FIGURES@
+   * - E2
+     - Fixed tones at -20 and -15 dBm withhold the figure of a block near 0 dBm, whose fundamental
+       slope reads 0.89, so the model's fault could only crash.
+     - serious
+     - The pair sits on a 5 dB grid through -15 dBm with its upper level at most 18 dB under the
+       intercept, chosen from the first level and checked again against the measured intercept.
+     - Known-answer tests at intercepts of -5, 0, +5 and +15 dBm with a floor term and a fifth-order
+       term, the worse side in both orders, and garbled, missing and failed runs
+       (tests/measure.test, two_tone_levels-*). The R_F slip of rf_decimal_slip: @E2_FIGURES@
+   * - E3
+     - CI could not be bought back from the step alone, and the last runs took 29 and 37.6
+       minutes before the model's fault added its reruns.
+     - serious
+     - The sign-flipped runs stay. two_tone and the core fit step at 5 ps, which the sweep holds
+       within 0.1 dB of 2.5 ps at the highest intercept a row judges, and two_tone settles for
+       20 ns. The model's fault names the one-corner row iip3_model_ss_cold, so it reruns the model
+       bench once. No row left CI.
+     - runs/signoff_time.txt and doc/timing.rst: @E3_FIGURES@
+   * - E4
+     - The model's pole was the IF amplifier's alone, 316 MHz at tt, while the transistors' gain
+       falls 2.3 to 4.4 dB from 5 to 80 MHz IF, so the model read 2 to 4 dB high at 80 MHz.
+     - serious
+     - g_c is read at RF offsets with the LO fixed (benches/model_band.sp), and the model's pole
+       comes from g_c(f) and Z_T(f) together, normalised to g_c at 20 MHz
+       (doc/notes/model_pole.rst).
+     - The goals model_band_error_5mhz_db to model_band_error_80mhz_db hold the model's gain at
+       if_band's five tones within 1 dB of the transistors' at tt: @E4_FIGURES@
+   * - E5
+     - Power-down clamps of the IF outputs to vss would draw 0.66 mA a side.
+     - serious
+     - No clamp, in the plan for power-down.
+     - not built: power-down is not in this tree yet.
+   * - E6
+     - Drawing if_amp and bias voids rows that read their inner devices and nets, and circuit
+       faults that patch the bias schematic would no longer reach an extracted cell.
+     - serious
+     - Ports for every current and net a row reads, faults that patch schematic and layout alike.
+     - not built: if_amp and bias are not drawn in this tree yet.
+   * - E7
+     - v_cm_lo is the slowest node on wake-up, the plan gave two CPU budgets, if_amp's own
+       configuration needs bench sources for its bias, and a code-10 core tail keeps MCORE2's 12
+       fingers, so no MCORE0 slip goes below 30 percent.
+     - minor
+     - One CPU budget (the whole of .ci/run within 30 minutes on eight cores, no bench run above 10
+       CPU-minutes). The model's fault moved from the core-tail leg to R_F. The wake-up and
+       if_amp items belong to the power-down and drawn if_amp that this tree does not hold yet.
+     - runs/signoff_time.txt and doc/timing.rst for the budget; rf_decimal_slip for the fault.

@@ -399,20 +399,22 @@ proc measure::intercept_dbm {pin fund im3} {
     return [expr {$pin + ([db [Positive $fund fund]] - [db [Positive $im3 im3]]) / 2.0}]
 }
 
-# Levels on a 5 dB grid through the first level. The upper level lies at most 18 dB under the
-# intercept, where two equal tones compress each fundamental by 3 P / P_IIP3, about 0.4 dB, and
-# never above top; the lower one lies 5 dB under it and never under bottom.
-proc measure::tone_levels {iip3_dbm first_dbm top_dbm bottom_dbm} {
+# Levels on a grid through the first level, 5 dB apart unless a finer grid is given. The upper
+# level lies at most 18 dB under the intercept, where two equal tones compress each fundamental by
+# 3 P / P_IIP3, about 0.4 dB, and never above top; the lower one lies 5 dB under it and never under
+# bottom.
+proc measure::tone_levels {iip3_dbm first_dbm top_dbm bottom_dbm {grid_db 5.0}} {
     set iip3_dbm [Real $iip3_dbm iip3_dbm]
     set first_dbm [Real $first_dbm first_dbm]
     set top_dbm [Real $top_dbm top_dbm]
     set bottom_dbm [Real $bottom_dbm bottom_dbm]
-    set offset [expr {($top_dbm - $first_dbm) / 5.0}]
+    set grid_db [Grid $grid_db]
+    set offset [expr {($top_dbm - $first_dbm) / $grid_db}]
     if {abs($offset - round($offset)) > 1e-9} {
-        Fail "top $top_dbm dBm is not on the 5 dB grid through $first_dbm dBm"
+        Fail "top $top_dbm dBm is not on the $grid_db dB grid through $first_dbm dBm"
     }
-    set steps [expr {floor(($iip3_dbm - 18.0 - $first_dbm) / 5.0 + 1e-9)}]
-    set upper [expr {min($top_dbm, $first_dbm + 5.0 * $steps)}]
+    set steps [expr {floor(($iip3_dbm - 18.0 - $first_dbm) / $grid_db + 1e-9)}]
+    set upper [expr {min($top_dbm, $first_dbm + $grid_db * $steps)}]
     set lower [expr {$upper - 5.0}]
     if {$lower < $bottom_dbm - 1e-9} {
         Fail "an intercept of [format %.2f $iip3_dbm] dBm needs a lower level of $lower dBm, under $bottom_dbm dBm"
@@ -421,22 +423,33 @@ proc measure::tone_levels {iip3_dbm first_dbm top_dbm bottom_dbm} {
 }
 
 # A pair holds where its upper level is at most 18 dB under the intercept and either sits at top
-# or the next pair up would not hold, both within 0.5 dB, so that the intercepts of two nearby
-# levels cannot toss the choice between neighbouring pairs.
-proc measure::levels_hold {iip3_dbm lower upper top_dbm} {
+# or the next pair up the grid would not hold, both within 0.5 dB, so that the intercepts of two
+# nearby levels cannot toss the choice between neighbouring pairs.
+proc measure::levels_hold {iip3_dbm lower upper top_dbm {grid_db 5.0}} {
     set iip3_dbm [Real $iip3_dbm iip3_dbm]
     set upper [Real $upper upper]
     set top_dbm [Real $top_dbm top_dbm]
+    set grid_db [Grid $grid_db]
     set headroom [expr {$iip3_dbm - 18.0 - $upper}]
-    return [expr {$headroom >= -0.5 && ($upper >= $top_dbm - 1e-9 || $headroom < 5.5)}]
+    return [expr {$headroom >= -0.5 && ($upper >= $top_dbm - 1e-9 || $headroom < $grid_db + 0.5)}]
 }
 
-# Two-tone intercept at levels chosen from the run's own estimate. run is a command prefix that,
-# given a tone power in dBm, returns {lower {FUND IM3} upper {FUND IM3}} as complex bins of the
-# odd-order output, the lower side being IM3 at 2 f1 - f2 against f1. The side of the lower
+# a grid step of the levels: 5 dB, the pair's own spacing, or a whole fraction of it
+proc measure::Grid {grid_db} {
+    set grid_db [Positive $grid_db grid_db]
+    set parts [expr {5.0 / $grid_db}]
+    if {abs($parts - round($parts)) > 1e-9} {
+        Fail "grid of $grid_db dB does not divide the 5 dB between the levels of a pair"
+    }
+    return $grid_db
+}
+
+# Two-tone intercept at levels chosen from the run's own estimate, on the grid of tone_levels.
+# run is a command prefix that, given a tone power in dBm, returns {lower {FUND IM3} upper {FUND
+# IM3}} as complex bins of the odd-order output, the lower side being IM3 at 2 f1 - f2 against f1. The side of the lower
 # intercept sets the levels. Each side is returned with its figure, slopes and the slope check's
 # message, empty where both slopes hold.
-proc measure::two_tone_levels {run first_dbm top_dbm bottom_dbm} {
+proc measure::two_tone_levels {run first_dbm top_dbm bottom_dbm {grid_db 5.0}} {
     set first_dbm [Real $first_dbm first_dbm]
     set measured [dict create]
     set order {}
@@ -447,7 +460,7 @@ proc measure::two_tone_levels {run first_dbm top_dbm bottom_dbm} {
     set estimate [lowest [lmap side {lower upper} {
         intercept_dbm $first_dbm {*}[lmap z [dict get $bins $side] {magnitude $z}]
     }]]
-    set pair [tone_levels $estimate $first_dbm $top_dbm $bottom_dbm]
+    set pair [tone_levels $estimate $first_dbm $top_dbm $bottom_dbm $grid_db]
 
     set tried {}
     while 1 {
@@ -477,10 +490,10 @@ proc measure::two_tone_levels {run first_dbm top_dbm bottom_dbm} {
             dict set sides $side $figures
         }
         set iip3_dbm [lowest [lmap side {lower upper} {dict get $sides $side iip3_dbm}]]
-        if {[levels_hold $iip3_dbm $lower $upper $top_dbm]} {
+        if {[levels_hold $iip3_dbm $lower $upper $top_dbm $grid_db]} {
             break
         }
-        set pair [tone_levels $iip3_dbm $first_dbm $top_dbm $bottom_dbm]
+        set pair [tone_levels $iip3_dbm $first_dbm $top_dbm $bottom_dbm $grid_db]
         if {$pair in $tried} {
             Fail "levels do not settle: [join $tried { then }] for [format %.2f $iip3_dbm] dBm"
         }
@@ -773,4 +786,224 @@ proc measure::report {name value} {
     }
     set value [Real $value $name]
     puts [format "%s = %.6g" $name $value]
+}
+
+# settling between two windows
+
+# Largest change of any bin between the two windows, over the larger IM3 bin of the later one.
+# Each set of bins is {lower {FUND IM3} upper {FUND IM3}}.
+proc measure::settling {early late} {
+    set largest 0.0
+    foreach side {lower upper} {
+        foreach window {early late} {
+            if {[catch {dict get [set $window] $side} pair] || [catch {llength $pair} length] || $length != 2} {
+                Fail "$window bins have no $side side {FUND IM3}"
+            }
+        }
+        set largest [expr {max($largest, [magnitude [lindex [dict get $late $side] 1]])}]
+    }
+    if {$largest == 0} {
+        Fail "both IM3 bins of the later window are zero"
+    }
+    set change 0.0
+    foreach side {lower upper} {
+        foreach before [dict get $early $side] after [dict get $late $side] {
+            set change [expr {max($change, [magnitude [sub $after $before]])}]
+        }
+    }
+    return [expr {$change / $largest}]
+}
+
+# conversion response
+
+# |Z_T| at each tone times g_c there over g_c at the reference tone, so that the gain at the
+# reference tone is the fit's own
+proc measure::band_response {freqs transimpedances transconductances f_ref} {
+    set freqs [Reals $freqs freqs]
+    set count [llength $freqs]
+    set transimpedances [Reals $transimpedances transimpedances]
+    set transconductances [Reals $transconductances transconductances]
+    if {[llength $transimpedances] != $count || [llength $transconductances] != $count} {
+        Fail "$count tones against [llength $transimpedances] transimpedances and [llength $transconductances] transconductances"
+    }
+    set f_ref [Positive $f_ref f_ref]
+    set reference ""
+    foreach freq $freqs g $transconductances z $transimpedances {
+        if {$freq <= 0 || $g <= 0 || $z <= 0} {
+            Fail "tones, transimpedances and transconductances must be positive"
+        }
+        if {abs($freq - $f_ref) <= 1e-9 * $f_ref} {
+            set reference $g
+        }
+    }
+    if {$reference eq ""} {
+        Fail "no tone at the reference $f_ref Hz"
+    }
+    lmap z $transimpedances g $transconductances {expr {$z * $g / $reference}}
+}
+
+# Fits of z_t / ((1 + j f/f_p) (1 + j f/f_p2)) to magnitudes at a few tones, by least squares on
+# 1/|H|^2, which is a polynomial in f^2. Each row is scaled by |H|^2, so that every tone weighs
+# about equally in dB. error_db is the largest misfit at a tone.
+
+proc measure::PoleData {freqs magnitudes least} {
+    set freqs [Reals $freqs freqs]
+    set magnitudes [Reals $magnitudes magnitudes]
+    if {[llength $freqs] != [llength $magnitudes]} {
+        Fail "[llength $freqs] tones against [llength $magnitudes] magnitudes"
+    }
+    if {[llength $freqs] < $least} {
+        Fail "[llength $freqs] tones, at least $least needed"
+    }
+    Ascending $freqs freqs
+    foreach freq $freqs magnitude $magnitudes {
+        if {$freq <= 0 || $magnitude <= 0} {
+            Fail "tones and magnitudes must be positive"
+        }
+    }
+    return [list $freqs $magnitudes]
+}
+
+# least squares of sum_k (rows_k . x - 1)^2 by the normal equations
+proc measure::LeastSquares {rows} {
+    set size [llength [lindex $rows 0]]
+    for {set i 0} {$i < $size} {incr i} {
+        set right($i) 0.0
+        for {set j 0} {$j < $size} {incr j} {
+            set matrix($i,$j) 0.0
+        }
+    }
+    foreach row $rows {
+        for {set i 0} {$i < $size} {incr i} {
+            set right($i) [expr {$right($i) + [lindex $row $i]}]
+            for {set j 0} {$j < $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs($matrix($i,$k)) > abs($matrix($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {$matrix($pivot,$k) == 0} {
+            Fail "the tones do not determine the fit"
+        }
+        if {$pivot != $k} {
+            for {set j 0} {$j < $size} {incr j} {
+                lassign [list $matrix($k,$j) $matrix($pivot,$j)] matrix($pivot,$j) matrix($k,$j)
+            }
+            lassign [list $right($k) $right($pivot)] right($pivot) right($k)
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {$matrix($i,$k) / $matrix($k,$k)}]
+            for {set j $k} {$j < $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($k,$j)}]
+            }
+            set right($i) [expr {$right($i) - $factor * $right($k)}]
+        }
+    }
+    set solution {}
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum $right($i)
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $matrix($i,$j) * [lindex $solution [expr {$j - $i - 1}]]}]
+        }
+        set solution [linsert $solution 0 [expr {$sum / $matrix($i,$i)}]]
+    }
+    return $solution
+}
+
+proc measure::PoleError {freqs magnitudes z_t poles} {
+    set error 0.0
+    foreach freq $freqs magnitude $magnitudes {
+        set model $z_t
+        foreach pole $poles {
+            set model [expr {$model / hypot(1.0, $freq / $pole)}]
+        }
+        set error [expr {max($error, abs(20.0 * log10($magnitude / $model)))}]
+    }
+    return $error
+}
+
+proc measure::pole_fit {freqs magnitudes} {
+    lassign [PoleData $freqs $magnitudes 2] freqs magnitudes
+    set rows [lmap freq $freqs magnitude $magnitudes {
+        set weight [expr {$magnitude * $magnitude}]
+        list $weight [expr {$weight * $freq * $freq}]
+    }]
+    lassign [LeastSquares $rows] a b
+    if {$a <= 0 || $b <= 0} {
+        Fail "the response does not fall across the tones"
+    }
+    set z_t [expr {1.0 / sqrt($a)}]
+    set f_p [expr {sqrt($a / $b)}]
+    return [dict create z_t $z_t f_p $f_p error_db [PoleError $freqs $magnitudes $z_t [list $f_p]]]
+}
+
+# Two real poles, f_p <= f_p2. A response flatter than any pair of real poles gives complex roots,
+# and its fit is then the nearest real pair, a double pole, found by a search on its frequency.
+# A response that falls no faster than one pole has no second pole to fit, and fails.
+proc measure::pole_pair_fit {freqs magnitudes} {
+    lassign [PoleData $freqs $magnitudes 3] freqs magnitudes
+    set rows [lmap freq $freqs magnitude $magnitudes {
+        set weight [expr {$magnitude * $magnitude}]
+        set x [expr {$freq * $freq}]
+        list $weight [expr {$weight * $x}] [expr {$weight * $x * $x}]
+    }]
+    lassign [LeastSquares $rows] a b c
+    if {$a <= 0} {
+        Fail "the response does not fall like two poles across the tones"
+    }
+    if {$c <= 0} {
+        Fail "the response falls no faster than one pole across the tones"
+    }
+    set discriminant [expr {$b * $b - 4.0 * $a * $c}]
+    if {$b > 0 && $discriminant >= 0} {
+        set root [expr {sqrt($discriminant)}]
+        set f_p [expr {sqrt(2.0 * $a / ($b + $root))}]
+        set f_p2 [expr {sqrt(2.0 * $a / ($b - $root))}]
+        set z_t [expr {1.0 / sqrt($a)}]
+    } else {
+        lassign [DoublePole $freqs $magnitudes] z_t f_p
+        set f_p2 $f_p
+    }
+    return [dict create z_t $z_t f_p $f_p f_p2 $f_p2 \
+        error_db [PoleError $freqs $magnitudes $z_t [list $f_p $f_p2]]]
+}
+
+# 1/|H|^2 = a (1 + f^2/p^2)^2: a in closed form for each p, p by golden section on log p
+# over a decade either side of the tones
+proc measure::DoublePole {freqs magnitudes} {
+    set cost {{freqs magnitudes p} {
+        set q [lmap freq $freqs magnitude $magnitudes {
+            expr {$magnitude * $magnitude * (1.0 + ($freq / $p) ** 2) ** 2}
+        }]
+        set a [expr {[tcl::mathop::+ {*}$q] / [tcl::mathop::+ {*}[lmap value $q {expr {$value * $value}}]]}]
+        set sum 0.0
+        foreach value $q {
+            set sum [expr {$sum + ($a * $value - 1.0) ** 2}]
+        }
+        list $sum $a
+    }}
+    set low [expr {log([lindex $freqs 0] / 10.0)}]
+    set high [expr {log([lindex $freqs end] * 10.0)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 200 && $high - $low > 1e-10} {incr k} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [apply $cost $freqs $magnitudes [expr {exp($left)}]] 0]
+                <= [lindex [apply $cost $freqs $magnitudes [expr {exp($right)}]] 0]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set p [expr {exp(($low + $high) / 2.0)}]
+    lassign [apply $cost $freqs $magnitudes $p] sum a
+    return [list [expr {1.0 / sqrt($a)}] $p]
 }

@@ -9,8 +9,8 @@ module mixer_model (
     localparam real pi = 3.14159265358979323846;
     localparam real v_lo = $sqrt(2.0 * 50.0 * 1e-3);
 
-    real g_c, a3, z_t, f_p, b3, isolation_db;
-    real s, i_c, v_x, pole;
+    real g_c, a3, z_t, f_p, f_p2, b3, isolation_db;
+    real s, i_c, v_1, v_x, pole, pole2;
 
     // parameter file
 
@@ -76,9 +76,9 @@ module mixer_model (
     endfunction
 
     task automatic read_params(input string path);
-        string names[6] = '{"g_c", "a3", "z_t", "f_p", "b3", "isolation_db"};
-        real values[6];
-        bit seen[6];
+        string names[7] = '{"g_c", "a3", "z_t", "f_p", "f_p2", "b3", "isolation_db"};
+        real values[7];
+        bit seen[7];
         string line, name, text;
         int file, number, split, key, k;
         real value;
@@ -111,7 +111,7 @@ module mixer_model (
             text = trim(line.substr(split + 1, line.len() - 1));
 
             key = -1;
-            for (k = 0; k < 6; k++)
+            for (k = 0; k < 7; k++)
                 if (name == names[k])
                     key = k;
             if (key < 0)
@@ -126,7 +126,7 @@ module mixer_model (
         end
         $fclose(file);
 
-        for (k = 0; k < 6; k++)
+        for (k = 0; k < 7; k++)
             if (!seen[k])
                 $fatal(1, "mixer_model: %s has no %s", path, names[k]);
 
@@ -134,14 +134,17 @@ module mixer_model (
         a3 = values[1];
         z_t = values[2];
         f_p = values[3];
-        b3 = values[4];
-        isolation_db = values[5];
+        f_p2 = values[4];
+        b3 = values[5];
+        isolation_db = values[6];
         if (g_c == 0.0)
             $fatal(1, "mixer_model: %s: g_c must not be zero", path);
         if (z_t <= 0.0)
             $fatal(1, "mixer_model: %s: z_t must be positive", path);
         if (f_p <= 0.0)
             $fatal(1, "mixer_model: %s: f_p must be positive", path);
+        if (f_p2 <= 0.0)
+            $fatal(1, "mixer_model: %s: f_p2 must be positive", path);
         if (g_c < 0.0)
             g_c = -g_c;
     endtask
@@ -151,19 +154,22 @@ module mixer_model (
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "mixer_model: no +params=FILE given");
         read_params(path);
+        v_1 = 0.0;
         v_x = 0.0;
     end
 
-    // The pole is the step-invariant map of z_t / (1 + j f/f_p). Its magnitude is the analog
+    // Each pole is the step-invariant map of 1 / (1 + j f/f_p). Its magnitude is the analog
     // one with f and f_p each moved by a fraction (2 pi f dt)^2 / 24, about 1e-7 at IF, and it
-    // becomes a plain gain of z_t for a pole beyond the sample rate, where the bilinear map
+    // becomes a plain gain of 1 for a pole beyond the sample rate, where the bilinear map
     // cannot be prewarped.
     always @(posedge sample) begin
         s = 2.0 * lo;
         i_c = g_c * s * (v + a3 * v ** 3);
 
         pole = $exp(-2.0 * pi * f_p * dt);
-        v_x = pole * v_x + (1.0 - pole) * z_t * i_c;
+        pole2 = $exp(-2.0 * pi * f_p2 * dt);
+        v_1 = pole * v_1 + (1.0 - pole) * z_t * i_c;
+        v_x = pole2 * v_x + (1.0 - pole2) * v_1;
         v_if = v_x + b3 * v_x ** 3;
 
         rf_lo = v_lo * 10.0 ** (-isolation_db / 20.0) * lo;

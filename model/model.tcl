@@ -1,6 +1,6 @@
 namespace eval model {
     variable here [file dirname [file normalize [info script]]]
-    variable keys {g_c a3 z_t f_p b3 isolation_db}
+    variable keys {g_c a3 z_t f_p f_p2 b3 isolation_db}
     variable pi [expr {acos(-1.0)}]
 
     # sampling
@@ -15,6 +15,14 @@ namespace eval model {
     variable f_2 2.43e9
     variable p_low -30
     variable p_high -25
+
+    # the IF band as if_band drives the transistors, and its window of one period of 5 MHz
+    variable band_if {5e6 20e6 40e6 60e6 80e6}
+    variable p_band -40
+    variable band_window 200e-9
+
+    # a pole this far beyond the sample rate is a plain gain, which is how f_p2 says there is none
+    variable no_pole 1e12
 }
 
 source [file join $model::here .. measure measure.tcl]
@@ -63,7 +71,7 @@ proc model::Check {params what} {
     if {[dict get $params g_c] == 0} {
         Fail "$what: g_c must not be zero"
     }
-    foreach key {z_t f_p} {
+    foreach key {z_t f_p f_p2} {
         if {[dict get $params $key] <= 0} {
             Fail "$what: $key must be positive, got [dict get $params $key]"
         }
@@ -319,14 +327,15 @@ proc model::Batch {params_path folder runs} {
 
 # measurement
 
-# The pole's transient must be gone when the window opens, so the settle time is twelve time
-# constants (a residue of 6e-6), rounded up to whole 10 ns and never under 20 ns.
-proc model::Settle {f_p} {
+# The lower pole's transient must be gone when the window opens, so the settle time is twelve
+# time constants (a residue of 6e-6), rounded up to whole 10 ns and never under 20 ns.
+proc model::Settle {params} {
     variable pi
+    set f_p [expr {min([dict get $params f_p], [dict get $params f_p2])}]
     set span [expr {max(20e-9, 12.0 / (2.0 * $pi * $f_p))}]
     set settle [expr {10e-9 * ceil($span / 10e-9 - 1e-6)}]
     if {$settle > 10e-6} {
-        Fail "f_p of $f_p Hz needs [format %.3g $settle] s to settle, more than 10 us"
+        Fail "a pole at $f_p Hz needs [format %.3g $settle] s to settle, more than 10 us"
     }
     return $settle
 }
@@ -384,7 +393,7 @@ proc model::measure {params_path folder} {
     variable p_high
 
     set params [read_params $params_path]
-    set settle [Settle [dict get $params f_p]]
+    set settle [Settle $params]
     set t1 [expr {$settle + $window}]
     set runs [list [list -tones [list [list $f_gain $p_gain]] -settle $settle -name gain] \
         {*}[TwoToneRuns $settle two_tone_low $p_low] {*}[TwoToneRuns $settle two_tone_high $p_high]]
@@ -429,10 +438,42 @@ proc model::measure {params_path folder} {
     return $result
 }
 
+# gain at each tone of the IF band, all driven at once, and the -3 dB point against the first
+proc model::band {params_path folder} {
+    variable f_lo
+    variable band_if
+    variable p_band
+    variable band_window
+
+    set params [read_params $params_path]
+    set settle [Settle $params]
+    set tones [lmap freq $band_if {list [expr {$f_lo + $freq}] $p_band}]
+    set path [simulate $params_path $folder -tones $tones -settle $settle -window $band_window -name band]
+
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set v_if [measure::column $table v_if]
+    set t1 [expr {$settle + $band_window}]
+    set v_s [expr {2.0 * [Amplitude $p_band]}]
+    set result [dict create]
+    set freqs {}
+    set gains {}
+    foreach freq $band_if {
+        set gain [measure::cg_db [measure::magnitude [measure::bin $times $v_if $freq $settle $t1]] $v_s]
+        dict set result gain_[expr {round($freq / 1e6)}]mhz_db $gain
+        lappend freqs [expr {$freq / 1e6}]
+        lappend gains $gain
+    }
+    set bandwidth [measure::bandwidth $freqs $gains]
+    dict set result bw_mhz [dict get $bandwidth bw_mhz]
+    dict set result bw_bound [dict get $bandwidth bound]
+    return $result
+}
+
 # output fundamental and IM3 of both sides against the power of each tone, in dB against 1 V peak
 proc model::sweep {params_path folder powers} {
     set params [read_params $params_path]
-    set settle [Settle [dict get $params f_p]]
+    set settle [Settle $params]
     if {[catch {llength $powers} length] || !$length} {
         Fail "powers is not a non-empty list"
     }
@@ -465,19 +506,26 @@ proc model::sweep {params_path folder powers} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv command params_path folder
     set powers [lrange $argv 3 end]
-    if {!(($command eq "measure" && $folder ne "" && ![llength $powers])
+    if {!(($command in {measure band} && $folder ne "" && ![llength $powers])
             || ($command eq "sweep" && [llength $powers]))} {
         puts stderr "usage: tclsh model/model.tcl measure PARAMS FOLDER"
+        puts stderr "       tclsh model/model.tcl band PARAMS FOLDER"
         puts stderr "       tclsh model/model.tcl sweep PARAMS FOLDER DBM..."
         exit 2
     }
 
-    if {$command eq "measure"} {
-        if {[catch {model::measure $params_path $folder} result]} {
+    if {$command in {measure band}} {
+        if {[catch {model::$command $params_path $folder} result]} {
             puts stderr $result
             exit 1
         }
         dict for {name value} $result {
+            if {$name eq "bw_bound"} {
+                if {$value eq "lower"} {
+                    puts "note: every tone is within 3 dB, so bw_mhz is a lower bound"
+                }
+                continue
+            }
             measure::report $name $value
         }
     } else {

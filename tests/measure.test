@@ -734,7 +734,7 @@ test tone_levels-1.2 {an intercept too low for the bottom level fails} -body {
 
 test tone_levels-1.3 {a top off the grid fails} -body {
     measure::tone_levels 8 -15 -12 -45
-} -returnCodes error -match glob -result {*not on the 5 dB grid*}
+} -returnCodes error -match glob -result {*not on the 5.0 dB grid*}
 
 test tone_levels-1.4 {a garbled intercept fails} -body {
     measure::tone_levels 8dB -15 -10 -45
@@ -811,6 +811,25 @@ test two_tone_levels-1.8 {an intercept at fixed -20 and -15 dBm would compress: 
     list $levels [expr {abs($iip3) <= 0.2}] $checks
 } -result {{-25.0 -20.0} 1 {{} {}}}
 
+test tone_levels-2.1 {a 2.5 dB grid moves the pair by half a step} -body {
+    lmap iip3 {8 7.9 5.5 5.4 3} {measure::tone_levels $iip3 -15 -10 -45 2.5}
+} -result {{-15.0 -10.0} {-17.5 -12.5} {-17.5 -12.5} {-20.0 -15.0} {-20.0 -15.0}}
+
+test tone_levels-2.2 {a grid that does not divide 5 dB fails} -body {
+    measure::tone_levels 8 -15 -10 -45 2
+} -returnCodes error -match glob -result {*grid of 2.0 dB does not divide the 5 dB*}
+
+test levels_hold-2.1 {on a 2.5 dB grid the next pair up holds 2.5 dB sooner} -body {
+    lmap case {{5.9 -20 -15} {6.1 -20 -15} {7.9 -17.5 -12.5} {10.4 -17.5 -12.5}} {
+        measure::levels_hold {*}$case -10 2.5
+    }
+} -result {1 0 1 0}
+
+test two_tone_levels-3.1 {a 2.5 dB grid keeps the lower level within 25.5 dB of the intercept} -body {
+    set result [measure::two_tone_levels [list synthetic 6.5 1.2 -80 {1 1}] -15 -10 -45 2.5]
+    list [dict get $result levels] [dict get $result runs] [expr {abs([dict get $result iip3_dbm] - 6.5) <= 0.2}]
+} -result {{-17.5 -12.5} {-15.0 -17.5 -12.5} 1}
+
 proc garbled_run {dbm} {
     return {lower {{1 0} {1e-3}} upper {{1 0} {1e-3 0}}}
 }
@@ -834,5 +853,178 @@ test two_tone_levels-2.3 {a run that fails is named with its level} -body {
 test two_tone_levels-2.4 {a zero IM3 fails} -body {
     measure::two_tone_levels [list apply {{dbm} {return {lower {{1 0} {0 0}} upper {{1 0} {1e-3 0}}}}}] -15 -10 -45
 } -returnCodes error -match glob -result {*im3 must be positive*}
+
+# settling between two windows
+
+proc two_sides {lower_fund lower_im3 upper_fund upper_im3} {
+    dict create lower [list $lower_fund $lower_im3] upper [list $upper_fund $upper_im3]
+}
+
+test settling-1.1 {a change in a fundamental over the larger IM3 bin} -match within -body {
+    set late [two_sides {1 0} {1e-3 0} {1 0} {5e-4 0}]
+    set early [two_sides {1 1e-5} {1e-3 0} {1 0} {5e-4 0}]
+    measure::settling $early $late
+} -result {0.01 1e-12}
+
+test settling-1.2 {the larger IM3 bin is found on either side} -match within -body {
+    list [measure::settling [two_sides {1 0} {1e-4 0} {1 0} [list 4e-4 -2e-6]] [two_sides {1 0} {1e-4 0} {1 0} {4e-4 0}]] \
+        [measure::settling [two_sides {1 0} [list 4e-4 -2e-6] {1 0} {1e-4 0}] [two_sides {1 0} {4e-4 0} {1 0} {1e-4 0}]]
+} -result {{0.005 0.005} 1e-12}
+
+test settling-1.3 {the largest of several changes, not their sum} -match within -body {
+    set late [two_sides {1 0} {0 1e-3} {1 0} {0 1e-3}]
+    set early [two_sides {1 3e-6} {0 0.99e-3} {1 0} {0 1.002e-3}]
+    measure::settling $early $late
+} -result {0.01 1e-9}
+
+test settling-1.4 {identical windows do not change} -body {
+    set bins [two_sides {1 0} {1e-3 0} {1 0} {5e-4 0}]
+    measure::settling $bins $bins
+} -result 0.0
+
+test settling-2.1 {a missing side fails} -body {
+    measure::settling [dict create lower {{1 0} {1e-3 0}}] [two_sides {1 0} {1e-3 0} {1 0} {5e-4 0}]
+} -returnCodes error -match glob -result {*early bins have no upper side*}
+
+test settling-2.2 {a garbled bin fails} -body {
+    measure::settling [two_sides {1 0} {1e-3 0} {1 0} {5e-4}] [two_sides {1 0} {1e-3 0} {1 0} {5e-4 0}]
+} -returnCodes error -match glob -result {*not a complex pair*}
+
+test settling-2.3 {zero IM3 in the later window fails} -body {
+    measure::settling [two_sides {1 0} {1e-3 0} {1 0} {5e-4 0}] [two_sides {1 0} {0 0} {1 0} {0 0}]
+} -returnCodes error -match glob -result {*both IM3 bins of the later window are zero}
+
+# conversion response and its poles
+
+test band_response-1.1 {transimpedance times g_c over g_c at the reference tone} -match within -body {
+    concat [measure::band_response {20e6 40e6} {1000 900} {2e-3 1e-3} 20e6] \
+        [measure::band_response {20e6 40e6} {1000 900} {2e-3 1e-3} 40e6]
+} -result {{1000 450 2000 900} 1e-9}
+
+test band_response-2.1 {no tone at the reference fails} -body {
+    measure::band_response {20e6 40e6} {1000 900} {2e-3 1e-3} 30e6
+} -returnCodes error -match glob -result {*no tone at the reference*}
+
+test band_response-2.2 {lists of unequal length fail} -body {
+    measure::band_response {20e6 40e6} {1000} {2e-3 1e-3} 20e6
+} -returnCodes error -match glob -result {*2 tones against 1 transimpedances*}
+
+test band_response-2.3 {a zero transconductance fails} -body {
+    measure::band_response {20e6 40e6} {1000 900} {2e-3 0} 20e6
+} -returnCodes error -match glob -result {*must be positive}
+
+test band_response-2.4 {a garbled value fails} -body {
+    measure::band_response {20e6 40e6} {1000 9x0} {2e-3 1e-3} 20e6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# magnitudes of z_t over the product of (1 + j f/p) of each pole, at the tones
+proc poles_at {freqs z_t poles} {
+    lmap freq $freqs {
+        set value $z_t
+        foreach pole $poles {
+            set value [expr {$value / hypot(1.0, $freq / $pole)}]
+        }
+        set value
+    }
+}
+
+# second-order section z_t / (1 + j f/(q f0) - (f/f0)^2)
+proc section_at {freqs z_t f0 q} {
+    lmap freq $freqs {
+        set x [expr {$freq / $f0}]
+        expr {$z_t / hypot(1.0 - $x * $x, $x / $q)}
+    }
+}
+
+set band_tones {20e6 40e6 60e6 80e6}
+
+test pole_fit-1.1 {one pole at 94 MHz under 3.4 kohm} -match within -body {
+    set result [measure::pole_fit $band_tones [poles_at $band_tones 3400 94e6]]
+    list [expr {[dict get $result z_t] / 3400}] [expr {[dict get $result f_p] / 94e6}] [dict get $result error_db]
+} -result {{1 1 0} 1e-6}
+
+test pole_fit-1.2 {one pole at 16 MHz, below the first tone} -match within -body {
+    set result [measure::pole_fit $band_tones [poles_at $band_tones 27000 16e6]]
+    list [expr {[dict get $result z_t] / 27000}] [expr {[dict get $result f_p] / 16e6}]
+} -result {{1 1} 1e-6}
+
+test pole_fit-1.3 {two poles leave a misfit that error_db reports} -body {
+    set freqs $band_tones
+    set magnitudes [poles_at $freqs 3400 {60e6 60e6}]
+    set result [measure::pole_fit $freqs $magnitudes]
+    set worst 0.0
+    foreach freq $freqs magnitude $magnitudes {
+        set model [expr {[dict get $result z_t] / hypot(1.0, $freq / [dict get $result f_p])}]
+        set worst [expr {max($worst, abs(20 * log10($magnitude / $model)))}]
+    }
+    list [expr {abs([dict get $result error_db] - $worst) < 1e-9}] [expr {$worst > 0.2}]
+} -result {1 1}
+
+test pole_fit-2.1 {a response that rises across the tones fails} -body {
+    measure::pole_fit $band_tones {1000 1100 1200 1300}
+} -returnCodes error -match glob -result {*does not fall across the tones}
+
+test pole_fit-2.2 {tones out of order fail} -body {
+    measure::pole_fit {40e6 20e6 60e6} {900 1000 800}
+} -returnCodes error -match glob -result {*not strictly ascending*}
+
+test pole_fit-2.3 {a single tone fails} -body {
+    measure::pole_fit {20e6} {1000}
+} -returnCodes error -match glob -result {*1 tones, at least 2 needed}
+
+test pole_fit-2.4 {a garbled magnitude fails} -body {
+    measure::pole_fit $band_tones {1000 9x0 800 700}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test pole_fit-2.5 {a zero magnitude fails} -body {
+    measure::pole_fit $band_tones {1000 0 800 700}
+} -returnCodes error -match glob -result {*must be positive}
+
+test pole_pair_fit-1.1 {two real poles at 17 and 110 MHz, given in either order} -match within -body {
+    set result [measure::pole_pair_fit $band_tones [poles_at $band_tones 27000 {110e6 17e6}]]
+    list [expr {[dict get $result z_t] / 27000}] [expr {[dict get $result f_p] / 17e6}] \
+        [expr {[dict get $result f_p2] / 110e6}] [dict get $result error_db]
+} -result {{1 1 1 0} 1e-6}
+
+test pole_pair_fit-1.2 {a double pole at 140 MHz} -match within -body {
+    set result [measure::pole_pair_fit $band_tones [poles_at $band_tones 3400 {140e6 140e6}]]
+    list [expr {[dict get $result z_t] / 3400}] [expr {[dict get $result f_p] / 140e6}] \
+        [expr {[dict get $result f_p2] / 140e6}]
+} -result {{1 1 1} 1e-4}
+
+# The nearest real pair to a flat section is a double pole, at the least weighted cost, which
+# a plain scan of the pole over 0.1 % steps finds too.
+test pole_pair_fit-1.3 {a flat section at 130 MHz takes the best double pole} -body {
+    set magnitudes [section_at $band_tones 3400 130e6 0.7071]
+    set result [measure::pole_pair_fit $band_tones $magnitudes]
+    set best ""
+    for {set k 0} {$k <= 3000} {incr k} {
+        set p [expr {50e6 * 1.001 ** $k}]
+        set q [lmap freq $band_tones magnitude $magnitudes {expr {$magnitude ** 2 * (1 + ($freq / $p) ** 2) ** 2}}]
+        set a [expr {[tcl::mathop::+ {*}$q] / [tcl::mathop::+ {*}[lmap v $q {expr {$v * $v}}]]}]
+        set cost 0.0
+        foreach v $q {
+            set cost [expr {$cost + ($a * $v - 1) ** 2}]
+        }
+        if {$best eq "" || $cost < [lindex $best 0]} {
+            set best [list $cost $p]
+        }
+    }
+    list [expr {[dict get $result f_p] == [dict get $result f_p2]}] \
+        [expr {abs([dict get $result f_p] / [lindex $best 1] - 1) < 2e-3}] \
+        [expr {[dict get $result error_db] < [dict get [measure::pole_fit $band_tones $magnitudes] error_db]}]
+} -result {1 1 1}
+
+test pole_pair_fit-2.1 {a pole with a zero above it falls too slowly for a second pole} -body {
+    measure::pole_pair_fit $band_tones [lmap freq $band_tones {expr {3400 * hypot(1, $freq / 200e6) / hypot(1, $freq / 60e6)}}]
+} -returnCodes error -match glob -result {*falls no faster than one pole*}
+
+test pole_pair_fit-2.2 {two tones fail} -body {
+    measure::pole_pair_fit {20e6 40e6} {1000 900}
+} -returnCodes error -match glob -result {*2 tones, at least 3 needed}
+
+test pole_pair_fit-2.3 {unequal lists fail} -body {
+    measure::pole_pair_fit $band_tones {1000 900 800}
+} -returnCodes error -match glob -result {*4 tones against 3 magnitudes}
 
 cleanupTests

@@ -89,6 +89,50 @@ test gain-1.4 {pole at the IF takes 3.01 dB} -match within -body {
     expr {[figure gain cg_db] - [figure pole cg_db]}
 } -result {3.0103 0.05}
 
+test gain-1.5 {the second pole alone acts as the first} -match within -body {
+    expr {[figure gain cg_db] - [figure second_pole cg_db]}
+} -result {3.0103 0.05}
+
+test gain-1.6 {two poles at the IF take 6.02 dB} -match within -body {
+    expr {[figure gain cg_db] - [figure two_poles cg_db]}
+} -result {6.0206 0.05}
+
+# IF band
+
+proc band {name} {
+    global runs bands
+    if {![info exists bands($name)]} {
+        set bands($name) [model::band [case $name] $runs]
+    }
+    return $bands($name)
+}
+
+test band-1.1 {flat IF amplifier: every tone at 20 log10(g_c z_t), bandwidth a lower bound} -body {
+    set result [band gain]
+    set expected [expr {20 * log10(0.0125 * 400)}]
+    list [lmap tone {5 20 40 60 80} {expr {abs([dict get $result gain_${tone}mhz_db] - $expected) <= 0.05}}] \
+        [dict get $result bw_mhz] [dict get $result bw_bound]
+} -result {{1 1 1 1 1} 80.0 lower}
+
+test band-1.2 {one pole at 60 MHz, each tone and the -3 dB point} -match within -body {
+    set result [band band]
+    set gains [lmap tone {5 20 40 60 80} {
+        expr {20 * log10(0.004 * 1000) - 10 * log10(1 + ($tone / 60.0) ** 2)}
+    }]
+    lassign $gains low - - at_60 at_80
+    set bw [expr {60 + ($low - 3 - $at_60) / ($at_80 - $at_60) * 20}]
+    concat [lmap tone {5 20 40 60 80} gain $gains {expr {[dict get $result gain_${tone}mhz_db] - $gain}}] \
+        [expr {([dict get $result bw_mhz] - $bw) / 20.0}]
+} -result {{0 0 0 0 0 0} 0.02}
+
+test band-1.3 {one pole at 60 MHz gives an interpolated bandwidth} -body {
+    dict get [band band] bw_bound
+} -result interpolated
+
+test band-2.1 {a bad parameter file fails before any run} -body {
+    model::band [case no_second_pole] $runs
+} -returnCodes error -match glob -result {model::band: *model_no_second_pole.params has no f_p2}
+
 # isolation
 
 test isolation-1.1 {isolation read back from the LO at the RF port} -match within -body {
@@ -143,7 +187,7 @@ test iip3-2.6 {the figure is the lower of the two sides} -body {
 
 test iip3-3.1 {no third-order term fails the slope check} -body {
     set path [file join $scratch linear.params]
-    model::write_params $path {g_c 0.004 a3 0 z_t 1000 f_p 1e12 b3 0 isolation_db 40}
+    model::write_params $path {g_c 0.004 a3 0 z_t 1000 f_p 1e12 f_p2 1e12 b3 0 isolation_db 40}
     model::measure $path $runs
 } -returnCodes error -match glob -result {model::measure: no iip3, lower side: *}
 
@@ -183,18 +227,18 @@ test simulate-1.4 {missing parameter file fails before any run} -body {
 
 test params-1.1 {every spelling of the format reads the same values} -body {
     model::read_params [case layout]
-} -result {g_c 0.004 a3 -0.5 z_t 1000.0 f_p 1000000000000.0 b3 0.0 isolation_db 40.0}
+} -result {g_c 0.004 a3 -0.5 z_t 1000.0 f_p 1000000000000.0 f_p2 1000000000000.0 b3 0.0 isolation_db 40.0}
 
 test params-1.2 {write and read back} -body {
     set path [file join $scratch written.params]
-    set params {isolation_db 71.2 b3 -2.5e-3 f_p 6.69e7 z_t 1700 a3 0.1 g_c 1e-5}
+    set params {isolation_db 71.2 b3 -2.5e-3 f_p2 1.43e8 f_p 6.69e7 z_t 1700 a3 0.1 g_c 1e-5}
     model::write_params $path $params
     model::read_params $path
-} -result {g_c 1e-5 a3 0.1 z_t 1700.0 f_p 66900000.0 b3 -0.0025 isolation_db 71.2}
+} -result {g_c 1e-5 a3 0.1 z_t 1700.0 f_p 66900000.0 f_p2 143000000.0 b3 -0.0025 isolation_db 71.2}
 
 test params-1.3 {written file reads the same in the simulator} -match within -body {
     set path [file join $scratch written.params]
-    model::write_params $path {g_c 0.0125 a3 -0.5 z_t 400 f_p 1e12 b3 0 isolation_db 63.25}
+    model::write_params $path {g_c 0.0125 a3 -0.5 z_t 400 f_p 1e12 f_p2 1e12 b3 0 isolation_db 63.25}
     figure gain cg_db
     set written [model::measure $path $runs]
     expr {[dict get $written cg_db] - [figure gain cg_db]}
@@ -214,7 +258,7 @@ test params-2.3 {duplicate key} -body {
 
 test params-2.4 {unknown key} -body {
     model::read_params [case unknown_key]
-} -returnCodes error -match glob -result {model::read_params: *line 7: unknown key "a5"}
+} -returnCodes error -match glob -result {model::read_params: *line 8: unknown key "a5"}
 
 test params-2.5 {garbled value} -body {
     model::read_params [case garbled_value]
@@ -226,7 +270,7 @@ test params-2.6 {nan} -body {
 
 test params-2.7 {empty value} -body {
     model::read_params [case empty_value]
-} -returnCodes error -match glob -result {model::read_params: *line 5: b3 is not a finite decimal number: ""}
+} -returnCodes error -match glob -result {model::read_params: *line 6: b3 is not a finite decimal number: ""}
 
 test params-2.8 {value out of range} -body {
     model::read_params [case overflow_value]
@@ -248,13 +292,21 @@ test params-2.12 {negative pole} -body {
     model::read_params [case negative_pole]
 } -returnCodes error -match glob -result {model::read_params: *f_p must be positive*}
 
+test params-2.15 {negative second pole} -body {
+    model::read_params [case negative_second_pole]
+} -returnCodes error -match glob -result {model::read_params: *f_p2 must be positive*}
+
+test params-2.16 {a file without the second pole} -body {
+    model::read_params [case no_second_pole]
+} -returnCodes error -match glob -result {model::read_params: *model_no_second_pole.params has no f_p2}
+
 test params-2.13 {measure refuses a bad file} -body {
     model::measure [case duplicate_key] $runs
 } -returnCodes error -match glob -result {model::measure: *a3 given twice}
 
 test params-2.14 {write refuses an unknown key, a missing key and a nan} -body {
     set path [file join $scratch refused.params]
-    set good {g_c 0.004 a3 -0.5 z_t 1000 f_p 1e12 b3 0 isolation_db 40}
+    set good {g_c 0.004 a3 -0.5 z_t 1000 f_p 1e12 f_p2 1e12 b3 0 isolation_db 40}
     lmap params [list [dict replace $good a5 0] [dict remove $good b3] [dict replace $good a3 NaN]] {
         catch {model::write_params $path $params} message
         set message
@@ -267,11 +319,12 @@ test params-3.1 {simulator stops with a fatal error on every bad file} -body {
     set stimulus [list +out=[file join $scratch fault.txt] +f_lo=2.4e9 +steps=64 +settle=2e-8 \
         +window=1e-7 +sign=1 +tones=1 +f_1=2.42e9 +p_1=-30]
     lmap name {cubic layout no_such_file missing_key duplicate_key unknown_key garbled_value nan_value
-            empty_value overflow_value octal_value no_equals zero_gain negative_pole} {
+            empty_value overflow_value octal_value no_equals zero_gain negative_pole negative_second_pole
+            no_second_pole} {
         set status [catch {exec vvp -n $image +params=[case $name] {*}$stimulus 2>@1} output]
         list $name $status [regexp -line {^FATAL: .*mixer_model: } $output]
     }
-} -result {{cubic 0 0} {layout 0 0} {no_such_file 1 1} {missing_key 1 1} {duplicate_key 1 1} {unknown_key 1 1} {garbled_value 1 1} {nan_value 1 1} {empty_value 1 1} {overflow_value 1 1} {octal_value 1 1} {no_equals 1 1} {zero_gain 1 1} {negative_pole 1 1}}
+} -result {{cubic 0 0} {layout 0 0} {no_such_file 1 1} {missing_key 1 1} {duplicate_key 1 1} {unknown_key 1 1} {garbled_value 1 1} {nan_value 1 1} {empty_value 1 1} {overflow_value 1 1} {octal_value 1 1} {no_equals 1 1} {zero_gain 1 1} {negative_pole 1 1} {negative_second_pole 1 1} {no_second_pole 1 1}}
 
 file delete -force $scratch
 cleanupTests
