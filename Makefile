@@ -54,6 +54,10 @@ oppoint: netlists
 lo_power compression: netlists layout
 	$(TCLSH) scripts/$@.tcl
 
+.PHONY: im3_sweep
+im3_sweep: netlists layout
+	$(TCLSH) scripts/im3_sweep.tcl
+
 .PHONY: model_sweep
 model_sweep:
 	$(TCLSH) scripts/model_sweep.tcl

@@ -14,14 +14,18 @@ namespace eval core {
     variable f_1 2.42e9
     variable f_2 2.43e9
 
-    # levels on a 5 dB grid through the first one, never above top or under bottom
+    # Levels 5 dB apart on a 2.5 dB grid through the first one, never above top or under bottom.
+    # The core's floor lies near -77 dBc at 5 ps, so on a 5 dB grid a pair whose lower level sits
+    # 28 dB under the intercept read 0.4 dB high at ss_cold, and 4 ps with the finer grid holds it
+    # within 0.11 dB of 2.5 ps.
     variable first_dbm -15
     variable top_dbm -10
     variable bottom_dbm -45
+    variable grid_db 2.5
 
     variable t_settle 20e-9
     variable t_window 100e-9
-    variable t_step 5e-12
+    variable t_step 4e-12
 }
 
 namespace eval amplifier {
@@ -183,7 +187,8 @@ proc two_tone_fit {result amplitude} {
 command::cells model_cells {spice/passives.spice spice/if_feedback.spice}
 
 # rf_core: g_c and a3 against the incident wave, from levels that follow its own intercept
-if {[catch {measure::two_tone_levels core::level $core::first_dbm $core::top_dbm $core::bottom_dbm} levels]} {
+if {[catch {measure::two_tone_levels core::level $core::first_dbm $core::top_dbm $core::bottom_dbm \
+        $core::grid_db} levels]} {
     fail "model_core: $levels"
 }
 lassign [dict get $levels levels] p_low p_high

@@ -1,12 +1,13 @@
 * model_band: drain-pin current of rf_core at four low-level tones across the rf band, lo fixed
 
+* defaults that the header of a row with other points replaces
+.param code1=1 code0=0 v_lo=0.447
 .include model_cells.spice
 
 .include model_band_params.spice
 
-.param f_lo=2.4g v_lo=0.447
+.param f_lo=2.4g
 .param v_tone='sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
-.param code1=1 code0=0
 .options reltol=1e-5
 
 Vdd vdd 0 {vdd}

@@ -1,13 +1,14 @@
 * model_core: drain-pin current of rf_core against the incident wave at one level, rf sign flipped
 
+* defaults that the header of a row with other points replaces
+.param code1=1 code0=0 v_lo=0.447
 .include model_cells.spice
 
 .include model_core_params.spice
 
-.param f_lo=2.4g f_1=2.42g f_2=2.43g v_lo=0.447
+.param f_lo=2.4g f_1=2.42g f_2=2.43g
 .param rf_sign=1
 .param v_tone='rf_sign*sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
-.param code1=1 code0=0
 .options reltol=1e-5
 
 Vdd vdd 0 {vdd}

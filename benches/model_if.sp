@@ -1,5 +1,7 @@
 * model_if: transimpedance and third-order term of the IF amplifier, driven at the drain pins
 
+* defaults that the header of a row with other points replaces
+.param code1=1 code0=0
 .include model_cells.spice
 .include model_pins.spice
 
@@ -7,7 +9,6 @@
 
 .param f_a=20meg f_b=30meg
 .param if_sign=1
-.param code1=1 code0=0
 .options reltol=1e-5
 
 Vdd vdd 0 {vdd}

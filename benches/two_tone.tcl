@@ -14,7 +14,7 @@ namespace eval two_tone {
     variable top_dbm -10
     variable bottom_dbm -45
 
-    variable t_settle 20e-9
+    variable t_settle 30e-9
     variable t_window 100e-9
     variable t_step 5e-12
     variable simulate 1

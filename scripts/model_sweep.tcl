@@ -11,8 +11,8 @@ namespace eval model_sweep {
     variable f_lo 2.4e9
     variable f_1 2.42e9
     variable f_2 2.43e9
-    variable t_from 50e-9
-    variable t_to 150e-9
+    variable t_from 30e-9
+    variable t_to 130e-9
 }
 
 proc model_sweep::Fail {message} {

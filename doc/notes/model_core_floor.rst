@@ -71,11 +71,33 @@ The pair is checked again against the intercept it measures, with 0.5 dB of hyst
 if the estimate was off. Known-answer tests at intercepts of -5, 0, +5 and +15 dBm, with a floor
 in phase with the IM3 and a fifth-order term, are in tests/measure.test.
 
-With the levels moved, the step is no longer what holds the figure. At the highest intercept that a
-row judges (ff_hot, LO 3 dB strong) the pair -15/-10 dBm gave +10.29 dBm at 2.5 ps and +10.30 dBm
-at 5 ps on the chain, and +11.27 and +11.35 dBm on the core fit (make im3_sweep, runs/im3_sweep.txt).
-Both benches now step at 5 ps. Single runs of benches/two_tone.sp at that point and -15 dBm a tone,
-5 ps, one at a time beside other runs, showed the rest: a settling time of 20 ns against 60 ns
-moved the odd IM3 bins by 0.07 dB (10 MHz) and 0.12 dB (40 MHz), and reltol 1e-4 took 224 CPU-s
-against 220 s at 1e-5 while moving the 10 MHz bin by 0.10 dB. two_tone therefore settles for 20 ns
-at reltol 1e-5.
+With the levels moved, the step is no longer what holds the figure at the top of the grid. At the
+highest intercept that a row judges (ff_hot, LO 3 dB strong) the pair -15/-10 dBm gave +10.29 dBm
+at 2.5 ps and +10.30 dBm at 5 ps on the chain, and +11.27 and +11.34 dBm on the core fit (make
+im3_sweep, runs/im3_sweep.txt, 64 of its 176 runs). Lower in the grid the core is less forgiving.
+Its floor lies near -77 dBc at 5 ps, and at ss_cold, whose core intercept of about +7.8 dBm puts
+the pair at -20/-15 dBm, the lower level's IM3 sits only 21 dB above it. Single-level runs of the
+sweep's core bench at ss_cold (build/work runs of scripts/config/im3_sweep.toml, not kept) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 2.5 ps
+     - 4 ps
+     - 5 ps
+   * - -20/-15 dBm
+     - +7.72 dBm
+     - +8.00 dBm
+     - +8.10 dBm
+   * - -17.5/-12.5 dBm
+     - +7.81 dBm
+     - +7.92 dBm
+     - +8.01 dBm
+
+The core fit therefore takes its pair on a 2.5 dB grid, which keeps the lower level within 25.5 dB
+of the intercept, and steps at 4 ps. The chain, whose floor lies near -84 to -90 dBc at 5 ps, keeps
+the 5 dB grid and steps at 5 ps. The sweep also showed that 20 ns of settling leaves a part near
+-84 dBc in the chain's IM3 bins at tt, under -97 dBc after 30 ns, so two_tone settles for 30 ns at
+reltol 1e-5. A single run at ff_hot with the LO 3 dB strong and -15 dBm a tone found reltol 1e-4
+no cheaper (224 CPU-s against 220 s) while it moved the 10 MHz bin by 0.10 dB.
