@@ -34,6 +34,11 @@ boost lo_tail settle lo_halved passives: netlists
 timing: netlists layout
 	$(TCLSH) scripts/timing.tcl
 
+# the bench table from the run folders of a kept sign-off, such as KEPT=/path/to/clean/clone
+.PHONY: timing_kept
+timing_kept:
+	$(TCLSH) scripts/timing.tcl --kept $(KEPT)
+
 schematic_table: netlists
 	$(TCLSH) scripts/schematic_table.tcl
 

@@ -187,13 +187,15 @@ the rows are. s is a steering waveform at f_LO whose fundamental amplitude is 2.
 ::
 
     i_c(t)   = g_c * s(t) * (v(t) + a3 * v(t)^3)
-    v_x      = Z_T(f) * i_c,  Z_T(f) = z_t / (1 + j f / f_p)
+    v_x      = Z_T(f) * i_c,  Z_T(f) = z_t / ((1 + j f / f_p) (1 + j f / f_p2))
     v_if     = v_x + b3 * v_x^3
     v_rf_lo  = v_lo * 10^(-isolation_db / 20)
 
 With the front end alone, ``CG = 20 log10(g_c z_t)`` and ``IIP3 = A^2 / (2 x 50 ohm)``, where
-``A = 2 sqrt(1 / (3 |a3|))`` is the amplitude of v at the intercept. The pole is applied as the
-step-invariant map of Z_T(f) at the simulation's sample rate of 64 samples a LO period.
+``A = 2 sqrt(1 / (3 |a3|))`` is the amplitude of v at the intercept. Each pole is applied as the
+step-invariant map at the simulation's sample rate of 64 samples a LO period. Z_T(f) carries the
+whole conversion's roll-off across the band, not the IF amplifier's alone, and f_p2 is 1e12 Hz
+where one pole fits (doc/notes/model_pole.rst).
 
 Every parameter comes from block testbenches at the same corner as the row, never from the chain's
 own figures.
@@ -208,16 +210,23 @@ own figures.
    * - g_c, a3
      - transconductance of the core to the drain pins and its third-order term
      - benches/model_core.sp: rf_core with the passives and the real bias cell, drain pins loaded by
-       R_in into a bench source at the OTA's input common mode. Two-tone at 2.42 and 2.43 GHz, -30 and
-       -25 dBm a tone, each run with the RF sign flipped, read as the differential current through R_in
-       against v_s/2.
-   * - z_t, f_p
-     - transimpedance of the IF amplifier from the drain pins and its pole
+       R_in into a bench source at the OTA's input common mode. Two tones at 2.42 and 2.43 GHz, each
+       level run with the RF sign flipped, read as the differential current through R_in against
+       v_s/2. The levels follow the core's own intercept: a first level at -15 dBm a tone, then a
+       pair 5 dB apart on a 2.5 dB grid with the upper level at most 18 dB under the intercept and
+       at most -10 dBm, at a 4 ps step (doc/notes/model_core_floor.rst).
+   * - z_t, f_p, f_p2
+     - transimpedance from the drain pins and the poles of the whole conversion
      - benches/model_if.sp: if_ota with if_feedback and the IF load, driven at the drain pins by a
-       differential current through R_D in parallel with C_D as in the core, small-signal sweep
+       differential current through R_D in parallel with C_D as in the core, small-signal sweep,
+       referred to the pin current that the core fit reads; benches/model_band.sp: g_c at four -40
+       dBm tones from LO + 20 to LO + 80 MHz with the LO fixed. One or two real poles are fitted to
+       ``|Z_T(f)| g_c(f) / g_c(20 MHz)``.
    * - b3
      - third-order term of the IF amplifier
-     - benches/model_if.sp, two tones at 20 and 30 MHz in the same setup
+     - benches/model_if.sp, two tones at 20 and 30 MHz whose output levels follow the measured
+       transimpedance, with a settling time of 20 time constants of the drive's -3 dB point and a
+       check that every bin holds between two windows (doc/notes/model_if_fit.rst)
    * - isolation_db
      - LO leak back to the RF port
      - benches/model_core.sp, the f_LO power delivered into the 50 ohm at rf_in
@@ -226,54 +235,72 @@ The model bench is the command bench ``model`` of signoff/mixer.toml (benches/mo
 the two block decks on the netlists of the sign-off, so it sees the extracted core, fits the
 parameters, and then drives the model with a 20 MHz conversion tone and with the specification's two
 tones. It prints model.cg_db and model.iip3_dbm, measured on the model's own output by the project's
-measurement library, together with the fitted parameters. A failed fit or simulation ends the bench
+measurement library, the model's gain at if_band's five tones and its bandwidth, together with the
+fitted parameters. A failed fit or simulation ends the bench
 with an error, so the row has no figure.
 
 The sign-off run of signoff/mixer.toml kept in runs/signoff_table.md (make test, run by .ci/run on a
 clean clone) gave these model figures, read from the model bench's own output at each corner
 (build/signoff/mixer/spec/model/CORNER/command.log of that run), beside the extracted transistors of
-the same run (chain and two_tone):
+the same run (chain, two_tone and if_band):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model gain
-     - Transistor gain
-     - Model IIP3
-     - Transistor IIP3
-     - Core alone, from a3
+     - Model gain, dB
+     - Transistor gain, dB
+     - Model IIP3, dBm
+     - Transistor IIP3, dBm
+     - Model less transistors, dB
+     - Core alone, from a3, dBm
+     - Model bandwidth, MHz
+     - Transistor bandwidth, MHz
    * - tt
-     - 11.99 dB
-     - 11.84 dB
-     - +7.82 dBm
-     - +8.14 dBm
-     - +9.08 dBm
+     - 11.80
+     - 11.84
+     - +8.13
+     - +8.50
+     - -0.37
+     - +9.46
+     - 80 (bound)
+     - 80 (bound)
    * - ss_cold
-     - no figure
-     - 12.72 dB
-     - no figure
-     - +6.47 dBm
-     - no figure
+     - 12.74
+     - 12.72
+     - +6.05
+     - +6.78
+     - -0.73
+     - +7.85
+     - 66.4
+     - 69.4
    * - ss_hot
-     - 12.99 dB
-     - 12.76 dB
-     - +6.50 dBm
-     - +7.59 dBm
-     - +8.31 dBm
+     - 12.71
+     - 12.76
+     - +6.96
+     - +7.65
+     - -0.69
+     - +8.94
+     - 63.4
+     - 65.0
    * - ff_hot
-     - no figure
-     - 9.63 dB
-     - no figure
-     - +9.16 dBm
-     - no figure
+     - 9.57
+     - 9.63
+     - +9.29
+     - +9.44
+     - -0.15
+     - +10.03
+     - 80 (bound)
+     - 80 (bound)
 
-At ss_cold and ff_hot the fit of a3 misses its IM3 slope check (2.61 and 3.63 against 3 +/- 0.3 on the
-side that sets a3), so the bench ends with an error and the rows iip3 and iip3_plus5 stand open in
-signoff/pending (doc/notes/model_core_floor.rst). Where the model has a figure it reads 0.15 to 0.23
-dB of gain above the transistors and 0.3 to 1.1 dB of IIP3 below them. The amplifier's IM3 lies near
-quadrature to its fundamentals, so b3 takes the sign of a3, which adds the two terms and is the
-pessimistic choice.
+The model's IIP3 lies 0.15 to 0.73 dB below the two-tone run of the whole chain, because b3 takes
+the sign of a3 where the amplifier's IM3 lies near quadrature to its fundamentals, which adds the two
+terms and is the pessimistic choice. A bandwidth of 80 MHz is a lower bound: every tone up to 80 MHz
+lies within 3 dB. At tt the model's gain at if_band's five tones lies within 0.18 dB of the
+transistors' (goals model_band_error_5mhz_db to model_band_error_80mhz_db: 0.04, 0.04, 0.17, 0.18
+and 0.03 dB). The planted fault rf_decimal_slip, R_F ten times too long, took the model's IIP3 at
+ss_cold to -4.41 dBm in the same run, with the core's IM3 slopes at 3.03 and 3.13, the amplifier's
+at 3.02 and 3.02 and every fundamental slope within 0.97 to 1.00.
 
 The model's gain is held within 1 dB of the extracted transistors at tt by the goal
 model_gain_error_db. The difference columns of the rows ``function_typical`` and

@@ -227,8 +227,8 @@ Review of the plan for the drawn core and the model
        and Z_T with R_D and C_D as its source.
      - The model bench (benches/model.tcl) reads g_c as the odd-order drain-pin current through
        R_in at 20 MHz against the incident wave, and Z_T as v_if over the same pin current with R_D
-       and C_D of mixer_core as the source. At tt the model's gain is 11.99 dB against 11.84 dB on
-       transistors, so model_gain_error_db is 0.15 dB (sign-off run kept in runs/signoff_table.md, from .ci/run on a clean clone). The fits
+       and C_D of mixer_core as the source. At tt the model's gain is 11.80 dB against 11.84 dB on
+       transistors, so model_gain_error_db is 0.04 dB (sign-off run kept in runs/signoff_table.md, from .ci/run on a clean clone). The fits
        have known-answer tests (tests/measure.test: cubic, pole) and the model's arithmetic has its
        own (tests/model.test).
    * - D2
@@ -237,9 +237,8 @@ Review of the plan for the drawn core and the model
      - The model's input is the incident wave v_s/2, and g_c and a3 are fitted against it.
      - The model's input in model/mixer_model.sv is v = v_s/2, and benches/model.tcl fits g_c and a3
        against the amplitude of v, sqrt(2 x 50 ohm x P). The iip3 row stands beside
-       iip3_chain_corners in the sign-off: +7.8 dBm against +8.1 dBm on transistors at tt and +6.5
-       dBm against +7.6 dBm at ss_hot. At ss_cold and ff_hot the fit misses its slope check and the
-       row is open (signoff/pending: mixer:spec:iip3, doc/notes/model_core_floor.rst).
+       iip3_chain_corners in the sign-off: +8.13 dBm against +8.50 dBm on transistors at tt and
+       +6.05 dBm against +6.78 dBm at ss_cold, with a figure at every corner (E1).
    * - D3
      - Device probes inside rf_core are void once the core is extracted, and chain read the pair's
        drain currents, so cg_db and supply_mw would be lost at every corner.
@@ -306,7 +305,11 @@ Review of the drawn core, the model and the plan beyond it
        lies 46 to 56 dB under its fundamental, at least 28 dB above the floor of a 5 ps step
        (doc/notes/model_core_floor.rst).
      - ``make im3_sweep`` (runs/im3_sweep.txt) records the odd and even bins from -35 to -10 dBm.
-       spec:iip3 at the four corners of the sign-off: @E1_FIGURES@
+       spec:iip3 at the four corners of the sign-off (.ci/run on a clean clone,
+       runs/signoff_table.md): +8.13 dBm at tt, +6.05 at ss_cold, +6.96 at ss_hot and +9.29 at
+       ff_hot from the model, every slope of every fit within 3 +/- 0.3 and 1 +/- 0.1 on the side
+       that sets it, and the chain's two-tone from +6.59 dBm (ss_cold, LO weak) to +10.31 dBm
+       (ff_hot, LO strong).
    * - E2
      - Fixed tones at -20 and -15 dBm withhold the figure of a block near 0 dBm, whose fundamental
        slope reads 0.89, so the model's fault could only crash.
@@ -315,7 +318,9 @@ Review of the drawn core, the model and the plan beyond it
        intercept, chosen from the first level and checked again against the measured intercept.
      - Known-answer tests at intercepts of -5, 0, +5 and +15 dBm with a floor term and a fifth-order
        term, the worse side in both orders, and garbled, missing and failed runs
-       (tests/measure.test, two_tone_levels-*). The R_F slip of rf_decimal_slip: @E2_FIGURES@
+       (tests/measure.test, two_tone_levels-*). The [[fault]] rf_decimal_slip (R_F ten times too long) fails iip3_model_ss_cold in the
+       same sign-off at -4.41 dBm, with the core's IM3 slopes at 3.03 and 3.13, the amplifier's at
+       3.02 and the model's at 2.99.
    * - E3
      - CI could not be bought back from the step alone, and the last runs took 29 and 37.6
        minutes before the model's fault added its reruns.
@@ -333,7 +338,10 @@ Review of the drawn core, the model and the plan beyond it
        comes from g_c(f) and Z_T(f) together, normalised to g_c at 20 MHz
        (doc/notes/model_pole.rst).
      - The goals model_band_error_5mhz_db to model_band_error_80mhz_db hold the model's gain at
-       if_band's five tones within 1 dB of the transistors' at tt: @E4_FIGURES@
+       if_band's five tones within 1 dB of the transistors' at tt: 0.04, 0.04, 0.17, 0.18 and
+       0.03 dB at 5, 20, 40, 60 and 80 MHz in the sign-off. The model's bandwidth is 66.4 MHz at
+       ss_cold and 63.4 MHz at ss_hot against 69.4 and 65.0 MHz from if_band
+       (doc/datasheet.rst).
    * - E5
      - Power-down clamps of the IF outputs to vss would draw 0.66 mA a side.
      - serious

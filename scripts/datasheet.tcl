@@ -9,7 +9,10 @@ package require csv
 
 namespace eval datasheet {
     # model figures and the transistor figures that they stand beside
-    variable pairs {chain.cg_db model.cg_db two_tone.iip3_dbm model.iip3_dbm}
+    variable pairs {chain.cg_db model.cg_db two_tone.iip3_dbm model.iip3_dbm
+        if_band.gain_5mhz_db model.gain_5mhz_db if_band.gain_20mhz_db model.gain_20mhz_db
+        if_band.gain_40mhz_db model.gain_40mhz_db if_band.gain_60mhz_db model.gain_60mhz_db
+        if_band.gain_80mhz_db model.gain_80mhz_db}
     variable header {row where value unit netlist}
 }
 

@@ -1,9 +1,11 @@
-# usage: tclsh scripts/keep_table.tcl [--tree DIR] [NAME...]
+# usage: tclsh scripts/keep_table.tcl [--tree DIR] [--baseline DIR] [--ci-wall MINUTES] [NAME...]
 # Keeps the row table of the last whole sign-off run of each configuration (build/signoff/NAME/spec/table.md,
 # by default mixer) as runs/signoff_table.md (mixer) or runs/signoff_table_NAME.md, which the README's
 # figures name, the per-corner values of mixer (spec/values.csv) as runs/signoff_values.csv, and the CPU
 # and wall time of each run (build/signoff_NAME.time) in runs/signoff_time.txt. With --tree, the run is
-# read from the build folder of another checkout, such as the clean clone that CI runs in.
+# read from the build folder of another checkout, such as the clean clone that CI runs in. --baseline
+# adds the mixer sign-off time of another checkout run the same way on the same machine, such as the
+# last landed tree, and --ci-wall the wall time of the whole of .ci/run in minutes.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -18,6 +20,25 @@ if {[lindex $argv 0] eq "--tree"} {
         exit 1
     }
     set origin "make test, run by .ci/run on a clean clone"
+}
+set baseline ""
+set ci_wall ""
+while {[lindex $argv 0] in {--baseline --ci-wall}} {
+    set value [lindex $argv 1]
+    if {[lindex $argv 0] eq "--baseline"} {
+        if {$value eq "" || ![file exists $value/build/signoff_mixer.time]} {
+            puts stderr "keep_table: no build/signoff_mixer.time in \"$value\""
+            exit 1
+        }
+        set baseline $value
+    } else {
+        if {![string is double -strict $value] || $value <= 0} {
+            puts stderr "keep_table: --ci-wall needs minutes, got \"$value\""
+            exit 1
+        }
+        set ci_wall $value
+    }
+    set argv [lrange $argv 2 end]
 }
 set names [expr {[llength $argv] ? $argv : {mixer}}]
 set times {}
@@ -85,6 +106,21 @@ foreach name $names {
         exit 1
     }
     lappend times "$name cpu_minutes=$cpu wall_minutes=$wall"
+}
+
+if {$baseline ne ""} {
+    set stream [open $baseline/build/signoff_mixer.time]
+    set text [read $stream]
+    close $stream
+    if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]
+            || [catch {exec git -C $baseline rev-parse --short HEAD} commit]} {
+        puts stderr "keep_table: cannot read the baseline run in $baseline"
+        exit 1
+    }
+    lappend times "mixer_baseline_$commit cpu_minutes=$cpu wall_minutes=$wall"
+}
+if {$ci_wall ne ""} {
+    lappend times "ci_run wall_minutes=$ci_wall"
 }
 
 set stream [open runs/signoff_time.txt w]

@@ -25,41 +25,38 @@ amplifies the IF, and a beta-multiplier bias with start-up feeds every block. It
 
 ## Results
 
-Three columns. The model column is the real-number model (model/mixer_model.sv in Icarus) with the
-parameters that the model bench fits at each corner from block runs of the extracted rf_core and the
-IF amplifier. The schematic column is the schematic netlists of every block (xschem, with junction
-areas and estimated wire loads), from `make schematic_table` (runs/schematic_table.md, `signoff sim
---schematic` of every bench of signoff/mixer.toml at every corner and sample of its rows). The extracted
-column is the sign-off run of signoff/mixer.toml (runs/signoff_table.md, kept by scripts/keep_table.tcl
-from `make test` as .ci/run ran it on a clean clone), in which rf_core (mixer_core with the LO buffer) is
-drawn in Magic and extracted with capacitance only, beside the schematic IF amplifier and bias. The
-sign-off's status column reads "met on the schematic"; its log notes that bias and if_ota are simulated
-from their SPICE netlists with no layout extracted. Worst case over the corners of each row; the corner
-is named after the figure. Every row at every corner, with the three columns side by side, is in
-doc/datasheet.rst.
+Each figure is the worst over the corners of its row, with the corner named after it. The model
+column is the real-number model fitted by the model bench, the extracted column the sign-off run of
+signoff/mixer.toml on a clean clone (runs/signoff_table.md), with rf_core drawn and extracted with
+capacitance only beside the schematic IF amplifier and bias. The schematic column is the last `make
+schematic_table` (runs/schematic_table.md); its IIP3 figures come from the two-tone bench at -30 and
+-25 dBm a tone, before the levels followed the intercept, and were not rerun. Every row at every
+corner is in doc/datasheet.rst.
 
 | Row | Limit | Model | Schematic | Extracted core |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF, typical | at least 0 dB | 12.0 dB | 11.6 dB | 11.8 dB |
-| Conversion gain at 20 MHz IF | at least 6 dB | 12.0 dB, tt; no figure at ss_cold, ff_hot | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
-| IIP3, two-tone run on transistors, typical | at least 0 dBm | — | +8.0 dBm | +8.1 dBm |
-| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +6.5 dBm, ss_hot; no figure at ss_cold, ff_hot | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
-| IIP3 from the model | at least 0 dBm | +6.5 dBm, ss_hot (+7.8 at tt); no figure at ss_cold, ff_hot: open | — | — |
-| LO-to-RF isolation | at least 20 dB | 71.2 dB, ss_hot, the fitted leak; no figure at ss_cold, ff_hot | 121.6 dB, ss_hot | 71.2 dB, ss_hot |
+| Conversion gain at 20 MHz IF, typical | at least 0 dB | 11.8 dB | 11.6 dB | 11.8 dB |
+| Conversion gain at 20 MHz IF | at least 6 dB | 9.6 dB, ff_hot | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
+| IIP3, two-tone run on transistors, typical | at least 0 dBm | — | +8.0 dBm | +8.5 dBm |
+| IIP3, two-tone run on transistors, every corner (project row) | at least 0 dBm | +6.0 dBm, ss_cold | +5.5 dBm, ss_cold | +6.8 dBm, ss_cold |
+| IIP3 from the model | at least 0 dBm | +6.0 dBm, ss_cold (+8.1 at tt) | — | — |
+| LO-to-RF isolation | at least 20 dB | 71.2 dB, ss_hot, the fitted leak | 121.6 dB, ss_hot | 71.2 dB, ss_hot |
 | LO-to-RF isolation, 20 mismatch samples | at least 20 dB | — | 53.1 dB, tt sample 7 | 51.8 dB, tt sample 1 |
-| IF -3 dB bandwidth | at least 40 MHz | — | 66.9 MHz, ss_hot | 65.0 MHz, ss_hot |
+| IF -3 dB bandwidth | at least 40 MHz | 63.4 MHz, ss_hot | 66.9 MHz, ss_hot | 65.0 MHz, ss_hot |
 | OTA phase margin, differential loop | at least 55 deg | — | 86.6 deg, ss_hot | 86.5 deg, ss_hot |
 | OTA phase margin, common-mode loop | at least 55 deg | — | 84.2 deg, ss_hot | 84.2 deg, ss_hot |
 | Bias start-up, current ratio after each ramp | 0.95 to 1.05 | — | 1.000 | 1.000 |
 | Supply power, typical | at most 32 mW | — | 27.2 mW | 27.2 mW |
 | S11 across 2.40 to 2.48 GHz, stretch | at most -8 dB | — | -10.5 dB, ff_hot | -11.1 dB, ss_hot |
-| IIP3 from the model, stretch | at least +5 dBm | +6.5 dBm, ss_hot; no figure at ss_cold, ff_hot | — | — |
-| Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | 12.0 dB; 0.15 dB | — | — |
+| IIP3 from the model, stretch | at least +5 dBm | +6.0 dBm, ss_cold | — | — |
+| Model conversion gain, typical, and its error against the transistors | at least 0 dB; within 1 dB | 11.8 dB; 0.04 dB | — | — |
+| Model gain at if_band's five tones against the transistors', typical (project goals) | within 1 dB | 0.18 dB at 60 MHz | — | — |
+| IIP3 from the model at ss_cold (project row of the model's fault) | at least 0 dBm | +6.0 dBm | — | — |
 | LO buffer drain average (project row) | at least 0.9 V | — | 1.02 V, ss_hot | 1.02 V, ss_hot |
 | LO buffer drain average at 1.71 V, ib_sel = 11 (project row) | at least 0.9 V | — | 0.92 V, ss_hot | 0.93 V, ss_hot |
 | Conversion gain at 1.71 V, ib_sel = 11 (project row) | at least 6 dB | — | 8.4 dB, ff_hot | 8.9 dB, ff_hot |
-| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | — | +5.5 dBm, ss_cold | +6.5 dBm, ss_cold |
-| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | — | +5.2 dBm, ss_cold, LO strong | +5.8 dBm, ff_hot, LO weak |
+| IIP3, LO at 0 dBm (project margin row) | at least +3 dBm | — | +5.5 dBm, ss_cold | +6.8 dBm, ss_cold |
+| IIP3, LO 3 dB weak and strong (project margin row) | at least +3 dBm | — | +5.2 dBm, ss_cold, LO strong | +6.6 dBm, ss_cold, LO weak |
 | Conversion gain (project margin row) | at least 8 dB | — | 9.2 dB, ff_hot | 9.6 dB, ff_hot |
 | Conversion gain, LO 3 dB weak (project margin row) | at least 6 dB | — | 8.3 dB, ff_hot | 8.8 dB, ff_hot |
 
@@ -101,7 +98,13 @@ runs/:
 - `make lo_power` (runs/lo_power.txt) and `make compression` (runs/compression.txt): conversion gain
   and IIP3 against LO power from -6 to +6 dBm, and conversion gain against RF power with the 1 dB
   compression point, at every corner on the extracted core. The model has no LO-power input and
-  fixes compression by its form, so these come from transistor runs.
+  fixes compression by its form, so these come from transistor runs. Their IIP3 column was made by
+  the two-tone bench at -30 and -25 dBm a tone, before the levels followed the intercept, and was
+  not rerun.
+- `make im3_sweep` (runs/im3_sweep.txt): the odd and even bins of the chain's two-tone run and of
+  the model's core fit from -35 to -10 dBm a tone at 2.5 and 5 ps, which set the levels and steps
+  of both benches (doc/notes/model_core_floor.rst). The record holds 64 of its 176 runs
+  (signoff/pending: im3_sweep_partial).
 - `make model_sweep` (runs/model_sweep.txt): output and IM3 against input power over a 1 dB grid
   from the model at every corner, with the parameters of the last sign-off run and its transistor
   two-tone points beside them.
@@ -158,7 +161,7 @@ layout_png` a Python with the klayout module ($PYTHON_EXE).
 | xschem/ | leaf cells: mixer_core, lo_buffer, if_ota, bias |
 | spice/ | levels above them: rf_core, passives (lumped T1 and source coil), if_feedback, mixer_top |
 | layout/ | rf_core.tcl, the Magic script that draws the core from the kit's device generators |
-| benches/ | ngspice decks, one a bench, and their post scripts in benches/post/; model.tcl drives the model bench and its block decks model_core.sp and model_if.sp |
+| benches/ | ngspice decks, one a bench, and their post scripts in benches/post/; two_tone.tcl and model.tcl drive the command benches two_tone and model through command.tcl, two_tone.sp and the block decks model_core.sp, model_band.sp and model_if.sp |
 | model/ | the real-number SystemVerilog model (mixer_model.sv, its testbench) and model.tcl, which runs it in Icarus and measures its output |
 | measure/ | measurement library (DFT at a bin, IIP3 with slope checks, cubic and pole fits, bandwidth, phase margin, isolation) |
 | tests/ | unit tests of the measurement library, the model, the post scripts and the record scripts, planted faults in tests/faults/ |
