@@ -329,7 +329,10 @@ Review of the drawn core, the model and the plan beyond it
        within 0.1 dB of 2.5 ps at the highest intercept a row judges, and two_tone settles for
        20 ns. The model's fault names the one-corner row iip3_model_ss_cold, so it reruns the model
        bench once. No row left CI.
-     - runs/signoff_time.txt and doc/timing.rst: @E3_FIGURES@
+     - runs/signoff_time.txt and doc/timing.rst: not met. .ci/run took 32.4 minutes on a clean clone
+       and the mixer sign-off 176.2 CPU-minutes, against 213.4 for the landed tree on the same
+       machine, 0.83 of it where two thirds was the aim, and the model bench at ss_cold ran 620 s
+       (signoff/pending: ci_time_budget).
    * - E4
      - The model's pole was the IF amplifier's alone, 316 MHz at tt, while the transistors' gain
        falls 2.3 to 4.4 dB from 5 to 80 MHz IF, so the model read 2 to 4 dB high at 80 MHz.

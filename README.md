@@ -116,11 +116,11 @@ runs/:
   at a Q of 6.
 
 `make plots` draws doc/plots/ from the last sign-off run and runs/lo_tail.txt, with gnuplot, and `make
-layout_png` draws the layout plot with the klayout module. The time each bench and each whole
-sign-off took before the model bench was added is in doc/timing.rst (`make timing`). The sign-off run
-with the model bench keeps its CPU and wall time in runs/signoff_time.txt: 252.3 CPU-minutes and 36.6
-wall minutes for signoff/mixer.toml on a clean clone, and the whole of .ci/run 37.6 minutes, against
-the 30 minutes that CI is given (signoff/pending: ci_time_budget). The review of the plan with the test that covers
+layout_png` draws the layout plot with the klayout module. The time of each bench in the last clean-clone sign-off and of each whole sign-off is in
+doc/timing.rst (`make timing_kept`), from runs/signoff_time.txt: 176.2 CPU-minutes and 31.3 wall
+minutes for signoff/mixer.toml, and 32.4 minutes for the whole of .ci/run, against the 30 minutes
+that CI is given. The last landed tree took 213.4 CPU-minutes on the same machine
+(signoff/pending: ci_time_budget). The review of the plan with the test that covers
 each finding is in doc/design_review.rst, and each design failure met on the way has a note in
 doc/notes/.
 
