@@ -134,6 +134,16 @@ proc command::two_tone_bins {prefix column f_1 f_2 t_from t_to} {
     return $bins
 }
 
+# one level of a sign-flipped pair of runs: the deck writes DECK_normal.dat and DECK_flipped.dat,
+# which are kept under the level's own prefix so that later levels leave them standing
+proc command::level_run {deck prefix outputs params} {
+    variable folder
+    spice $deck $outputs $params
+    foreach sign {normal flipped} {
+        file rename -force [file join $folder ${deck}_$sign.dat] [file join $folder ${prefix}_$sign.dat]
+    }
+}
+
 # file names of a level, such as m15 for -15 dBm and m17p5 for -17.5 dBm
 proc command::level_name {dbm} {
     set text [format %g $dbm]

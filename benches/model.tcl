@@ -74,12 +74,8 @@ proc core::level {dbm} {
     variable t_window
     variable t_step
     set prefix model_core_[command::level_name $dbm]
-    command::spice model_core {model_core_op.dat model_core_normal.dat model_core_flipped.dat} \
+    command::level_run model_core $prefix {model_core_op.dat model_core_normal.dat model_core_flipped.dat} \
         [dict create p_tone_dbm $dbm t_step $t_step t_settle $t_settle t_window $t_window]
-    foreach sign {normal flipped} {
-        file rename -force [file join $command::folder model_core_$sign.dat] \
-            [file join $command::folder ${prefix}_$sign.dat]
-    }
     command::two_tone_bins $prefix i_pin [expr {$f_1 - $f_lo}] [expr {$f_2 - $f_lo}] \
         $t_settle [expr {$t_settle + $t_window}]
 }
@@ -185,6 +181,8 @@ proc two_tone_fit {result amplitude} {
 
 # the configured netlists and the project's SPICE levels
 command::cells model_cells {spice/passives.spice spice/if_feedback.spice}
+command::write [file join $folder core_fit.spice] \
+    ".include [file join $command::root benches core_fit.spice]\n"
 
 # rf_core: g_c and a3 against the incident wave, from levels that follow its own intercept
 if {[catch {measure::two_tone_levels core::level $core::first_dbm $core::top_dbm $core::bottom_dbm \

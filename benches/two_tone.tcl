@@ -35,12 +35,8 @@ proc two_tone::level {dbm} {
     variable simulate
     set prefix [prefix $dbm]
     if {$simulate} {
-        command::spice two_tone {two_tone_normal.dat two_tone_flipped.dat} [dict create \
+        command::level_run two_tone $prefix {two_tone_normal.dat two_tone_flipped.dat} [dict create \
             p_tone_dbm $dbm t_step $t_step t_settle $t_settle t_window $t_window]
-        foreach sign {normal flipped} {
-            file rename -force [file join $command::folder two_tone_$sign.dat] \
-                [file join $command::folder ${prefix}_$sign.dat]
-        }
     }
     command::two_tone_bins $prefix v_if [expr {$f_1 - $f_lo}] [expr {$f_2 - $f_lo}] \
         $t_settle [expr {$t_settle + $t_window}]

@@ -64,21 +64,13 @@ if {[llength $argv] != 1} {
 set folder [command::start im3_$deck]
 set tone_dbm [parameter tone_dbm]
 set t_step [expr {[parameter step_ps] * 1e-12}]
-set v_lo [parameter v_lo]
 dict with settings {}
 command::cells $cells $levels
 
-# model_core.sp sets v_lo after the header, where it stands over the header's value, so the run
-# takes a copy of the deck with the amplitude of the sweep in that one place
+# the core deck's own circuit, which benches/model.tcl places in the run folder the same way
 if {$deck eq "model_core"} {
-    set text [slurp [file join $command::root benches model_core.sp]]
-    if {[regsub -all {(?n)^(\.param .*\m)v_lo=0\.447\M} $text "\\1v_lo=$v_lo" text] != 1} {
-        command::fail "benches/model_core.sp does not set v_lo=0.447 on exactly one .param line"
-    }
-    set source [file join $folder source]
-    file mkdir [file join $source benches]
-    command::write [file join $source benches model_core.sp] $text
-    set command::root $source
+    command::write [file join $folder core_fit.spice] \
+        ".include [file join $command::root benches core_fit.spice]\n"
 }
 
 command::spice $deck $outputs [dict create p_tone_dbm $tone_dbm t_step $t_step \
