@@ -3,8 +3,8 @@ bias_start: bias start-up from 0 V with the whole chain as its load
 .include ../spice/rf_core.spice
 .include ../spice/mixer_top.spice
 
-* code 10, RF and LO idle behind their source resistors, IF load
-Xtop vdd 0 rf_in lo_p lo_n if_p if_n vdd 0 mixer_top
+* code 10, powered up, RF and LO idle behind their source resistors, IF load
+Xtop vdd 0 rf_in lo_p lo_n if_p if_n vdd 0 0 mixer_top
 Vsupply vdd 0 PWL(0 {start} {ramp} {vdd})
 Rrf rf_in 0 50
 Rlop lo_p 0 50

@@ -18,7 +18,7 @@ Rrf rf_src rf_in 50
 .csparam t_from_s={t_settle}
 .csparam t_to_s={t_settle+t_window}
 
-.save v(if_p) v(if_n) v(vdd) i(vdd) v(xdut.d_p) v(xdut.x_p) v(xdut.tail) v(xdut.s_p)
+.save v(if_p) v(if_n) v(vdd) i(vdd) v(xdut.d_p) v(xdut.tail) v(xdut.s_p)
 
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -28,13 +28,8 @@ set wr_vecnames
 option numdgt=12
 
 op
-* operating point: drains, OTA input common mode, the current through R_F towards the OTA output,
-* and the OTA output sink and source (the sink carries the source plus I(R_F))
-let i_rf_ua = -1e6*@r.xdut.xfb.xrf_p.rbody[i]
-let i_out_sink_ma = 1e3*@m.xdut.xota.xmsp.msky130_fd_pr__nfet_01v8[id]
-let i_out_source_ma = 1e3*@m.xdut.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
-echo "op: v_d = $&v(xdut.d_p) v_ota_in = $&v(xdut.x_p) i_rf_ua = $&i_rf_ua i_out_sink_ma = $&i_out_sink_ma i_out_source_ma = $&i_out_source_ma v_if = $&v(if_p)"
-echo "op: v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p)"
+* operating point at the nets between the cells; the device currents are in make oppoint
+echo "op: v_d = $&v(xdut.d_p) v_if = $&v(if_p) v_tail = $&v(xdut.tail) v_source = $&v(xdut.s_p)"
 wrdata chain_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 
 run

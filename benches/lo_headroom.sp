@@ -2,7 +2,7 @@ lo_headroom: lo buffer drain headroom with the lo running
 
 .include ../spice/rf_core.spice
 .include ../spice/passives.spice
-.include ../spice/if_feedback.spice
+.include ../spice/if_amp.spice
 
 .param f_lo=2.4g v_lo=0.447 t_settle=20n t_window=10n t_step=5p
 
@@ -21,21 +21,18 @@ Rrf rf_in 0 50
 
 * The chain of mixer_top is placed here block by block, because signoff reaches the inner nets
 * of a drawn cell only through an instance at the top of the deck.
-Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if bias
+Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 bias
 Xrf vdd 0 rf_in lo_p lo_n s_p s_n tail d_p d_n v_g i_core i_lo v_cm_lo rf_core
 Xcoils rf_in s_p s_n tail 0 passives
-Xfb d_p d_n x_p x_n if_p if_n 0 if_feedback
-Xota vdd 0 x_p x_n if_p if_n v_cm_if i_ota if_ota
+Xamp vdd 0 d_p d_n if_p if_n if_p if_n v_cm_if i_ota cmfb if_amp
 
-* wire loads as in mixer_top: nets that leave rf_core, then nets of the IF amplifier
+* wire loads as in mixer_top: nets that leave rf_core, then the IF outputs
 Cw_rf rf_in 0 40f
 Cw_sp s_p 0 30f
 Cw_sn s_n 0 30f
 Cw_tail tail 0 30f
 Cw_dp d_p 0 25f
 Cw_dn d_n 0 25f
-Cw_xp x_p 0 15f
-Cw_xn x_n 0 15f
 Cw_ifp if_p 0 40f
 Cw_ifn if_n 0 40f
 

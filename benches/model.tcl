@@ -180,7 +180,7 @@ proc two_tone_fit {result amplitude} {
 }
 
 # the configured netlists and the project's SPICE levels
-command::cells model_cells {spice/passives.spice spice/if_feedback.spice}
+command::cells model_cells {spice/passives.spice}
 command::write [file join $folder core_fit.spice] \
     ".include [file join $command::root benches core_fit.spice]\n"
 

@@ -15,7 +15,7 @@ Vdd vdd 0 {vdd}
 Vsel1 ib_sel1 0 {code1*vdd}
 Vsel0 ib_sel0 0 {code0*vdd}
 
-Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if bias
+Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 bias
 
 * the core's and LO buffer's bias inputs, held near the V_GS of their diodes
 Vcore i_core 0 0.75
@@ -38,10 +38,7 @@ Isig_b d_n d_p dc 0 sin(0 {if_sign*i_tone} {f_b})
 * pin currents into if_feedback
 Vsense_p d_p pin_p 0
 Vsense_n d_n pin_n 0
-Xfb pin_p pin_n x_p x_n if_p if_n 0 if_feedback
-Xota vdd 0 x_p x_n if_p if_n v_cm_if i_ota if_ota
-Cw_xp x_p 0 15f
-Cw_xn x_n 0 15f
+Xamp vdd 0 pin_p pin_n if_p if_n if_p if_n v_cm_if i_ota cmfb if_amp
 Cw_ifp if_p 0 40f
 Cw_ifn if_n 0 40f
 Rload if_p if_n 10k

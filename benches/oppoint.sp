@@ -21,7 +21,7 @@ Rrf rf_src rf_in 50
 + @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xrf.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xrf.xlo.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xrf.xlo.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-+ v(xdut.xrf.xlo.lo_dn) v(xdut.xrf.xlo.lo_dp) v(xdut.v_g) v(xdut.v_cm_lo) v(xdut.d_p) v(xdut.x_p)
++ v(xdut.xrf.xlo.lo_dn) v(xdut.xrf.xlo.lo_dp) v(xdut.v_g) v(xdut.v_cm_lo) v(xdut.d_p) v(xdut.xamp.x_p)
 
 .tran {t_step} {t_settle+t_window} 0 {t_step}
 
@@ -38,17 +38,31 @@ let m1_vov_mv = 1e3*(@m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[vgs] - @m.xd
 let m2_vov_mv = 1e3*(@m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrf.xcore.xm2.msky130_fd_pr__nfet_01v8[vth])
 let core_tail_sat_mv = 1e3*(@m.xdut.xrf.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrf.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat])
 let lo_tail_sat_mv = 1e3*(@m.xdut.xrf.xlo.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrf.xlo.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let ota_tail_sat_mv = 1e3*(@m.xdut.xota.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-let cmfb_tail_sat_mv = 1e3*(@m.xdut.xota.xmtc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
-wrdata oppoint_op.dat core_tail_ma lo_tail_ma m1_vov_mv m2_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv
+let ota_tail_sat_mv = 1e3*(@m.xdut.xamp.xota.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xota.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
+let cmfb_tail_sat_mv = 1e3*(@m.xdut.xamp.xota.xmtc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xota.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
+
+* the OTA's output stage, worse side: sinks, drivers and the current through R_F towards the
+* outputs, which the sinks carry on top of the drivers' current
+let sink_p = @m.xdut.xamp.xota.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_n = @m.xdut.xamp.xota.xmsn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+let drive_p = @m.xdut.xamp.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xamp.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let drive_n = @m.xdut.xamp.xota.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xamp.xota.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let out_sink_sat_mv = 500*(sink_p + sink_n - abs(sink_p - sink_n))
+let out_drive_sat_mv = 500*(drive_p + drive_n - abs(drive_p - drive_n))
+let out_sink_ma = 1e3*@m.xdut.xamp.xota.xmsp.msky130_fd_pr__nfet_01v8[id]
+let out_drive_ma = 1e3*@m.xdut.xamp.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_fb_p = -@r.xdut.xamp.xfb.xrf_p.rbody[i]
+let i_fb_n = -@r.xdut.xamp.xfb.xrf_n.rbody[i]
+let i_fb_ua = 5e5*(i_fb_p + i_fb_n + abs(i_fb_p - i_fb_n))
+wrdata oppoint_op.dat core_tail_ma lo_tail_ma m1_vov_mv m2_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv out_sink_sat_mv out_drive_sat_mv out_sink_ma out_drive_ma i_fb_ua
 
 * what the bias cell and the if feedback give the core, for core_leak
 let i_core_ref_ua = 1e6*@m.xdut.xrf.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
 let i_lo_ref_ua = 1e6*@m.xdut.xrf.xlo.xmd.msky130_fd_pr__nfet_01v8[id]
 let v_g_v = v(xdut.v_g)
 let v_cm_lo_v = v(xdut.v_cm_lo)
-let v_ota_in_v = v(xdut.x_p)
-let r_in_ohm = (v(xdut.d_p) - v(xdut.x_p))/@r.xdut.xfb.xrin_p.rbody[i]
+let v_ota_in_v = v(xdut.xamp.x_p)
+let r_in_ohm = (v(xdut.d_p) - v(xdut.xamp.x_p))/@r.xdut.xamp.xfb.xrin_p.rbody[i]
 wrdata oppoint_bias.dat i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm
 wrdata oppoint_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 

@@ -1,4 +1,4 @@
-* supply, code pins, lo drive, if load and the chain under test
+* supply, code and power-down pins, lo drive, if load and the chain under test
 
 .param v_lo=0.447
 
@@ -7,6 +7,10 @@
 Vdd vdd 0 {vdd}
 Vsel1 ib_sel1 0 {code1*vdd}
 Vsel0 ib_sel0 0 {code0*vdd}
+
+* power-down pin, off unless a row sets it
+.param power_down=0
+Vpd pd 0 {power_down*vdd}
 
 * antiphase lo sources, 0 dBm available in total
 Vlop lo_src_p 0 sin(0 {v_lo} {f_lo})
@@ -17,4 +21,4 @@ Rlon lo_src_n lo_n 50
 Rload if_p if_n 10k
 Cload if_p if_n 2p
 
-Xdut vdd 0 rf_in lo_p lo_n if_p if_n ib_sel1 ib_sel0 mixer_top
+Xdut vdd 0 rf_in lo_p lo_n if_p if_n ib_sel1 ib_sel0 pd mixer_top

@@ -50,7 +50,7 @@ switch -- $deck {
         set settings [bench_settings benches/model.tcl core]
         set column i_pin
         set cells model_cells
-        set levels {spice/passives.spice spice/if_feedback.spice}
+        set levels {spice/passives.spice}
         set outputs {model_core_op.dat model_core_normal.dat model_core_flipped.dat}
     }
     default {

@@ -14,6 +14,7 @@ C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=i_ota}
 C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=v_g}
 C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=v_cm_lo}
 C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=v_cm_if}
+C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=pd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=2
 W=8

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -600 -440 0 0 {name=p_out_p lab=out_p}
 C {devices/iopin.sym} -600 -400 0 0 {name=p_out_n lab=out_n}
 C {devices/iopin.sym} -600 -360 0 0 {name=p_v_cm lab=v_cm}
 C {devices/iopin.sym} -600 -320 0 0 {name=p_i_ota lab=i_ota}
+C {devices/iopin.sym} -600 -280 0 0 {name=p_cmfb lab=cmfb}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -560 0 0 {name=mb0
 L=0.5
 W=24

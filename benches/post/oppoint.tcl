@@ -6,7 +6,8 @@ foreach name {v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s} {
     set $name [lindex [measure::column $stimulus $name] 0]
 }
 set quiescent [measure::read_table [file join $folder oppoint_op.dat]]
-foreach name {core_tail_ma lo_tail_ma m1_vov_mv m2_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv} {
+foreach name {core_tail_ma lo_tail_ma m1_vov_mv m2_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv
+        out_sink_sat_mv out_drive_sat_mv out_sink_ma out_drive_ma i_fb_ua} {
     set $name [lindex [measure::column $quiescent $name] 0]
 }
 set bias [measure::read_table [file join $folder oppoint_bias.dat]]
@@ -59,6 +60,11 @@ dict set figures core_tail_ma $core_tail_ma
 dict set figures lo_tail_ma $lo_tail_ma
 dict set figures pair_vov_mv [measure::lowest [list $m1_vov_mv $m2_vov_mv]]
 foreach name {core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv} {
+    dict set figures $name [set $name]
+}
+
+# the OTA's output stage
+foreach name {out_sink_sat_mv out_drive_sat_mv out_sink_ma out_drive_ma i_fb_ua} {
     dict set figures $name [set $name]
 }
 
