@@ -9,8 +9,10 @@ Vsel1 ib_sel1 0 {code1*vdd}
 Vsel0 ib_sel0 0 {code0*vdd}
 
 * power-down pin, off unless a row sets it
-.param power_down=0
-Vpd pd 0 {power_down*vdd}
+* pd_current raises it at t_power_down. The default lies beyond every transient, so the other benches
+* see a DC level.
+.param power_down=0 t_power_down=1
+Vpd pd 0 PWL(0 {power_down*vdd} {t_power_down} {power_down*vdd} {t_power_down+10n} {vdd})
 
 * antiphase lo sources, 0 dBm available in total
 Vlop lo_src_p 0 sin(0 {v_lo} {f_lo})

@@ -116,10 +116,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l22 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {weak pull-up, about 1 uA} 460 45 0 0 0.2 0.2 {}
+T {weak pull-up, about 1 uA, gate on pd so it is off in power-down} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MSX
 L=1
 W=4
@@ -571,7 +571,7 @@ L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1670 0 1 {name=l119 sig_type=std_logic lab=cmlo_top}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l120 sig_type=std_logic lab=cmlo_t1}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 120 1700 0 0 {name=RCMLO1
@@ -780,10 +780,256 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 1870 0 1 {name=l188 sig_type=std_logic lab=cmif_b5}
-C {devices/lab_pin.sym} 1320 1930 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1930 0 1 {name=l189 sig_type=std_logic lab=cmif_foot}
 C {devices/lab_pin.sym} 1300 1900 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {6 of 12 units of 30 kohm, vdd/2} -40 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1900 0 0 {name=CIF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1870 0 1 {name=l191 sig_type=std_logic lab=v_cm_if}
 C {devices/lab_pin.sym} 1600 1930 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {2 pF} 1560 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MIPD
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l302 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l303 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {inverter} -40 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MINPD
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=l305 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l306 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MPDPG
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2270 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 2300 0 0 {name=l310 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 220 2330 0 1 {name=l311 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 220 2300 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {pulls pg to vdd in power-down, 3.1 kohm on (4.6 at ss_cold)} 160 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MPDNG
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2470 0 1 {name=l313 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 180 2500 0 0 {name=l314 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 2530 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 2500 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {pulls ng to vss in power-down, weak (about 60 kohm) so that ng falls slowly and MN2 does not couple nr below vss} 160 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MPDXS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l317 sig_type=std_logic lab=xs}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l318 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 420 2530 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2500 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {holds xs low so that MST stays off in power-down, 1.9 kohm on (3.5 at ss_hot)} 360 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPDDLO
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2270 0 1 {name=l321 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 2300 0 0 {name=l322 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 420 2330 0 1 {name=l323 sig_type=std_logic lab=cmlo_top}
+C {devices/lab_pin.sym} 420 2300 0 1 {name=l324 sig_type=std_logic lab=vdd}
+T {opens the v_cm_lo divider in power-down, 0.35 kohm on (0.50 at ss_cold), wide since it lowers v_cm_lo and the LO tail margin} 360 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2300 0 0 {name=MPDDIF
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2270 0 1 {name=l325 sig_type=std_logic lab=cmif_foot}
+C {devices/lab_pin.sym} 780 2300 0 0 {name=l326 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 820 2330 0 1 {name=l327 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2300 0 1 {name=l328 sig_type=std_logic lab=vss}
+T {opens the v_cm_if divider at its foot in power-down, 0.32 kohm on (0.49 at ss_hot)} 760 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2300 0 0 {name=MPDCMIF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2270 0 1 {name=l329 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=l330 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1220 2330 0 1 {name=l331 sig_type=std_logic lab=v_cm_if}
+C {devices/lab_pin.sym} 1220 2300 0 1 {name=l332 sig_type=std_logic lab=vdd}
+T {holds v_cm_if at vdd in power-down, where the IF outputs rest, 3.1 kohm on (4.6 at ss_cold)} 1160 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=MPDCORE
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 2470 0 1 {name=l333 sig_type=std_logic lab=i_core}
+C {devices/lab_pin.sym} 580 2500 0 0 {name=l334 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 2530 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2500 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {pulls i_core to vss in power-down, 0.67 kohm on (1.1 at ss_hot)} 560 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=MPDLO
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2470 0 1 {name=l337 sig_type=std_logic lab=i_lo}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l338 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 820 2530 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {pulls i_lo to vss, 0.67 kohm on (1.1 at ss_hot)} 760 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=MPDOTA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 2470 0 1 {name=l341 sig_type=std_logic lab=i_ota}
+C {devices/lab_pin.sym} 980 2500 0 0 {name=l342 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1020 2530 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2500 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {pulls i_ota to vss, 0.67 kohm on (1.1 at ss_hot)} 960 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MPDVG
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2470 0 1 {name=l345 sig_type=std_logic lab=v_g}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l346 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 2530 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 2500 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {pulls v_g to vss, 0.67 kohm on (1.1 at ss_hot)} 1160 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2500 0 0 {name=MPDCMLO
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 2470 0 1 {name=l349 sig_type=std_logic lab=v_cm_lo}
+C {devices/lab_pin.sym} 1380 2500 0 0 {name=l350 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1420 2530 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 2500 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {pulls v_cm_lo to vss, 0.67 kohm on (1.1 at ss_hot)} 1360 2545 0 0 0.2 0.2 {}
