@@ -824,7 +824,7 @@ C {devices/lab_pin.sym} 20 2470 0 1 {name=l305 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=l306 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 2530 0 1 {name=l307 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2500 0 1 {name=l308 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MPDPG
+C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPDPG
 L=0.15
 W=1
 nf=1
@@ -838,12 +838,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 2270 0 1 {name=l309 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 2300 0 0 {name=l310 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 220 2330 0 1 {name=l311 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 220 2300 0 1 {name=l312 sig_type=std_logic lab=vdd}
-T {pulls pg to vdd in power-down, 3.1 kohm on (4.6 at ss_cold)} 160 2345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MPDNG
+C {devices/lab_pin.sym} 420 2270 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 2300 0 0 {name=l310 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 420 2330 0 1 {name=l311 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 420 2300 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {pulls pg to vdd in power-down, 3.6 kohm on (4.4 at ss_cold)} 360 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MPDNG
 L=8
 W=0.42
 nf=1
@@ -857,31 +857,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 2470 0 1 {name=l313 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 180 2500 0 0 {name=l314 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 220 2530 0 1 {name=l315 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 2500 0 1 {name=l316 sig_type=std_logic lab=vss}
-T {pulls ng to vss in power-down, weak (about 60 kohm) so that ng falls slowly and MN2 does not couple nr below vss} 160 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MPDXS
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 2470 0 1 {name=l317 sig_type=std_logic lab=xs}
-C {devices/lab_pin.sym} 380 2500 0 0 {name=l318 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 420 2530 0 1 {name=l319 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 2500 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {holds xs low so that MST stays off in power-down, 1.9 kohm on (3.5 at ss_hot)} 360 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPDDLO
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l313 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l314 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 420 2530 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2500 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {pulls ng to vss in power-down, 78 kohm on (119 at ss_hot), weak so that ng falls after pg and MN2 does not couple nr below vss} 360 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2300 0 0 {name=MPDDLO
 L=0.15
 W=8
 nf=1
@@ -895,12 +876,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 2270 0 1 {name=l321 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 2300 0 0 {name=l322 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 420 2330 0 1 {name=l323 sig_type=std_logic lab=cmlo_top}
-C {devices/lab_pin.sym} 420 2300 0 1 {name=l324 sig_type=std_logic lab=vdd}
-T {opens the v_cm_lo divider in power-down, 0.35 kohm on (0.50 at ss_cold), wide since it lowers v_cm_lo and the LO tail margin} 360 2345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2300 0 0 {name=MPDDIF
+C {devices/lab_pin.sym} 1220 2270 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=l318 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 2330 0 1 {name=l319 sig_type=std_logic lab=cmlo_top}
+C {devices/lab_pin.sym} 1220 2300 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {opens the v_cm_lo divider in power-down, 0.41 kohm on (0.48 at ss_hot), wide since it lowers v_cm_lo and the LO tail margin} 1160 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MPDXS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2470 0 1 {name=l321 sig_type=std_logic lab=xs}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l322 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 2530 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 2500 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {holds xs low so that MST stays off in power-down, 2.3 kohm on (3.5 at ss_hot)} 1160 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2300 0 0 {name=MPDDIF
 L=0.15
 W=2
 nf=1
@@ -914,12 +914,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 2270 0 1 {name=l325 sig_type=std_logic lab=cmif_foot}
-C {devices/lab_pin.sym} 780 2300 0 0 {name=l326 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 820 2330 0 1 {name=l327 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 2300 0 1 {name=l328 sig_type=std_logic lab=vss}
-T {opens the v_cm_if divider at its foot in power-down, 0.32 kohm on (0.49 at ss_hot)} 760 2345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2300 0 0 {name=MPDCMIF
+C {devices/lab_pin.sym} 2020 2270 0 1 {name=l325 sig_type=std_logic lab=cmif_foot}
+C {devices/lab_pin.sym} 1980 2300 0 0 {name=l326 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2020 2330 0 1 {name=l327 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 2300 0 1 {name=l328 sig_type=std_logic lab=vss}
+T {opens the v_cm_if divider at its foot in power-down, 0.39 kohm on (0.55 at ss_hot)} 1960 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2300 0 0 {name=MPDCMIF
 L=0.15
 W=1
 nf=1
@@ -933,12 +933,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 2270 0 1 {name=l329 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 2300 0 0 {name=l330 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1220 2330 0 1 {name=l331 sig_type=std_logic lab=v_cm_if}
-C {devices/lab_pin.sym} 1220 2300 0 1 {name=l332 sig_type=std_logic lab=vdd}
-T {holds v_cm_if at vdd in power-down, where the IF outputs rest, 3.1 kohm on (4.6 at ss_cold)} 1160 2345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=MPDCORE
+C {devices/lab_pin.sym} 2820 2270 0 1 {name=l329 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 2300 0 0 {name=l330 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2820 2330 0 1 {name=l331 sig_type=std_logic lab=v_cm_if}
+C {devices/lab_pin.sym} 2820 2300 0 1 {name=l332 sig_type=std_logic lab=vdd}
+T {holds v_cm_if at vdd in power-down, where the IF outputs rest, 3.6 kohm on (4.4 at ss_cold)} 2760 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MPDCORE
 L=0.15
 W=1
 nf=1
@@ -952,12 +952,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 2470 0 1 {name=l333 sig_type=std_logic lab=i_core}
-C {devices/lab_pin.sym} 580 2500 0 0 {name=l334 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 620 2530 0 1 {name=l335 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 2500 0 1 {name=l336 sig_type=std_logic lab=vss}
-T {pulls i_core to vss in power-down, 0.67 kohm on (1.1 at ss_hot)} 560 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=MPDLO
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l333 sig_type=std_logic lab=i_core}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l334 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {pulls i_core to vss in power-down, 0.82 kohm on (1.2 at ss_hot)} -40 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MPDLO
 L=0.15
 W=1
 nf=1
@@ -971,12 +971,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 2470 0 1 {name=l337 sig_type=std_logic lab=i_lo}
-C {devices/lab_pin.sym} 780 2500 0 0 {name=l338 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 820 2530 0 1 {name=l339 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 2500 0 1 {name=l340 sig_type=std_logic lab=vss}
-T {pulls i_lo to vss, 0.67 kohm on (1.1 at ss_hot)} 760 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=MPDOTA
+C {devices/lab_pin.sym} 620 2670 0 1 {name=l337 sig_type=std_logic lab=i_lo}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l338 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 2730 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2700 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {pulls i_lo to vss, 0.82 kohm on (1.2 at ss_hot)} 560 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MPDOTA
 L=0.15
 W=1
 nf=1
@@ -990,12 +990,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 2470 0 1 {name=l341 sig_type=std_logic lab=i_ota}
-C {devices/lab_pin.sym} 980 2500 0 0 {name=l342 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1020 2530 0 1 {name=l343 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 2500 0 1 {name=l344 sig_type=std_logic lab=vss}
-T {pulls i_ota to vss, 0.67 kohm on (1.1 at ss_hot)} 960 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MPDVG
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l341 sig_type=std_logic lab=i_ota}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l342 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {pulls i_ota to vss, 0.82 kohm on (1.2 at ss_hot)} 1160 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2700 0 0 {name=MPDVG
 L=0.15
 W=1
 nf=1
@@ -1009,12 +1009,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 2470 0 1 {name=l345 sig_type=std_logic lab=v_g}
-C {devices/lab_pin.sym} 1180 2500 0 0 {name=l346 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1220 2530 0 1 {name=l347 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 2500 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {pulls v_g to vss, 0.67 kohm on (1.1 at ss_hot)} 1160 2545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2500 0 0 {name=MPDCMLO
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l345 sig_type=std_logic lab=v_g}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l346 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1820 2730 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2700 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {pulls v_g to vss, 0.82 kohm on (1.2 at ss_hot)} 1760 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2700 0 0 {name=MPDCMLO
 L=0.15
 W=1
 nf=1
@@ -1028,8 +1028,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 2470 0 1 {name=l349 sig_type=std_logic lab=v_cm_lo}
-C {devices/lab_pin.sym} 1380 2500 0 0 {name=l350 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1420 2530 0 1 {name=l351 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 2500 0 1 {name=l352 sig_type=std_logic lab=vss}
-T {pulls v_cm_lo to vss, 0.67 kohm on (1.1 at ss_hot)} 1360 2545 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 2670 0 1 {name=l349 sig_type=std_logic lab=v_cm_lo}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l350 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2420 2730 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 2700 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {pulls v_cm_lo to vss, 0.82 kohm on (1.2 at ss_hot)} 2360 2745 0 0 0.2 0.2 {}
