@@ -2,8 +2,9 @@
 
 .include harness.spice
 
-* pd rises 20 ns after the operating point. The window of whole lo periods starts 130 ns later, when
-* the current left is the subthreshold charging of nodes that float in power-down, falling as 1/t.
+* pd rises 20 ns after the operating point. The window of whole lo periods starts 130 ns later,
+* when what is left is the subthreshold charging of nodes that float in power-down, falling roughly
+* as 1/t.
 .param f_lo=2.4g t_power_down=20n t_settle=130n t_window=100n t_step=10p
 .param t_from={t_power_down+t_settle}
 
