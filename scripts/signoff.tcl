@@ -1,12 +1,18 @@
 # usage: tclsh scripts/signoff.tcl [CONFIG...]
-# Runs the whole sign-off of each configuration (by default signoff/mixer.toml and signoff/rf_core.toml),
+# Runs the whole sign-off of each configuration (by default every one in signoff/),
 # keeps each log as build/signoff_NAME.log and its CPU and wall time as build/signoff_NAME.time,
 # prints the open items, and exits 0 only when every
 # configuration ends in SIGNOFF PASS or OPEN.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set configs [expr {[llength $argv] ? $argv : {signoff/mixer.toml signoff/rf_core.toml}}]
+source [file join $root scripts configs.tcl]
+if {[llength $argv]} {
+    set configs $argv
+} elseif {[catch {signoff_configs $root} configs]} {
+    puts "signoff: $configs"
+    exit 1
+}
 
 proc run_config {config} {
     set name [file rootname [file tail $config]]

@@ -1,8 +1,10 @@
 # usage: tclsh scripts/test.tcl
-# Unit tests of the measurement code, then the whole sign-off of each configuration, then one count line.
+# Unit tests of the measurement code, then the whole sign-off of every configuration in signoff/, then
+# one count line.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts configs.tcl]
 set passed 0
 set failed 0
 
@@ -29,16 +31,21 @@ if {[catch {close $unit}] || !$counted} {
 }
 
 # each configuration's sign-off counts as one case, judged by the line signoff.tcl ends with
-set configs {signoff/mixer.toml signoff/rf_core.toml}
-set pipe [open [list | tclsh scripts/signoff.tcl {*}$configs 2>@1] r]
-set results {}
-while {[gets $pipe line] >= 0} {
-    puts $line
-    if {[regexp {^signoff: (\S+): (.*)$} $line -> config result]} {
-        dict set results $config $result
+if {[catch {signoff_configs $root} configs]} {
+    puts "signoff: $configs"
+    incr failed
+    set configs {}
+} else {
+    set pipe [open [list | tclsh scripts/signoff.tcl {*}$configs 2>@1] r]
+    set results {}
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        if {[regexp {^signoff: (\S+): (.*)$} $line -> config result]} {
+            dict set results $config $result
+        }
     }
+    catch {close $pipe}
 }
-catch {close $pipe}
 foreach config $configs {
     if {[dict exists $results $config] && [regexp {^SIGNOFF (PASS|OPEN)\M} [dict get $results $config]]} {
         incr passed

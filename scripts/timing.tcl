@@ -1,5 +1,5 @@
 # usage: tclsh scripts/timing.tcl [--kept TREE]
-# Times every bench of both configurations once at tt, one run at a time on one thread, then the whole
+# Times every bench of each configuration in signoff/ once at tt, one run at a time on one thread, then the whole
 # sign-off of each configuration, and writes doc/timing.rst.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -63,15 +63,27 @@ if {[lindex $argv 0] eq "--kept"} {
     exit 0
 }
 
-set configs {
-    signoff/mixer.toml {chain if_band two_tone lo_leak ota_loop bias_start lo_headroom s11}
-    signoff/rf_core.toml {core_leak}
-}
-
 proc fail {output message} {
     puts $output
     puts stderr "timing: $message"
     exit 1
+}
+
+# every configuration in signoff/ with the benches it names
+source [file join $root scripts configs.tcl]
+if {[catch {signoff_configs $root} found]} {
+    fail "" $found
+}
+set configs {}
+foreach config $found {
+    set stream [open $config]
+    set text [read $stream]
+    close $stream
+    set benches [lmap {- name} [regexp -all -inline {\[\[bench\]\][^\[]*?\mname\s*=\s*"([^"]+)"} $text] {set name}]
+    if {![llength $benches]} {
+        fail "" "$config names no bench"
+    }
+    dict set configs $config $benches
 }
 
 # user and system seconds of a command, and its output
