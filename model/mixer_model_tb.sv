@@ -1,11 +1,21 @@
-module mixer_model_tb;
+// the model's parameters, which model/model.tcl sets with iverilog -P
+module mixer_model_tb #(
+    parameter real g_c = 0.0,
+    parameter real a3 = 0.0,
+    parameter real z_t = 0.0,
+    parameter real f_p = 0.0,
+    parameter real f_p2 = 0.0,
+    parameter real b3 = 0.0,
+    parameter real isolation_db = 0.0
+);
     localparam real pi = 3.14159265358979323846;
     localparam int most_tones = 8;
 
     logic sample = 0;
     real dt, v, lo, v_if, rf_lo;
 
-    mixer_model dut (.sample, .dt, .v, .lo, .v_if, .rf_lo);
+    mixer_model #(.g_c(g_c), .a3(a3), .z_t(z_t), .f_p(f_p), .f_p2(f_p2), .b3(b3),
+        .isolation_db(isolation_db)) dut (.sample, .dt, .v, .lo, .v_if, .rf_lo);
 
     // whole samples in a span, or a fatal stop when the span falls between samples
     function automatic int samples(string what, real span);
@@ -20,6 +30,10 @@ module mixer_model_tb;
         real f_lo, settle, window, cycles;
         real f[most_tones], amplitude[most_tones];
         int steps, sign, tones, first, last, file, n, k;
+
+        // an image built without -P would run on the defaults, which give no gain and no pole
+        if (g_c == 0.0 || !(z_t > 0.0 && f_p > 0.0 && f_p2 > 0.0))
+            $fatal(1, "mixer_model_tb: the model's parameters were not set at elaboration");
 
         // stimulus
         if (!$value$plusargs("out=%s", path))

@@ -158,13 +158,35 @@ proc model::write_params {path params} {
 
 # simulation
 
-proc model::compile {folder} {
+# The parameters are set at elaboration, so an image holds one parameter set. It is named by the
+# checksum of its -P options, which are kept beside it and compared in full before it is reused.
+proc model::Overrides {params} {
+    variable keys
+    lmap key $keys {
+        set value [dict get $params $key]
+        # the fit gives g_c as a magnitude, and the model takes it so whatever its sign
+        if {$key eq "g_c"} {
+            set value [expr {abs($value)}]
+        }
+        string cat -Pmixer_model_tb.$key= $value
+    }
+}
+
+proc model::compile {folder params} {
     variable here
     file mkdir $folder
-    set image [file join [file normalize $folder] mixer_model.vvp]
+    set overrides [Overrides $params]
+    set text [join $overrides \n]
+    set image [file join [file normalize $folder] mixer_model_[format %08x [zlib crc32 $text]].vvp]
     set sources [list [file join $here mixer_model.sv] [file join $here mixer_model_tb.sv]]
 
-    set current [file isfile $image]
+    set current [expr {[file isfile $image] && [file isfile $image.params]}]
+    if {$current} {
+        set stream [open $image.params]
+        set kept [read $stream]
+        close $stream
+        set current [expr {$kept eq $text}]
+    }
     foreach source $sources {
         if {$current && [file mtime $source] > [file mtime $image]} {
             set current 0
@@ -176,14 +198,18 @@ proc model::compile {folder} {
 
     # built under a name of its own, so a failed build never leaves an image behind
     set building $image.[pid]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -o $building {*}$sources 2>@1} output]} {
+    file delete $image $image.params
+    if {[catch {exec iverilog -g2012 {*}$overrides -o $building {*}$sources 2>@1} output]} {
         file delete $building
         Fail "iverilog failed: [string trim $output]"
     }
     if {![file isfile $building]} {
         Fail "iverilog wrote no $building"
     }
+    set stream [open $building.params w]
+    puts -nonewline $stream $text
+    close $stream
+    file rename -force $building.params $image.params
     file rename -force $building $image
     return $image
 }
@@ -216,7 +242,7 @@ proc model::Start {params_path folder options} {
     if {![dict exists $options -tones]} {
         Fail "no -tones given"
     }
-    read_params $params_path
+    set params [read_params $params_path]
 
     # stimulus
     set frequency [Positive [dict get $options -f_lo] -f_lo]
@@ -255,10 +281,10 @@ proc model::Start {params_path folder options} {
     }
 
     # launch
-    set image [compile $folder]
+    set image [compile $folder $params]
     set out [file join [file normalize $folder] $name.txt]
     file delete $out
-    set command [list vvp -n $image +params=[file normalize $params_path] +out=$out \
+    set command [list vvp -n $image +out=$out \
         +f_lo=$frequency +steps=$count +settle=$settle +window=$span +sign=$sign {*}$plusargs]
     set channel [open |[concat $command [list 2>@1]] r]
     return [dict create channel $channel out $out expected $expected]

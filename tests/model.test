@@ -313,18 +313,63 @@ test params-2.14 {write refuses an unknown key, a missing key and a nan} -body {
     }
 } -result {{model::write_params: unknown key "a5"} {model::write_params: no b3} {model::write_params: a3 is not a finite number: "NaN"}}
 
-# the simulator reads the file itself and stops on every fault the Tcl side refuses
-test params-3.1 {simulator stops with a fatal error on every bad file} -body {
-    set image [model::compile $runs]
-    set stimulus [list +out=[file join $scratch fault.txt] +f_lo=2.4e9 +steps=64 +settle=2e-8 \
-        +window=1e-7 +sign=1 +tones=1 +f_1=2.42e9 +p_1=-30]
-    lmap name {cubic layout no_such_file missing_key duplicate_key unknown_key garbled_value nan_value
-            empty_value overflow_value octal_value no_equals zero_gain negative_pole negative_second_pole
+# parameters at elaboration
+
+test elaborate-1.1 {each parameter is an iverilog -P option, g_c as its magnitude} -body {
+    model::Overrides [model::read_params [case gain_negative]]
+} -result {-Pmixer_model_tb.g_c=0.0125 -Pmixer_model_tb.a3=-0.5 -Pmixer_model_tb.z_t=400.0 -Pmixer_model_tb.f_p=1000000000000.0 -Pmixer_model_tb.f_p2=1000000000000.0 -Pmixer_model_tb.b3=0.0 -Pmixer_model_tb.isolation_db=63.25}
+
+test elaborate-1.2 {one image a parameter set, reused while its parameters and sources stand} -body {
+    set folder [file join $scratch images]
+    set gain [model::read_params [case gain]]
+    set first [model::compile $folder $gain]
+    set again [model::compile $folder $gain]
+    set other [model::compile $folder [model::read_params [case gain_doubled]]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [file isfile $first] [file isfile $other]
+} -result {1 1 1 1}
+
+test elaborate-1.3 {an image whose kept options differ from the set asked for is built again} -body {
+    set folder [file join $scratch images]
+    set gain [model::read_params [case gain]]
+    set image [model::compile $folder $gain]
+    set stream [open $image.params w]
+    puts -nonewline $stream [join [model::Overrides [model::read_params [case gain_doubled]]] \n]
+    close $stream
+    model::compile $folder $gain
+    set stream [open $image.params]
+    set kept [read $stream]
+    close $stream
+    expr {$kept eq [join [model::Overrides $gain] \n]}
+} -result 1
+
+test elaborate-1.4 {an image built without -P stops on its first sample} -body {
+    set image [file join $scratch bare.vvp]
+    exec iverilog -g2012 -o $image [file join $root model mixer_model.sv] [file join $root model mixer_model_tb.sv]
+    set status [catch {exec vvp -n $image +out=[file join $scratch bare.txt] +f_lo=2.4e9 +steps=64 \
+        +settle=2e-8 +window=1e-7 +sign=1 +tones=1 +f_1=2.42e9 +p_1=-30 2>@1} output]
+    list $status [regexp -line {^FATAL: .*mixer_model_tb: the model's parameters were not set} $output] \
+        [file exists [file join $scratch bare.txt]]
+} -result {1 1 0}
+
+# The checks stand in the Tcl that writes the options, so a bad file must fail before any image is
+# built or run.
+test elaborate-2.1 {every bad file fails before an image is built} -body {
+    lmap name {no_such_file missing_key duplicate_key unknown_key garbled_value nan_value empty_value
+            overflow_value octal_value no_equals zero_gain negative_pole negative_second_pole
             no_second_pole} {
-        set status [catch {exec vvp -n $image +params=[case $name] {*}$stimulus 2>@1} output]
-        list $name $status [regexp -line {^FATAL: .*mixer_model: } $output]
+        set folder [file join $scratch refused_$name]
+        set status [catch {model::simulate [case $name] $folder -tones {{2.42e9 -30}}} message]
+        list $name $status [string match "model::simulate: *" $message] \
+            [llength [glob -nocomplain -directory $folder *.vvp]]
     }
-} -result {{cubic 0 0} {layout 0 0} {no_such_file 1 1} {missing_key 1 1} {duplicate_key 1 1} {unknown_key 1 1} {garbled_value 1 1} {nan_value 1 1} {empty_value 1 1} {overflow_value 1 1} {octal_value 1 1} {no_equals 1 1} {zero_gain 1 1} {negative_pole 1 1} {negative_second_pole 1 1} {no_second_pole 1 1}}
+} -result {{no_such_file 1 1 0} {missing_key 1 1 0} {duplicate_key 1 1 0} {unknown_key 1 1 0} {garbled_value 1 1 0} {nan_value 1 1 0} {empty_value 1 1 0} {overflow_value 1 1 0} {octal_value 1 1 0} {no_equals 1 1 0} {zero_gain 1 1 0} {negative_pole 1 1 0} {negative_second_pole 1 1 0} {no_second_pole 1 1 0}}
+
+test elaborate-2.2 {the good files build and run} -body {
+    lmap name {cubic layout} {
+        set path [model::simulate [case $name] [file join $scratch good_$name] -tones {{2.42e9 -30}}]
+        list $name [file isfile $path]
+    }
+} -result {{cubic 1} {layout 1}}
 
 file delete -force $scratch
 cleanupTests
