@@ -1,7 +1,10 @@
 # usage: tclsh scripts/im3_sweep.tcl [--out DIR] [--keep] [--record-only] [-j N]
+#        tclsh scripts/im3_sweep.tcl --restate
 # IM3 against tone power from the chain's two_tone deck and the model's core fit on the extracted
 # core, at two time steps, written to runs/im3_sweep.txt. --keep reuses the runs already finished in
-# DIR, and --record-only writes the record from them and simulates nothing.
+# DIR, and --record-only writes the record from them and simulates nothing. --restate rewrites the
+# scope paragraph of runs/im3_sweep.txt from the record's own tables, for a record whose run folders
+# are not kept, and leaves the rest of it as it stands.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure measure.tcl]
@@ -14,13 +17,21 @@ set span_db 5
 # top of the floor fit, where two tones at +5 dBm IIP3 compress each fundamental by under 0.1 dB
 set fit_top_dbm -20
 
-# name, corner and LO amplitude, in the order of the record
+# name, corner, LO amplitude and description, in the order of the record
 set setups {
-    {ff_hot_lo_strong ff_hot 0.631}
-    {tt tt 0.447}
-    {ss_cold ss_cold 0.447}
-    {ff_hot ff_hot 0.447}
+    {ff_hot_lo_strong ff_hot 0.631 "ff_hot with the LO 3 dB strong"}
+    {tt tt 0.447 tt}
+    {ss_cold ss_cold 0.447 ss_cold}
+    {ff_hot ff_hot 0.447 "ff_hot with the LO at 0 dBm"}
 }
+
+# The runs that decided the level method, which is all that the sweep runs. The rest of the grid
+# would take some ten CPU-hours for a method already chosen.
+set scope {
+    ff_hot_lo_strong {-35 -32.5 -30 -27.5 -25 -20 -15 -10}
+    tt {-35 -32.5 -30 -27.5 -25 -20 -15 -10}
+}
+set scope_reason "Those runs showed that fixed pairs of levels read their slopes on the numerical floor, and that pairs which follow the run's own intercept hold, which is how both benches now choose their levels. The rest would not change that choice, so it is not run. The step and settling at the other corners are judged at the benches' own pairs instead (doc/notes/model_core_floor.rst and doc/notes/bench_time.rst)."
 
 # the highest intercept and typical run first and side by side, so their answer comes early
 set batches {{ff_hot_lo_strong tt} {ss_cold ff_hot}}
@@ -267,6 +278,95 @@ proc region {pairs chosen} {
     return $best
 }
 
+proc in_scope {scope setup level} {
+    expr {[dict exists $scope $setup] && [lsearch -exact -real [dict get $scope $setup] $level] >= 0}
+}
+
+proc spoken_list {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# The scope paragraph of the record. counts holds the runs of the full grid (grid_runs), those of
+# the scope (scope_runs), those that stand with the sweep's timing (finished) and with another one
+# (other_timing), and the CPU-hours of the runs that stand (cpu_hours).
+proc scope_text {setups levels scope counts reason} {
+    foreach key {grid_runs scope_runs finished other_timing cpu_hours} {
+        if {![dict exists $counts $key] || ![string is double -strict [dict get $counts $key]]} {
+            error "no count of $key"
+        }
+    }
+    dict with counts {}
+    set run {}
+    set left_out {}
+    foreach setup $setups {
+        lassign $setup name - - description
+        if {[dict exists $scope $name]} {
+            lappend run $description
+        } else {
+            lappend left_out $description
+        }
+    }
+    set first [lindex [dict keys $scope] 0]
+    set missing [lmap level $levels {
+        if {[in_scope $scope $first $level]} continue
+        set level
+    }]
+    set standing [expr {$finished + $other_timing}]
+    set text "Scope: the sweep runs the $scope_runs runs that decided how the benches choose their levels, at [spoken_list $run], for both decks and both steps, at [spoken_list [lmap level [dict get $scope $first] {level_key $level}]] dBm a tone."
+    if {$standing < $scope_runs} {
+        append text " [expr {$scope_runs - $standing}] of them have not finished, and running the script again with --keep makes them."
+    }
+    append text " $standing runs stand: $finished with the settling, window and reltol given below"
+    if {$other_timing > 0} {
+        append text ", and $other_timing with another settling, which the tables leave out and Failed runs lists"
+    }
+    append text "."
+    set rest [expr {$grid_runs - $scope_runs}]
+    if {$rest > 0} {
+        set parts {}
+        if {[llength $missing]} {
+            lappend parts "[spoken_list [lmap level $missing {level_key $level}]] dBm at those setups"
+        }
+        if {[llength $left_out]} {
+            lappend parts "every level at [spoken_list $left_out]"
+        }
+        append text " The other $rest runs of the grid are not run ([join $parts {, and }]), about [format %.0f [expr {$cpu_hours / $standing * $rest}]] CPU-hours at the mean time of the runs that stand. $reason"
+    }
+    return $text
+}
+
+# the counts of scope_text from a record's own tables: a level row with figures stands, and each
+# run with other timing is listed under Failed runs
+proc record_counts {text grid scope} {
+    set finished 0
+    foreach line [split $text \n] {
+        if {[regexp {^-?[0-9.]+\s+\|\s+-?[0-9]} $line]} {
+            incr finished
+        }
+    }
+    set other_timing [regexp -all -line {^\S+: run with other timing: } $text]
+    if {![regexp -line {^Total ([0-9.]+) CPU-hours} $text -> cpu_hours]} {
+        error "the record has no total of CPU-hours"
+    }
+    if {$finished + $other_timing == 0} {
+        error "the record holds no run"
+    }
+    dict create grid_runs $grid scope_runs $scope finished $finished other_timing $other_timing cpu_hours $cpu_hours
+}
+
+# the record with its scope paragraph, or the partial-record line that stood in its place, replaced
+proc restated {text paragraph} {
+    set lines [split $text \n]
+    set index [lsearch -regexp $lines {^(Scope: |Partial record: )}]
+    if {$index < 0} {
+        error "the record has no scope paragraph"
+    }
+    join [lreplace $lines $index $index $paragraph] \n
+}
+
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
 }
@@ -276,6 +376,24 @@ cd $root
 proc fail {message} {
     puts stderr "im3_sweep: $message"
     exit 1
+}
+
+set grid_count [expr {[llength $setups] * [llength $levels] * [dict size $decks] * [llength $steps_ps]}]
+set scope_count [expr {[llength [concat {*}[dict values $scope]]] * [dict size $decks] * [llength $steps_ps]}]
+
+if {$argv eq "--restate"} {
+    if {[catch {
+        set text [string trimright [slurp runs/im3_sweep.txt] \n]
+        set counts [record_counts $text $grid_count $scope_count]
+        set text [restated $text [scope_text $setups $levels $scope $counts $scope_reason]]
+    } message]} {
+        fail $message
+    }
+    set stream [open runs/im3_sweep.txt w]
+    puts $stream $text
+    close $stream
+    puts "im3_sweep: scope of runs/im3_sweep.txt restated, [dict get $counts finished] runs with figures and [dict get $counts other_timing] with other timing"
+    exit 0
 }
 
 set out build/records/im3_sweep
@@ -569,7 +687,6 @@ proc timing_words {deck} {
 proc write_record {} {
     global root out levels steps_ps setups decks results queue started span_db
     set count [llength $queue]
-    set done [dict size $results]
     set netlists {}
     foreach name [dict keys $results] {
         if {[dict exists $results $name netlists]} {
@@ -585,8 +702,24 @@ proc write_record {} {
         set described "rf_core extracted, signoff sim reporting [join $netlists { and }]"
     }
     set lines [list "# generated by scripts/im3_sweep.tcl (make im3_sweep): $described, the two_tone deck of the chain and the model_core deck of the core fit at tone powers from [level_key [lindex $levels 0]] to [level_key [lindex $levels end]] dBm in 2.5 dB steps, time steps of [join $steps_ps { and }] ps"]
-    if {$done < $count} {
-        lappend lines "" "Partial record: $done of $count runs finished. Running the script again with --keep makes the rest."
+    set finished 0
+    set other_timing 0
+    set cpu 0.0
+    dict for {name result} $results {
+        if {[dict exists $result parts]} {
+            incr finished
+        } elseif {[dict exists $result failed] && [string match "run with other timing: *" [dict get $result failed]]} {
+            incr other_timing
+        } else {
+            continue
+        }
+        if {[dict exists $result cpu_s]} {
+            set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        }
+    }
+    if {$finished + $other_timing > 0} {
+        lappend lines "" [scope_text $setups $levels $::scope [dict create grid_runs $count scope_runs $::scope_count \
+            finished $finished other_timing $other_timing cpu_hours [expr {$cpu / 3600.0}]] $::scope_reason]
     }
     lappend lines "" "Each level is one run of the deck, normal and with the RF sign flipped, with the settling, window and reltol of its bench (chain: [timing_words chain]; core: [timing_words core]). Every corner runs at its own supply with ib_sel = 10. The odd part of a bin is half the difference of the two runs and the even part half their sum. The fundamental and IM3 are odd parts in dB against 1 V of v_if = v(if_p) - v(if_n) for the chain and 1 A of the drain-pin current i_pin for the core. IM3 and the even part at the IM3 bin are in dBc of the odd fundamental of the same side. The lower side is the fundamental at 20 MHz with IM3 at 10 MHz, the upper side 30 MHz with IM3 at 40 MHz. The step column of a coarser step is the magnitude of the change of the odd IM3 bin against the same level at [lindex $steps_ps 0] ps, in dBc, and a numerical floor that grows with the step squared gives about 3/4 of the coarser step's own floor there."
     lappend lines "" "Slopes and intercepts are those of measure::iip3 between two levels $span_db dB apart, the intercept taken at the lower level, and a pair holds where both sides keep the IM3 slope within 3 +/- 0.3 and the fundamental slope within 1 +/- 0.1. The chosen pair is the one that measure::two_tone_levels picks with the bench's own first level, top and bottom when it is given the sweep's bins, and its IIP3 is the lower of the two sides, as the benches take it."
@@ -842,6 +975,9 @@ proc write_record {} {
 # earlier runs are reused only where asked for
 set waiting {}
 foreach job $queue {
+    if {![in_scope $scope [dict get $job setup] [dict get $job level]]} {
+        continue
+    }
     set status [file join $out [dict get $job job] status.txt]
     set result {}
     if {$keep && [file exists $status]} {
