@@ -4,7 +4,7 @@
 
 .param p_rf_dbm=-30 f_rf=2.42g f_lo=2.4g
 .param v_rf='sqrt(8*50*1e-3*10**(p_rf_dbm/10))'
-.param t_settle=50n t_window=100n t_step=5p
+.param t_settle=50n t_window=50n t_step=10p
 
 * rf through 50 ohm
 Vrf rf_src 0 sin(0 {v_rf} {f_rf})

@@ -5,7 +5,7 @@
 .param f_lo=2.4g p_tone_dbm=-40
 .param v_tone='sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
 .param f_if1=5meg f_if2=20meg f_if3=40meg f_if4=60meg f_if5=80meg
-.param t_settle=50n t_window=200n t_step=5p
+.param t_settle=20n t_window=200n t_step=10p
 
 * five tones in series behind 50 ohm, all inside 2.40 to 2.48 GHz
 Vrf1 rf_src n1 sin(0 {v_tone} {f_lo+f_if1})

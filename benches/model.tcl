@@ -17,9 +17,10 @@ namespace eval core {
     # Levels 5 dB apart on a 2.5 dB grid through the first one, never above top or under bottom.
     # The core's floor lies near -77 dBc at 5 ps, so on a 5 dB grid a pair whose lower level sits
     # 28 dB under the intercept read 0.4 dB high at ss_cold, and 4 ps with the finer grid holds it
-    # within 0.11 dB of 2.5 ps.
-    variable first_dbm -15
-    variable top_dbm -10
+    # within 0.11 dB of 2.5 ps. The first level is the lower one of the top pair, so that every
+    # core above +5.5 dBm reuses it and none runs three levels.
+    variable first_dbm -17.5
+    variable top_dbm -12.5
     variable bottom_dbm -45
     variable grid_db 2.5
 
@@ -59,7 +60,7 @@ namespace eval band {
     variable p_tone_dbm -40
     variable t_settle 10e-9
     variable t_window 50e-9
-    variable t_step 5e-12
+    variable t_step 10e-12
 
     # largest misfit of one pole before a second is fitted
     variable tolerance_db 0.2

@@ -8,7 +8,9 @@
 
 .param f_lo=2.4g
 .param v_tone='sqrt(8*50*1e-3*10**(p_tone_dbm/10))'
-.options reltol=1e-5
+
+* The tones are small and read against each other, so the default reltol serves, and under it the
+* step can grow to 10 ps where reltol 1e-5 holds it near 6 ps.
 
 .include core_fit.spice
 

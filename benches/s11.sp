@@ -5,7 +5,7 @@
 .param f_rf=2.40g f_if=20meg f_lo='f_rf-f_if' p_rf_dbm=-30
 .param f_rf1=2.40g f_rf2=2.44g f_rf3=2.48g
 .param v_rf='sqrt(8*50*1e-3*10**(p_rf_dbm/10))'
-.param t_settle=50n t_window=50n t_step=5p
+.param t_settle=20n t_window=50n t_step=5p
 
 Vrf rf_src 0 sin(0 {v_rf} {f_rf})
 Rrf rf_src rf_in 50

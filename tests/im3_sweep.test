@@ -214,7 +214,7 @@ test fit-1.4 {a zero fundamental fails} -body {
 test bench-1.1 {first level, top and bottom of both benches} -body {
     list [bench_variables [file join $root benches two_tone.tcl] two_tone {first_dbm top_dbm bottom_dbm}] \
         [bench_variables [file join $root benches model.tcl] core {first_dbm top_dbm bottom_dbm}]
-} -result {{-15 -10 -45} {-15 -10 -45}}
+} -result {{-15 -10 -45} {-17.5 -12.5 -45}}
 
 test bench-1.2 {a bench without the rule fails} -setup {
     set path [makeFile "namespace eval two_tone {\n    variable first_dbm -15\n    variable top_dbm -10\n}\n" rule.tcl]
