@@ -2,7 +2,7 @@
 
 .include harness.spice
 
-.param f_lo=2.4g t_settle=10n t_window=10n t_step=5p
+.param f_lo=2.4g t_settle=15n t_window=10n t_step=5p
 
 Rrf rf_in 0 50
 

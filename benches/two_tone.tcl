@@ -17,6 +17,11 @@ namespace eval two_tone {
     variable t_settle 30e-9
     variable t_window 100e-9
     variable t_step 5e-12
+
+    # A level under the first is the lower one of a pair below the top, where the IM3 of an
+    # intercept under +8 dBm lies only 25 to 30 dB over the floor of 5 ps, so it steps finer.
+    variable lower_step 4e-12
+
     variable simulate 1
 }
 
@@ -32,11 +37,14 @@ proc two_tone::level {dbm} {
     variable t_settle
     variable t_window
     variable t_step
+    variable lower_step
+    variable first_dbm
     variable simulate
     set prefix [prefix $dbm]
     if {$simulate} {
+        set step [expr {$dbm < $first_dbm ? $lower_step : $t_step}]
         command::level_run two_tone $prefix {two_tone_normal.dat two_tone_flipped.dat} [dict create \
-            p_tone_dbm $dbm t_step $t_step t_settle $t_settle t_window $t_window]
+            p_tone_dbm $dbm t_step $step t_settle $t_settle t_window $t_window]
     }
     command::two_tone_bins $prefix v_if [expr {$f_1 - $f_lo}] [expr {$f_2 - $f_lo}] \
         $t_settle [expr {$t_settle + $t_window}]
