@@ -19,7 +19,7 @@ namespace eval two_tone {
     variable t_step 5e-12
 
     # A level under the first is the lower one of a pair below the top, where the IM3 of an
-    # intercept under +8 dBm lies only 25 to 30 dB over the floor of 5 ps, so it steps finer.
+    # intercept under +8 dBm lies only 23 to 30 dB over the floor of 5 ps, so it steps finer.
     variable lower_step 4e-12
 
     variable simulate 1

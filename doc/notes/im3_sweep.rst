@@ -71,5 +71,6 @@ The chain's settling should be 30 ns, which lengthens each transient from 120 to
 of 5 ps holds at the pair -15/-10 dBm at the two points run. A circuit whose intercept lies under
 +8 dBm takes the pair -20/-15 dBm or lower, where the -77 dBc errors of 5 ps lie only 21 to 31 dB
 under the IM3 of the lower level. That case is checked at the bench's own pair rather than by the
-rest of the sweep: two_tone at ss_cold against 2.5 ps, and the core fit at ss_cold on its 2.5 dB
-grid (doc/notes/model_core_floor.rst and doc/notes/bench_time.rst).
+rest of the sweep. two_tone at ss_cold read 0.21 dB high at 5 ps against 2.5 ps, so its lower level
+now steps at 4 ps (doc/notes/bench_time.rst), and the core fit at ss_cold holds within 0.11 dB on
+its 2.5 dB grid at 4 ps (doc/notes/model_core_floor.rst).

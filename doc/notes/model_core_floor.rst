@@ -96,7 +96,8 @@ sweep's core bench at ss_cold (build/work runs of scripts/config/im3_sweep.toml,
      - +8.01 dBm
 
 The core fit therefore takes its pair on a 2.5 dB grid, which keeps the lower level within 25.5 dB
-of the intercept, and steps at 4 ps. The chain, whose floor lies near -84 to -90 dBc at 5 ps, keeps
+of the intercept, and steps at 4 ps. Its first level later moved to -17.5 dBm with top at -12.5 dBm,
+so that every corner takes -17.5/-12.5 dBm in two levels (doc/notes/bench_time.rst). The chain, whose floor lies near -84 to -90 dBc at 5 ps, keeps
 the 5 dB grid and steps at 5 ps. The sweep also showed that 20 ns of settling leaves a part near
 -84 dBc in the chain's IM3 bins at tt, under -97 dBc after 30 ns, so two_tone settles for 30 ns at
 reltol 1e-5. A single run at ff_hot with the LO 3 dB strong and -15 dBm a tone found reltol 1e-4
