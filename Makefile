@@ -83,6 +83,9 @@ layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl </dev/null
 	test -s build/layout/rf_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/if_amp.tcl </dev/null
+	test -s build/layout/if_amp.gds
 
 layout_png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/rf_core.gds doc/plots/rf_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/if_amp.gds doc/plots/if_amp_layout.png
