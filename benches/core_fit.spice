@@ -32,10 +32,10 @@ Cw_dn d_n 0 25f
 * and 1 uF holds at ground for every IF and RF tone
 Vsense_p d_p pin_p 0
 Vsense_n d_n pin_n 0
-xrin_p pin_p x_p 0 sky130_fd_pr__res_high_po_2p85 l=4.74
-xrin_n pin_n x_n 0 sky130_fd_pr__res_high_po_2p85 l=4.74
-xrf_p x_p out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.7
-xrf_n x_n out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.7
+xrin_p pin_p x_p 0 sky130_fd_pr__res_high_po_2p85 l=4.88
+xrin_n pin_n x_n 0 sky130_fd_pr__res_high_po_2p85 l=4.88
+xrf_p x_p out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.93
+xrf_n x_n out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.93
 Ecm out_cm 0 v_cm_if 0 1
 Cx_p x_p 0 1u
 Cx_n x_n 0 1u

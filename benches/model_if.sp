@@ -58,10 +58,10 @@ Cw_rn r_n 0 25f
 Iref r_n r_p dc 0 ac 1
 Vref_p r_p rpin_p 0
 Vref_n r_n rpin_n 0
-xrin_rp rpin_p vg_p 0 sky130_fd_pr__res_high_po_2p85 l=4.74
-xrin_rn rpin_n vg_n 0 sky130_fd_pr__res_high_po_2p85 l=4.74
-xrf_rp vg_p out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.7
-xrf_rn vg_n out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.7
+xrin_rp rpin_p vg_p 0 sky130_fd_pr__res_high_po_2p85 l=4.88
+xrin_rn rpin_n vg_n 0 sky130_fd_pr__res_high_po_2p85 l=4.88
+xrf_rp vg_p out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.93
+xrf_rn vg_n out_cm 0 sky130_fd_pr__res_high_po_2p85 l=13.93
 Ecm out_cm 0 v_cm_if 0 1
 Cvg_p vg_p 0 1u
 Cvg_n vg_n 0 1u

@@ -51,8 +51,8 @@ let out_sink_sat_mv = 500*(sink_p + sink_n - abs(sink_p - sink_n))
 let out_drive_sat_mv = 500*(drive_p + drive_n - abs(drive_p - drive_n))
 let out_sink_ma = 1e3*@m.xdut.xamp.xota.xmsp.msky130_fd_pr__nfet_01v8[id]
 let out_drive_ma = 1e3*@m.xdut.xamp.xota.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_fb_p = -@r.xdut.xamp.xfb.xrf_p.rhrpoly_2p85[i]
-let i_fb_n = -@r.xdut.xamp.xfb.xrf_n.rhrpoly_2p85[i]
+let i_fb_p = -@r.xdut.xamp.xfb.xrf_p.x0.rbody[i]
+let i_fb_n = -@r.xdut.xamp.xfb.xrf_n.x0.rbody[i]
 let i_fb_ua = 5e5*(i_fb_p + i_fb_n + abs(i_fb_p - i_fb_n))
 wrdata oppoint_op.dat core_tail_ma lo_tail_ma m1_vov_mv m2_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv out_sink_sat_mv out_drive_sat_mv out_sink_ma out_drive_ma i_fb_ua
 
@@ -62,7 +62,7 @@ let i_lo_ref_ua = 1e6*@m.xdut.xrf.xlo.xmd.msky130_fd_pr__nfet_01v8[id]
 let v_g_v = v(xdut.v_g)
 let v_cm_lo_v = v(xdut.v_cm_lo)
 let v_ota_in_v = v(xdut.xamp.x_p)
-let r_in_ohm = (v(xdut.d_p) - v(xdut.xamp.x_p))/@r.xdut.xamp.xfb.xrin_p.rhrpoly_2p85[i]
+let r_in_ohm = (v(xdut.d_p) - v(xdut.xamp.x_p))/@r.xdut.xamp.xfb.xrin_p.x0.rbody[i]
 wrdata oppoint_bias.dat i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm
 wrdata oppoint_stimulus.dat v_rf_emf f_rf_hz f_lo_hz f_if_hz t_from_s t_to_s
 

@@ -1,5 +1,5 @@
 # sizes as in xschem/if_ota.sch and spice/if_feedback.spice
-# transistor: W, L, fingers; resistor: kit width, l; capacitor: unit w, l, units, columns
+# transistor: W, L, fingers; resistor: kit width, l; capacitor: w, l
 array set size {
     input_pair  {40 0.25 8}
     cmfb_pair   {20 0.5 4}
@@ -11,15 +11,15 @@ array set size {
     input_tail  {192 0.5 32}
     cmfb_tail   {96 0.5 16}
     sink        {480 0.5 80}
-    r_in        {2p85 4.74}
-    r_f         {2p85 13.7}
-    r_null      {2p85 4.64}
-    r_gate      {0p35 34}
-    r_sense     {0p35 21.14}
-    c_miller    {24 24 1 1}
-    c_f         {11 11 1 1}
-    c_gate      {7 7 1 1}
-    c_sense     {7 7 1 1}
+    r_in        {2p85 4.88}
+    r_f         {2p85 13.93}
+    r_null      {2p85 4.78}
+    r_gate      {0p35 38.59}
+    r_sense     {0p35 23.9}
+    c_miller    {24 24}
+    c_f         {11 11}
+    c_gate      {7 7}
+    c_sense     {7 7}
 }
 
 set gap 2.0

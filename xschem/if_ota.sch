@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 460 -310 0 1 {name=l35 sig_type=std_logic lab=o1_n}
 C {devices/lab_pin.sym} 460 -340 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {matches mlp} 480 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 760 -340 0 0 {name=rgp
-L=34
+L=38.59
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 760 -310 0 1 {name=l38 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 740 -340 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {38 kohm, stage-1 cm diode keeps the r_f cm path below unity; narrowest poly keeps it short} 800 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1080 -340 0 0 {name=rgn
-L=34
+L=38.59
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} -200 70 0 1 {name=l65 sig_type=std_logic lab=o1_n}
 C {devices/lab_pin.sym} -200 130 0 1 {name=l66 sig_type=std_logic lab=z_n}
 T {matches ccp} -160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 120 100 0 0 {name=rzp
-L=4.64
+L=4.78
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=l68 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {about 680 ohm nulling, 2.85 um poly as r_in} 160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 440 100 0 0 {name=rzn
-L=4.64
+L=4.78
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} -180 350 0 1 {name=l87 sig_type=std_logic lab=cref}
 C {devices/lab_pin.sym} -180 320 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {matches md1} -160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 320 0 0 {name=rsp
-L=21.14
+L=23.9
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 120 350 0 1 {name=l90 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 100 320 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {24 kohm cm sense, narrowest poly} 160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 320 0 0 {name=rsn
-L=21.14
+L=23.9
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
