@@ -127,19 +127,27 @@ proc fet_row {name type x top pattern units nets} {
         set total [expr {$total + [lindex [gen $type $params] 1] + 1.5}]
         if {$gate ne "" && $gate ni $gates} { lappend gates $gate }
     }
+    # Only a row under 0.26 um of L needs its lower gate buses: the kit puts a pad at both ends of
+    # every finger at longer L, so the upper strap alone holds each gate, with less wire on it. The
+    # lower strap stays, 0.3 um further from the ring than a bus would be, for metal1's spacing to
+    # the wide ties of the dummies.
+    set both [expr {[dict get $params l] < 0.26}]
     set half [expr {[dict get $params w] / 2.0}]
     set buses [expr {0.8 * [llength $gates]}]
     set y [expr {$top - $half - 0.8 - $buses}]
     set x1 [expr {$x - $total / 2.0 - 0.3}]
     set x2 [expr {$x + $total / 2.0 + 0.3}]
-    set bottom [expr {$y - $half - 0.8 - $buses}]
+    set bottom [expr {$y - $half - ($both ? 0.8 + $buses : 1.1)}]
     ring $kind $x1 $bottom $x2 $top
 
     set found [bands $nets [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y - $half + 0.15}] [expr {2 * $half - 0.3}]]
-    set spread [expr {0.5 + 0.9 * [llength $gates]}]
+    set spread [expr {$both ? 0.5 + 0.9 * [llength $gates] : 0.5}]
     set above [bands $gates [expr {$x1 - $spread}] [expr {$x2 + $spread}] [expr {$y + $half + 0.6}] [expr {$buses - 0.3}]]
-    set below [bands $gates [expr {$x1 - $spread}] [expr {$x2 + $spread}] [expr {$y - $half - 0.3 - $buses}] [expr {$buses - 0.3}]]
-    foreach net $gates {
+    set below {}
+    if {$both} {
+        set below [bands $gates [expr {$x1 - $spread}] [expr {$x2 + $spread}] [expr {$y - $half - 0.3 - $buses}] [expr {$buses - 0.3}]]
+    }
+    foreach net [expr {$both ? $gates : {}}] {
         set offset [expr {0.9 + 0.9 * [lsearch $gates $net]}]
         lassign [dict get $below $net] - b
         lassign [dict get $above $net] - - - t
@@ -195,13 +203,14 @@ proc fet_row {name type x top pattern units nets} {
         }
 
         # gate pads alternate between the ends at L under 0.26 um, so each strap has its own bus
-        set from [expr {$first + 0.5 * $step - 0.145}]
-        set to [expr {$first + ($nf - 0.5) * $step + 0.145}]
+        set from [expr {min($first + 0.5 * $step - 0.145, $cx - 0.25)}]
+        set to [expr {max($first + ($nf - 0.5) * $step + 0.145, $cx + 0.25)}]
         rect m1 $from [expr {$y + $half + $pad}] $to [expr {$y + $half + $pad + 0.23}]
         rect m1 $from [expr {$y - $half - $pad}] $to [expr {$y - $half - $pad - 0.23}]
         lassign [dict get $above $gate] - b - t
         rect m1 [expr {$cx - 0.2}] [expr {$y + $half + $pad}] [expr {$cx + 0.2}] $t
         rect via1 [expr {$cx - 0.15}] [expr {$b + 0.05}] [expr {$cx + 0.15}] [expr {$t - 0.05}]
+        if {!$both} continue
         lassign [dict get $below $gate] - b - t
         rect m1 [expr {$cx - 0.2}] [expr {$y - $half - $pad}] [expr {$cx + 0.2}] $b
         rect via1 [expr {$cx - 0.15}] [expr {$b + 0.05}] [expr {$cx + 0.15}] [expr {$t - 0.05}]
@@ -212,9 +221,10 @@ proc fet_row {name type x top pattern units nets} {
 
 # resistor row
 
-# Legs of one kit width stand side by side in one ring. A leg is {l top bottom}, its length and the
-# nets of its two ends; one without nets is a dummy with both ends on the ring. Legs shorter than
-# the longest stand on the ring's bottom, so their upper ends make a band level of their own.
+# Legs of one kit width stand side by side in one ring. A leg is {l top bottom hang}, its length and
+# the nets of its two ends; one without nets is a dummy with both ends on the ring. A leg shorter
+# than the longest stands on the ring's bottom, or hangs from its top with hang set, and its other
+# end makes a band level of its own. A level holds the bands of two nets at most.
 proc res_row {name x top type pattern legs} {
     set device sky130_fd_pr__res_high_po_$type
     set tallest 0
@@ -233,16 +243,18 @@ proc res_row {name x top type pattern legs} {
     # the kit's end contacts reach 2 um into each end of the leg; the nets of each level in order
     set levels {}
     foreach letter [split $pattern ""] {
-        lassign [dict get $legs $letter] l upper lower
+        lassign [dict get $legs $letter] l upper lower hang
         if {$upper eq ""} continue
         set height [lindex [gen $device [list l $l guard 0]] 2]
-        foreach net [list $upper $lower] level [list [expr {$bottom + 0.8 + $height - 1.9}] [expr {$bottom + 1.0}]] {
+        set low [expr {$hang ne "" ? $top - 0.8 - $height : $bottom + 0.8}]
+        foreach net [list $upper $lower] level [list [expr {$low + $height - 1.9}] [expr {$low + 0.2}]] {
             set key [format %.3f $level]
             if {![dict exists $levels $key] || $net ni [dict get $levels $key]} { dict lappend levels $key $net }
         }
     }
     set found {}
     dict for {level nets} $levels {
+        if {[llength $nets] > 2} { error "$name: nets $nets share one band level" }
         set found [dict merge $found [bands $nets [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $level 1.7]]
     }
 
@@ -250,11 +262,11 @@ proc res_row {name x top type pattern legs} {
     set inner [expr {max($width / 2.0 - 0.08, 0.13)}]
     set index 0
     foreach letter [split $pattern ""] {
-        lassign [dict get $legs $letter] l upper lower
+        lassign [dict get $legs $letter] l upper lower hang
         set params [list l $l guard 0]
         set height [lindex [gen $device $params] 2]
         set cx [expr {$x + ($index - ($count - 1) / 2.0) * $step}]
-        set cy [expr {$bottom + 0.8 + $height / 2.0}]
+        set cy [expr {$hang ne "" ? $top - 0.8 - $height / 2.0 : $bottom + 0.8 + $height / 2.0}]
         place $name$index $device $params $cx $cy
         incr index
         if {$upper eq ""} {
@@ -299,13 +311,14 @@ proc box_of {part} { dict get $part [expr {[dict exists $part ring] ? "ring" : "
 
 # tracks
 
-# Metal2 bands and metal4 stubs reach vertical metal3 tracks on both sides of the rows. A band runs
-# out to both sides and a track spans its mirror's reach too, so the p and n nets are loaded alike.
+# Metal2 bands and metal4 stubs reach vertical metal3 tracks: one over the rows on the axis or beside
+# it for each net of both halves, and one on each side of the rows for each half's own nets. A band
+# runs out to its own track only, and a side track spans its mirror's reach too, so the p and n nets
+# are loaded alike.
 proc band_to {x band} {
     global reach
     lassign $band x1 y1 x2 y2
-    set far [expr {abs($x) + 0.6}]
-    rect m2 [expr {min($x1, -$far)}] $y1 [expr {max($x2, $far)}] $y2
+    rect m2 [expr {min($x1, $x - 0.6)}] $y1 [expr {max($x2, $x + 0.6)}] $y2
     rect via2 [expr {$x - 0.2}] [expr {$y1 + 0.05}] [expr {$x + 0.2}] [expr {$y2 - 0.05}]
     lappend reach($x) $y1 $y2
 }
@@ -318,11 +331,11 @@ proc stub_to {x point} {
     lappend reach($x) [expr {$y - 0.5}] [expr {$y + 0.5}]
 }
 
-proc tracks {} {
+proc tracks {first} {
     global reach
     foreach x [array names reach] {
         set ys $reach($x)
-        if {[info exists reach([expr {-$x}])]} { lappend ys {*}$reach([expr {-$x}]) }
+        if {abs($x) >= $first && [info exists reach([expr {-$x}])]} { lappend ys {*}$reach([expr {-$x}]) }
         set ys [lsort -real $ys]
         rect m3 [expr {$x - 0.5}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.5}] [expr {[lindex $ys end] + 0.5}]
     }
@@ -344,67 +357,65 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
-# centre column, top down: the pfet rows share one n-well, the rest one p+ chain on vss
+# centre column, top down: the pfet rows share one n-well, the rest one p+ chain on vss. Each row
+# sits next to the rows and capacitors that it shares nets with, so that the tracks of the CMFB,
+# the first stage's common mode and the input stay short.
+proc below {row} {
+    global gap
+    expr {[lindex [box_of $row] 1] - $gap}
+}
+
 set rows {}
-set y 0
-lappend rows [set drivers [fet_row m2 $pfet_lvt 0 $y xABBAABBAx [dict create \
+lappend rows [set drivers [fet_row m2 $pfet_lvt 0 0 xABBAABBAx [dict create \
     A [list [fet $size(driver) 6] o1_p out_p vdd] B [list [fet $size(driver) 6] o1_n out_n vdd] \
     x [list [fet $size(driver) 2]]] {out_p vdd out_n}]]
 
-set y [expr {[lindex [box_of $drivers] 1] - $gap}]
-lappend rows [set loads [fet_row ml $pfet_lvt 0 $y xABx [dict create \
+# two dummies a side keep the gate risers clear of the tracks over the rows
+lappend rows [set loads [fet_row ml $pfet_lvt 0 [below $drivers] xxABxx [dict create \
     A [list [fet $size(load) 1] g1 o1_p vdd] B [list [fet $size(load) 1] g1 o1_n vdd] \
     x [list [fet $size(load) 1]]] {o1_p vdd o1_n}]]
 
-set y [expr {[lindex [box_of $loads] 1] - $gap}]
-lappend rows [set cmfb_loads [fet_row mc $pfet 0 $y xABCDDCBAx [dict create \
+lappend rows [set cmfb_loads [fet_row mc $pfet 0 [below $loads] xABCDDCBAx [dict create \
     A [list [fet $size(cmfb_load) 3] cmfb o1_p vdd] B [list [fet $size(cmfb_load) 3] cmfb o1_n vdd] \
     C [list [fet $size(cmfb_diode) 2] cmfb cmfb vdd] D [list [fet $size(cmfb_diode) 2] cref cref vdd] \
     x [list [fet $size(cmfb_diode) 2]]] {o1_p cmfb vdd cref o1_n}]]
 set well_bottom [lindex [box_of $cmfb_loads] 1]
 
-set y [expr {$well_bottom - $gap}]
-lappend rows [set input [fet_row m1 $nfet_lvt 0 $y xABBAx [dict create \
+lappend rows [set input [fet_row m1 $nfet_lvt 0 [below $cmfb_loads] xABBAx [dict create \
     A [list [fet $size(input_pair) 4] x_p o1_p tail] B [list [fet $size(input_pair) 4] x_n o1_n tail] \
     x [list [fet $size(input_pair) 2]]] {o1_p tail o1_n}]]
 
-set y [expr {[lindex [box_of $input] 1] - $gap}]
-lappend rows [set cmfb_pair [fet_row mca $nfet_lvt 0 $y xABBAx [dict create \
+lappend rows [set cmfb_pair [fet_row mca $nfet_lvt 0 [below $input] xABBAx [dict create \
     A [list [fet $size(cmfb_pair) 2] sense cmfb tailc] B [list [fet $size(cmfb_pair) 2] v_cm cref tailc] \
     x [list [fet $size(cmfb_pair) 2]]] {cmfb tailc cref}]]
 
-set y [expr {[lindex [box_of $cmfb_pair] 1] - $gap}]
-lappend rows [set tails [fet_row mt $nfet 0 $y xTCDCTx [dict create \
-    T [list [fet $size(input_tail) 16] i_ota tail vss] C [list [fet $size(cmfb_tail) 8] i_ota tailc vss] \
-    D [list [fet $size(diode) 4] i_ota i_ota vss] x [list [fet $size(diode) 2]]] {vss tail tailc i_ota}]]
-
-set sinks {}
-foreach row {0 1} {
-    set y [expr {[lindex [box_of [lindex $rows end]] 1] - $gap}]
-    lappend rows [set sink [fet_row ms$row $nfet 0 $y xABBAABBAx [dict create \
-        A [list [fet $size(sink) 10] i_ota out_p vss] B [list [fet $size(sink) 10] i_ota out_n vss] \
-        x [list [fet $size(sink) 2]]] {vss out_p out_n}]]
-    lappend sinks $sink
-}
+# R_G and R_S share one ring, their g1 and sense ends up towards the CMFB pair and R_S hanging
+# from the ring's top
+lassign $size(r_gate) type l_gate
+lassign $size(r_sense) - l_sense
+lappend rows [set resistor(r_gs) [res_row rgs 0 [below $cmfb_pair] $type xGSTHx [dict create \
+    G [list $l_gate g1 o1_p] H [list $l_gate g1 o1_n] S [list $l_sense sense out_p hang] T [list $l_sense sense out_n hang] \
+    x [list $l_gate]]]]
 
 foreach {name upper_p lower_p upper_n lower_n} {
-    r_in d_p x_p d_n x_n
-    r_f fb_n x_p fb_p x_n
     r_null z_p out_p z_n out_n
+    r_f fb_n x_p fb_p x_n
+    r_in d_p x_p d_n x_n
 } {
     lassign $size($name) type l
-    set y [expr {[lindex [box_of [lindex $rows end]] 1] - $gap}]
-    lappend rows [set resistor($name) [res_row [string map {_ {}} $name] 0 $y $type xABx \
+    lappend rows [set resistor($name) [res_row [string map {_ {}} $name] 0 [below [lindex $rows end]] $type xABx \
         [dict create A [list $l $upper_p $lower_p] B [list $l $upper_n $lower_n] x [list $l]]]]
 }
 
-# R_G and R_S share one ring, R_S standing on its bottom
-lassign $size(r_gate) type l_gate
-lassign $size(r_sense) - l_sense
-set y [expr {[lindex [box_of [lindex $rows end]] 1] - $gap}]
-lappend rows [res_row rgs 0 $y $type xGSTHx [dict create \
-    G [list $l_gate o1_p g1] H [list $l_gate o1_n g1] S [list $l_sense out_p sense] T [list $l_sense out_n sense] \
-    x [list $l_gate]]]
+lappend rows [set tails [fet_row mt $nfet 0 [below $resistor(r_in)] xTCDCTx [dict create \
+    T [list [fet $size(input_tail) 16] i_ota tail vss] C [list [fet $size(cmfb_tail) 8] i_ota tailc vss] \
+    D [list [fet $size(diode) 4] i_ota i_ota vss] x [list [fet $size(diode) 2]]] {vss tail tailc i_ota}]]
+
+foreach row {0 1} {
+    lappend rows [fet_row ms$row $nfet 0 [below [lindex $rows end]] xABBAABBAx [dict create \
+        A [list [fet $size(sink) 10] i_ota out_p vss] B [list [fet $size(sink) 10] i_ota out_n vss] \
+        x [list [fet $size(sink) 2]]] {vss out_p out_n}]
+}
 
 # one n-well over the pfet rows, and the rings joined down the axis, vdd above the well's edge
 set width 0
@@ -415,22 +426,20 @@ foreach upper [lrange $rows 0 end-1] lower [lrange $rows 1 end] {
     rect m1 -1.0 [lindex [box_of $lower] 3] 1.0 [lindex [box_of $upper] 1]
 }
 
-# tracks from the centre out: nets of both halves on both sides, then each half's own
+# tracks over the rows for the nets of both halves, sense on the axis; beside the rows, from the
+# centre out, each half's own
+set track {sense 0 g1 -2 cmfb 2 cref -4 tailc 4 tail -6 i_ota 6}
 set first 0
 foreach row $rows { set first [expr {max($first, [dict get $row reach] + 1.5)}] }
-set shared {i_ota tail tailc cmfb cref sense g1}
 set own {out o1 x z fb}
-set track {}
-set k 0
-foreach net [concat $shared $own] {
-    dict set track $net [expr {$first + $k * $pitch}]
-    incr k
+foreach net $own {
+    dict set track $net [expr {$first + [lsearch $own $net] * $pitch}]
 }
 
 # the track of a net on a side, s -1 for the p side on the left and 1 for the n side
 proc track_of {net s} {
     global track
-    if {[dict exists $track $net]} { return [expr {$s * [dict get $track $net]}] }
+    if {[dict exists $track $net]} { return [dict get $track $net] }
     regexp {^(.*)_([pn])$} $net - stem half
     if {$stem eq "fb"} { set half [expr {$half eq "p" ? "n" : "p"}] }
     if {($half eq "p") != ($s < 0)} { error "$net has no track on side $s" }
@@ -444,37 +453,34 @@ proc side_of {net} {
     return 0
 }
 
-# every band of a net with a track joins it, on both sides for a shared net
+# the bands and upper gate buses of every net with a track
 foreach row $rows {
-    foreach group {bands above below} {
+    foreach group {bands above} {
         if {![dict exists $row $group]} continue
         dict for {net band} [dict get $row $group] {
             if {$net in {vdd vss d_p d_n v_cm}} continue
-            if {$group eq "below"} continue
-            set s [side_of $net]
-            foreach side [expr {$s ? $s : {-1 1}}] {
-                band_to [track_of $net $side] $band
-            }
+            band_to [track_of $net [side_of $net]] $band
         }
     }
 }
 
-# capacitors beyond the tracks, each side top down: C_C, C_F, C_G and C_S
-set outer [expr {$first + ([llength $shared] + [llength $own] - 1) * $pitch + 0.5 + $gap}]
+# capacitors beyond the tracks, each beside the resistors it works with
+set outer [expr {$first + ([llength $own] - 1) * $pitch + 0.5 + $gap}]
 foreach s {-1 1} half {p n} other {n p} {
     set top 0
-    foreach {name top_net bottom_net} [list \
-            c_miller o1_$half z_$half  c_f fb_$other x_$half \
-            c_gate o1_$half g1  c_sense out_$half sense] {
+    foreach {name row top_net bottom_net} [list \
+            c_gate r_gs o1_$half g1  c_sense r_gs out_$half sense \
+            c_miller r_null o1_$half z_$half  c_f r_f fb_$other x_$half] {
         lassign $size($name) w
         set x [expr {$s * ($outer + ($w + 1.86) / 2.0)}]
+        set top [expr {min($top, [lindex [box_of $resistor($row)] 3])}]
         set unit [cap [string map {_ {}} $name]$half $x $top $size($name) [expr {-$s}]]
         stub_to [track_of $top_net $s] [dict get $unit bar]
         stub_to [track_of $bottom_net $s] [dict get $unit strip]
         set top [expr {[lindex [dict get $unit box] 1] - $gap}]
     }
 }
-tracks
+tracks $first
 
 # ports
 set ring [box_of $drivers]
@@ -486,7 +492,7 @@ foreach net {d_p d_n} x [list [expr {[lindex [box_of $resistor(r_in)] 0] - 0.2}]
 }
 pin v_cm metal2 [expr {[lindex [box_of $cmfb_pair] 2] + 0.3}] [middle [dict get $cmfb_pair above v_cm]]
 foreach net {out_p out_n fb_p fb_n i_ota cmfb} {
-    set x [track_of $net [expr {[side_of $net] ? [side_of $net] : -1}]]
+    set x [track_of $net [side_of $net]]
     pin $net metal3 $x [expr {([lindex $reach($x) 0] + [lindex $reach($x) 1]) / 2.0}]
 }
 
