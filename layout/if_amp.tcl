@@ -115,8 +115,8 @@ proc bands {nets x1 x2 bottom height} {
 # Units of one device type stand side by side in one ring, each on its own diffusion, the right half
 # mirrored. A unit is {params gate drain source}; one without nets is a dummy tied to the ring.
 # nets are the source and drain bands over the fingers from the bottom up. The gate buses run
-# above the row and below it in the same order and are joined on metal3 beyond the ring. An
-# nfet row has a p+ ring on vss, a pfet row an n+ ring on vdd; the supply band is joined to it.
+# above the row, and at short L below it too in the same order, joined on metal3 beyond the ring.
+# An nfet row has a p+ ring on vss, a pfet row an n+ ring on vdd, and the supply band joins it.
 proc fet_row {name type x top pattern units nets} {
     set kind [expr {[string match *pfet* $type] ? "n" : "p"}]
     set supply [expr {$kind eq "n" ? "vdd" : "vss"}]
