@@ -13,25 +13,25 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build/xschem $*
 
-chain: netlists layout
+chain: netlists extracted
 	$(TCLSH) scripts/sim.tcl chain tt
 
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists extracted
 	$(TCLSH) scripts/signoff.tcl
 
 record: signoff
 	$(TCLSH) scripts/keep_table.tcl mixer rf_core
 
-test: netlists layout
+test: netlists extracted
 	$(TCLSH) scripts/test.tcl
 
 boost lo_tail settle lo_halved passives: netlists
 	$(TCLSH) scripts/record.tcl $@
 
-timing: netlists layout
+timing: netlists extracted
 	$(TCLSH) scripts/timing.tcl
 
 # the bench table from the run folders of a kept sign-off, such as KEPT=/path/to/clean/clone
@@ -39,28 +39,28 @@ timing: netlists layout
 timing_kept:
 	$(TCLSH) scripts/timing.tcl --kept $(KEPT)
 
-schematic_table: netlists
+schematic_table: netlists extracted
 	$(TCLSH) scripts/schematic_table.tcl
 
-crossings: netlists
+crossings: netlists extracted
 	$(TCLSH) scripts/crossings.tcl
 
 MARGIN_LABEL ?= as_designed
 MARGIN_NOTE ?= the schematics of this tree
 
 .PHONY: margin
-margin: netlists
+margin: netlists extracted
 	$(TCLSH) scripts/margin.tcl $(MARGIN_LABEL) "$(MARGIN_NOTE)"
 
-oppoint: netlists
+oppoint: netlists extracted
 	$(TCLSH) scripts/oppoint.tcl
 
 .PHONY: lo_power compression
-lo_power compression: netlists layout
+lo_power compression: netlists extracted
 	$(TCLSH) scripts/$@.tcl
 
 .PHONY: im3_sweep
-im3_sweep: netlists layout
+im3_sweep: netlists extracted
 	$(TCLSH) scripts/im3_sweep.tcl
 
 .PHONY: model_sweep
@@ -68,7 +68,7 @@ model_sweep:
 	$(TCLSH) scripts/model_sweep.tcl
 
 .PHONY: supply_split datasheet
-supply_split: netlists
+supply_split: netlists extracted
 	$(TCLSH) scripts/supply_split.tcl
 
 datasheet:
@@ -85,6 +85,17 @@ layout:
 	test -s build/layout/rf_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/if_amp.tcl </dev/null
 	test -s build/layout/if_amp.gds
+
+# Each cell's own configuration extracts it from its layout alone; the chain simulates that netlist
+# with the parallel fingers of each transistor merged.
+.PHONY: extracted
+extracted: netlists layout
+	rm -rf build/extracted build/merged
+	signoff extract signoff/rf_core.toml rf_core
+	signoff extract signoff/if_amp.toml if_amp
+	mkdir -p build/merged
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/rf_core.spice build/merged/rf_core.spice
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/if_amp.spice build/merged/if_amp.spice
 
 layout_png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/rf_core.gds doc/plots/rf_core_layout.png

@@ -1,0 +1,3 @@
+.subckt garbled a b c d
+X0 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5x l=0.5
+.ends

@@ -1,0 +1,3 @@
+.subckt nolength a b c d
+X0 a b c d sky130_fd_pr__nfet_01v8 w=5
+.ends

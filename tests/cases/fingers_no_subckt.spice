@@ -1,0 +1,1 @@
+X0 a b c d sky130_fd_pr__nfet_01v8 w=5 l=0.5
