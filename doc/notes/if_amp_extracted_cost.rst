@@ -28,6 +28,35 @@ layout key was set. two_tone at tt ran its three LO points on the extraction in 
 model bench fits the core without the amplifier and drives the amplifier only at IF, so it keeps
 its time.
 
-No fix is made yet. The two levers are an extraction that merges parallel devices, given to signoff
-as the cell's own extracted netlist, and fewer, wider fingers in the mirror, the sinks and the
-stage-2 drivers, whose gates carry only bias or the first-stage output.
+rf_core has the same count: 383 devices in its extraction, 258 of them fingers of the tail sinks
+and mirrors at L = 0.5 um.
+
+Fix
+---
+
+``make extracted`` takes each cell's extraction from its own configuration (``signoff extract
+signoff/rf_core.toml rf_core``, ``signoff extract signoff/if_amp.toml if_amp``) and merges the
+parallel fingers of each transistor with scripts/merge_fingers.tcl. Fingers of one model with the
+same gate, bulk, width, length and pair of diffusion nets become one device with the total width,
+the finger count as nf and the summed diffusion areas and perimeters, as the schematic gives it.
+Capacitors and resistors pass through unchanged. signoff/mixer.toml gives the merged netlists to
+signoff as each cell's extracted netlist, and signoff matches them to the schematic before it
+simulates them. if_amp falls from 364 devices to 49 and rf_core from 383 to 50. The cells' own
+configurations keep signoff's extraction.
+
+The kit's transistor model computes part of its threshold shift from the instance's width, so a
+finger simulated alone is not quite one finger of a wider device. The merged netlist gives the
+model the same width and finger count as the schematic. On the same tree at tt
+(``signoff sim signoff/mixer.toml BENCH --corner tt``), against finger by finger:
+
+====================== ================== ==================
+Figure                 finger by finger   merged
+====================== ================== ==================
+chain cg_db            11.854 dB          11.811 dB
+two_tone iip3_dbm      8.203 dBm          8.351 dBm
+model iip3_dbm         7.906 dBm          8.061 dBm
+ota_loop dm / cm       77.63 / 72.83 deg  77.61 / 72.81 deg
+lo_leak isolation      73.02 dB           72.90 dB
+chain, three runs      about 250 CPU-s    19 CPU-s
+two_tone, three runs   1588 CPU-s         142 CPU-s
+====================== ================== ==================
