@@ -57,6 +57,6 @@ two_tone iip3_dbm      8.203 dBm          8.351 dBm
 model iip3_dbm         7.906 dBm          8.061 dBm
 ota_loop dm / cm       77.63 / 72.83 deg  77.61 / 72.81 deg
 lo_leak isolation      73.02 dB           72.90 dB
-chain, three runs      about 250 CPU-s    19 CPU-s
+chain, three runs      not timed          19 CPU-s
 two_tone, three runs   1588 CPU-s         142 CPU-s
 ====================== ================== ==================
