@@ -23,7 +23,7 @@ signoff: netlists extracted
 	$(TCLSH) scripts/signoff.tcl
 
 record: signoff
-	$(TCLSH) scripts/keep_table.tcl mixer rf_core
+	$(TCLSH) scripts/keep_table.tcl mixer rf_core if_amp
 
 test: netlists extracted
 	$(TCLSH) scripts/test.tcl

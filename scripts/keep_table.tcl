@@ -43,8 +43,9 @@ while {[lindex $argv 0] in {--baseline --ci-wall}} {
 set names [expr {[llength $argv] ? $argv : {mixer}}]
 set times {}
 set about {
-    mixer "extracted rf_core beside the schematic if_ota and bias"
+    mixer "extracted rf_core and if_amp, each with its parallel fingers merged, beside the schematic bias"
     rf_core "rf_core alone, drawn and extracted"
+    if_amp "if_amp alone, drawn and extracted"
 }
 foreach name $names {
     set source $tree/build/signoff/$name/spec/table.md
