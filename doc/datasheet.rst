@@ -9,8 +9,9 @@ transformer-coupled, gm-boosted, source-pumped NMOS transconductance mixer in si
 followed by a differential IF amplifier. The IP contains four blocks: the mixer core, a CML LO buffer
 with resistor loads, a fully differential two-stage Miller OTA with continuous-time common-mode
 feedback, and a beta-multiplier bias with its start-up circuit. The mixer core and the LO buffer are
-drawn together as one cell, rf_core. T1 and the source coil are lumped models with a coupling of 0.8
-and a Q of 8, and stay outside the drawn core.
+drawn together as one cell, rf_core, and the OTA with its feedback network as another, if_amp. The
+bias cell is a schematic. T1 and the source coil are lumped models with a coupling of 0.8 and a Q of
+8, and stay outside the drawn cells.
 
 ::
 
@@ -25,7 +26,7 @@ and a Q of 8, and stay outside the drawn core.
 
       lo_p, lo_n --> lo_buffer (CML, R_L) -- C_lo --> s_p, s_n
       drains d_p, d_n (R_D, C_D) --> if_feedback (R_in, R_F, C_F) and if_ota (CMFB) --> if_p, if_n
-      bias (beta multiplier, start-up, ib_sel1, ib_sel0) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
+      bias (beta multiplier, start-up, ib_sel1, ib_sel0, pd) --> i_core, i_lo, i_ota, v_g, v_cm_lo, v_cm_if
 
 RF drives the common gates of the pair M1/M2, and the differential LO drives the two sources through
 C_lo. T1 feeds the inverted RF into the centre tap of the source coil, so the gate-source swing and the
@@ -37,7 +38,7 @@ network. The gate bias v_g comes from a replica at the pair's current density, s
 threshold voltage.
 
 The IP has no logic and nothing is clocked. There is no trim or calibration, so every figure is
-untrimmed.
+untrimmed. A static pin pd powers the whole chain down (see "Power-down").
 
 Ports of mixer_top
 ------------------
@@ -64,6 +65,9 @@ Ports of mixer_top
    * - ib_sel1, ib_sel0
      - static input
      - bias code, tied to vdd or vss (see "Bias codes")
+   * - pd
+     - static input
+     - power-down, tied to vdd (powered down) or vss (on)
 
 Operating conditions
 --------------------
@@ -257,50 +261,52 @@ the same run (chain, two_tone and if_band):
      - Model bandwidth, MHz
      - Transistor bandwidth, MHz
    * - tt
-     - 11.80
-     - 11.84
-     - +8.13
-     - +8.50
-     - -0.37
-     - +9.46
+     - 11.81
+     - 11.81
+     - +8.06
+     - +8.35
+     - -0.29
+     - +9.68
      - 80 (bound)
      - 80 (bound)
    * - ss_cold
-     - 12.74
-     - 12.72
-     - +6.05
-     - +6.78
-     - -0.73
-     - +7.85
-     - 66.4
-     - 69.4
+     - 12.73
+     - 12.69
+     - +6.01
+     - +6.54
+     - -0.54
+     - +8.16
+     - 66.6
+     - 69.6
    * - ss_hot
-     - 12.71
-     - 12.76
-     - +6.96
-     - +7.65
-     - -0.69
-     - +8.94
-     - 63.4
-     - 65.0
+     - 12.70
+     - 12.70
+     - +6.86
+     - +7.44
+     - -0.58
+     - +9.19
+     - 63.3
+     - 65.1
    * - ff_hot
-     - 9.57
-     - 9.63
-     - +9.29
-     - +9.44
-     - -0.15
-     - +10.03
+     - 9.62
+     - 9.67
+     - +9.23
+     - +9.27
+     - -0.04
+     - +10.14
      - 80 (bound)
      - 80 (bound)
 
-The model's IIP3 lies 0.15 to 0.73 dB below the two-tone run of the whole chain, because b3 takes
+The model's IIP3 lies 0.04 to 0.58 dB below the two-tone run of the whole chain, because b3 takes
 the sign of a3 where the amplifier's IM3 lies near quadrature to its fundamentals, which adds the two
 terms and is the pessimistic choice. A bandwidth of 80 MHz is a lower bound: every tone up to 80 MHz
 lies within 3 dB. At tt the model's gain at if_band's five tones lies within 0.18 dB of the
-transistors' (goals model_band_error_5mhz_db to model_band_error_80mhz_db: 0.04, 0.04, 0.17, 0.18
-and 0.03 dB). The planted fault rf_decimal_slip, R_F ten times too long, took the model's IIP3 at
-ss_cold to -4.41 dBm in the same run, with the core's IM3 slopes at 3.03 and 3.13, the amplifier's
-at 3.02 and 3.02 and every fundamental slope within 0.97 to 1.00.
+transistors' (goals model_band_error_5mhz_db to model_band_error_80mhz_db: 0.08, 0.00, 0.14, 0.16
+and 0.08 dB). The planted fault rf_decimal_slip, R_F ten times too long in the schematic and the
+layout alike, took the model's IIP3 at tt to -2.51 dBm in the same run (row iip3_model_tt). On a
+patched copy at tt (signoff sim of the model bench) its fit held every slope in band: the core's IM3
+at 3.04 and 3.08, the amplifier's at 3.01 and 3.01, the model's at 2.99, and every fundamental
+slope within 0.96 to 1.00.
 
 The model's gain is held within 1 dB of the extracted transistors at tt by the goal
 model_gain_error_db. The difference columns of the rows ``function_typical`` and
@@ -309,7 +315,7 @@ every corner.
 
 The model has no LO-power input, and a pure cubic fixes the 1 dB compression point at IIP3 - 9.6 dB.
 The LO power range above and the compression below therefore come from transistor runs on the
-extracted core, runs/lo_power.txt (make lo_power) and runs/compression.txt (make compression). The
+extracted cells, runs/lo_power.txt (make lo_power) and runs/compression.txt (make compression). The
 model serves the long records that need its speed, such as output and IM3 against input power over a
 fine grid at every corner (runs/model_sweep.txt, make model_sweep).
 
@@ -317,8 +323,8 @@ fine grid at every corner (runs/model_sweep.txt, make model_sweep).
    :start-after: .. part compression
    :end-before: .. part supply
 
-The drawn core
---------------
+The drawn cells
+---------------
 
 rf_core (mixer_core and lo_buffer) is drawn in Magic by layout/rf_core.tcl (make layout) from the
 kit's device generators. M1/M2 form a common-centroid row of separate diffusion islands, R_D and R_L
@@ -328,7 +334,77 @@ labelled on metal in the top cell. T1, the source coil and the IF amplifier are 
 
 .. include:: datasheet_rows.rst
    :start-after: .. part pins
+   :end-before: .. part pins_if_amp
+
+if_amp (if_ota with its feedback network R_in, R_F and C_F) is drawn by layout/if_amp.tcl in the
+same way. The input pair forms a common-centroid row with dummies and a guard ring, the PMOS loads
+and the CMFB pair are interdigitated, and the two halves of the feedback network, the Miller
+capacitors and the nulling resistors are mirror images about the cell's axis. The OTA outputs and the
+feedback ends are separate ports, joined at mixer_top, and the CMFB control is a port, so that the
+loop bench can break both loops at ports. Every poly resistor of the cell is one of the kit's drawn
+widths (doc/notes/if_amp_resistor_widths.rst). The cell's own configuration, signoff/if_amp.toml,
+judges its phase margins alone with its neighbours as ideal elements at each corner's values
+(runs/signoff_table_if_amp.md).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part pins_if_amp
    :end-before: .. part rows
+
+Both cells are extracted with capacitance only. The chain simulates each extraction with the parallel
+fingers of every transistor merged into one device of the total width and finger count (make
+extracted, scripts/merge_fingers.tcl), which signoff matches to the schematic before it simulates
+it (doc/notes/if_amp_extracted_cost.rst).
+
+Power-down
+----------
+
+pd = 1 powers the chain down. The bias cell then pulls the beta multiplier's PMOS gates to vdd and its
+NMOS gates to vss, switches off the start-up's pull-up, opens the v_cm_lo divider at its top and the
+v_cm_if divider at its foot, and pulls i_core, i_lo, i_ota, v_g and v_cm_lo to vss, so every tail,
+mirror and replica carries no current. v_cm_if rests at vdd, where the IF outputs rest with the OTA
+off, so a release does not drive the output common mode across the rail
+(doc/notes/pd_cm_if_rest.rst). The IF outputs have no clamp. Releasing pd is a start-up from zero
+with the supply up.
+
+The supply current in power-down is taken from a transient with the LO running at 0 dBm, pd rising
+at 20 ns and the current averaged over whole LO periods from 150 to 250 ns (benches/pd_current.sp),
+and is an upper bound, because floating nodes are still discharging there
+(doc/notes/pd_current_settling.rst). The wake-up time is the latest time after pd falls at which a
+reference current, v_g, v_cm_lo, v_cm_if, a drain or the IF output common mode is last outside 1 %
+of its on value, worst over three releases (benches/pd_wake.sp). From the sign-off run
+(runs/signoff_values.csv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current in power-down, uA
+     - LO-to-RF isolation in power-down, dB
+     - Wake-up, us
+     - Start-up ratio after each release
+   * - tt
+     - 0.098
+     - 93.2
+     - 4.15
+     - 1.000, 1.000, 1.000
+   * - ss_cold
+     - 0.078
+     - 91.6
+     - 4.96
+     - 1.000, 1.000, 1.000
+   * - ss_hot
+     - 0.188
+     - 91.0
+     - 5.27
+     - 1.000, 1.000, 1.000
+   * - ff_hot
+     - 0.459
+     - 95.3
+     - 3.38
+     - 1.000, 1.000, 1.000
+
+v_cm_lo is the last node to settle after every release at every corner (the post script's notes in
+the same run).
 
 Isolation
 ---------
@@ -363,3 +439,7 @@ Plots
 .. figure:: plots/rf_core_layout.png
 
    rf_core, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout.
+
+.. figure:: plots/if_amp_layout.png
+
+   if_amp, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout.

@@ -665,7 +665,7 @@ proc datasheet::rows_part {config schematic extracted names} {
         if {$modelled} {
             lappend header "Model, $extracted_run"
         }
-        lappend header "Schematic, $schematic_run" "Extracted core, $extracted_run"
+        lappend header "Schematic, $schematic_run" "Extracted, $extracted_run"
         if {$modelled} {
             lappend header "Model minus extracted"
         }
@@ -734,7 +734,7 @@ proc datasheet::compression_part {path} {
 }
 
 # pins of the drawn core from its Magic labels, in um from the lower-left corner of its bounding box
-proc datasheet::pin_part {mag spice} {
+proc datasheet::pin_part {cell mag spice} {
     if {![file exists $mag]} {
         Fail "no $mag, which make layout draws"
     }
@@ -792,14 +792,14 @@ proc datasheet::pin_part {mag spice} {
     set width [expr {($right - $left) * $unit}]
     set height [expr {($top - $bottom) * $unit}]
 
-    if {![regexp {(?n)^\.subckt rf_core (.*)$} [slurp $spice] -> ports]} {
-        Fail "$spice has no .subckt rf_core"
+    if {![regexp "(?n)^\\.subckt $cell (.*)\$" [slurp $spice] -> ports]} {
+        Fail "$spice has no .subckt $cell"
     }
     set ports [regexp -all -inline {\S+} $ports]
     set missing [lmap port $ports {expr {[dict exists $labels $port] ? [continue] : $port}}]
     set extra [lmap net [dict keys $labels] {expr {$net in $ports ? [continue] : $net}}]
     if {[llength $missing] || [llength $extra]} {
-        Fail "the labels of $mag and the ports of rf_core in $spice differ: missing [join $missing {, }], extra [join $extra {, }]"
+        Fail "the labels of $mag and the ports of $cell in $spice differ: missing [join $missing {, }], extra [join $extra {, }]"
     }
 
     set rows {}
@@ -818,7 +818,7 @@ proc datasheet::pin_part {mag spice} {
     }
     set area [expr {$width * $height}]
     set table [list_table {Pin Layer "x, um" "y, um" Edge} $rows]
-    return "$table\n\nThe bounding box is [format %.1f $width] um by [format %.1f $height] um, [format %.0f $area] um2. Pins and box are read from $mag, which make layout draws from layout/rf_core.tcl, and positions are label centres from the lower-left corner. A pin within 5 um of an edge is named by that edge."
+    return "$table\n\nThe bounding box is [format %.1f $width] um by [format %.1f $height] um, [format %.0f $area] um2. Pins and box are read from $mag, which make layout draws from layout/$cell.tcl, and positions are label centres from the lower-left corner. A pin within 5 um of an edge is named by that edge."
 }
 
 proc datasheet::write {path text} {
@@ -855,9 +855,9 @@ if {[catch {
 
     set intro "Every row of signoff/mixer.toml, the specification's rows first, with one line a corner and point. The schematic column is from runs/schematic_values.csv, kept from the last make schematic_table run (signoff sim --schematic of every bench)."
     if {$extracted_path eq "runs/signoff_values.csv"} {
-        append intro " The extracted and model columns are from $extracted_path, kept by scripts/keep_table.tcl from the sign-off run of signoff/mixer.toml that its first line names, in which rf_core is extracted and if_ota and bias are schematic. A row that the sign-off does not measure at every corner has no per-corner values there, so its model cells read not run."
+        append intro " The extracted and model columns are from $extracted_path, kept by scripts/keep_table.tcl from the sign-off run of signoff/mixer.toml that its first line names, in which rf_core and if_amp are extracted, each with its parallel fingers merged, and bias is schematic. A row that the sign-off does not measure at every corner has no per-corner values there, so its model cells read not run."
     } else {
-        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core is extracted and if_ota and bias are schematic, read from $extracted_path because runs/signoff_values.csv was not kept yet."
+        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core and if_amp are extracted, each with its parallel fingers merged, and bias is schematic, read from $extracted_path because runs/signoff_values.csv was not kept yet."
     }
     append intro " Where a run has no line for a corner the cell reads \"not run\", and where its line has no figure it reads \"no value\". Rows that the model does not cover have no model column."
 
@@ -865,7 +865,8 @@ if {[catch {
         lo_range [datasheet::lo_range_part runs/lo_power.txt] \
         compression [datasheet::compression_part runs/compression.txt] \
         supply [datasheet::supply_part runs/supply_split.txt] \
-        pins [datasheet::pin_part build/layout/rf_core.mag spice/rf_core.spice] \
+        pins [datasheet::pin_part rf_core build/layout/rf_core.mag spice/rf_core.spice] \
+        pins_if_amp [datasheet::pin_part if_amp build/layout/if_amp.mag spice/if_amp.spice] \
         rows "$intro\n\n[datasheet::rows_part $config $schematic $extracted {"make schematic_table" "sign-off run"}]"]
 } message]} {
     puts stderr $message
@@ -873,7 +874,7 @@ if {[catch {
 }
 
 set sources [list signoff/mixer.limits.toml signoff/mixer.toml runs/schematic_values.csv $extracted_path \
-    runs/supply_split.txt runs/lo_power.txt runs/compression.txt build/layout/rf_core.mag]
+    runs/supply_split.txt runs/lo_power.txt runs/compression.txt build/layout/rf_core.mag build/layout/if_amp.mag]
 set text ".. generated by scripts/datasheet.tcl (make datasheet) from [join $sources {, }]\n"
 foreach {name part} $parts {
     append text "\n.. part $name\n\n$part\n"
