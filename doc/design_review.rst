@@ -3,8 +3,9 @@ Design review
 
 Every finding of the reviews of the plan, of the first circuit and of the plan for the drawn core is
 listed here with the case that fails, its severity, the fix that was built and the test or run that
-now covers it. A figure from the sign-off (``make record``, runs/signoff_table.md) is on the
-extracted rf_core beside the schematic if_ota and bias, and names its bench and corner. A figure from
+now covers it. A figure from the sign-off (.ci/run on a clean clone, kept by scripts/keep_table.tcl in
+runs/signoff_table.md) is on the extracted rf_core and if_amp, each with its parallel fingers merged,
+beside the schematic bias, and names its bench and corner. A figure from
 a design record names its file in runs/ and the make target that wrote it, and is on the schematic
 netlists.
 
@@ -122,8 +123,8 @@ netlists.
        read at if_p and if_n with the IF load, on the worse IM3 side.
      - not yet for the model: the rule stands in its pending rows. two_tone runs the whole
        mixer_top with the IF load, reports the worse side, and runs at every corner of the sign-off
-       through the project row iip3_chain_corners: +6.5 dBm at ss_cold on the extracted core
-       (``make record``, runs/signoff_table.md).
+       through the project row iip3_chain_corners: +6.54 dBm at ss_cold on the extracted cells
+       (runs/signoff_table.md).
    * - S2
      - With the plan's 0.6 V drop in R_L, the LO buffer drains fall to 0.75 V at ff_hot with 1.71 V
        and to 0.61 V with ib_sel = 11, where no row looks.
@@ -170,9 +171,9 @@ that the locked table does not name. Attempts and their figures are kept in runs
        pair's density, R_F 1.73 kohm (doc/notes/pair_weak_inversion.rst). Three recorded attempts
        before the design met the targets.
      - Project rows iip3_margin and iip3_margin_lo_range (+3 dBm with the LO at 0 dBm and 3 dB
-       either side) and iip3_chain_corners in the sign-off: +6.5 dBm at ss_cold with the LO at
-       0 dBm and +5.8 dBm at ff_hot with the LO 3 dB weak, on the extracted core (``make record``,
-       runs/signoff_table.md). ``make crossings`` gives at least +4.2 dBm at the seven crossings
+       either side) and iip3_chain_corners in the sign-off: +6.54 dBm at ss_cold with the LO at
+       0 dBm and +6.38 dBm at ss_cold with the LO 3 dB weak, on the extracted cells
+       (runs/signoff_table.md). ``make crossings`` gives at least +4.2 dBm at the seven crossings
        (+4.15 dBm at ff, -40 C and high resistance with the LO strong). ``make oppoint`` gives a
        pair overdrive of 148 mV at tt and 25 mV at its least, ff, -40 C and high resistance, where
        the pair is in moderate inversion.
@@ -227,8 +228,8 @@ Review of the plan for the drawn core and the model
        and Z_T with R_D and C_D as its source.
      - The model bench (benches/model.tcl) reads g_c as the odd-order drain-pin current through
        R_in at 20 MHz against the incident wave, and Z_T as v_if over the same pin current with R_D
-       and C_D of mixer_core as the source. At tt the model's gain is 11.80 dB against 11.84 dB on
-       transistors, so model_gain_error_db is 0.04 dB (sign-off run kept in runs/signoff_table.md, from .ci/run on a clean clone). The fits
+       and C_D of mixer_core as the source. At tt the model's gain is 11.81 dB against 11.81 dB on
+       transistors, so model_gain_error_db is 0.002 dB (runs/signoff_table.md). The fits
        have known-answer tests (tests/measure.test: cubic, pole) and the model's arithmetic has its
        own (tests/model.test).
    * - D2
@@ -279,10 +280,9 @@ Review of the plan for the drawn core and the model
      - lvs of signoff/rf_core.toml matches uniquely (39 devices and 20 nets in netgen's
        compare, 14 ports) and drc passes both decks.
        core_lo_rf_isolation at every corner: 71.7 dB (ss_hot) to 76.4 dB on the extracted core
-       (``make record``, runs/signoff_table_rf_core.md). The CPU and wall time of both
-       configurations with the model bench are kept by the sign-off run (runs/signoff_time.txt);
-       doc/timing.rst holds the per-bench figures of the last ``make timing``, before the model
-       bench was added.
+       (runs/signoff_table_rf_core.md). The CPU and wall time of every configuration are kept
+       from the clean-clone run in runs/signoff_time.txt, and doc/timing.rst holds its per-bench
+       figures.
 
 Review of the drawn core, the model and the plan beyond it
 ----------------------------------------------------------
@@ -306,10 +306,9 @@ Review of the drawn core, the model and the plan beyond it
        (doc/notes/model_core_floor.rst).
      - ``make im3_sweep`` (runs/im3_sweep.txt) records the odd and even bins from -35 to -10 dBm.
        spec:iip3 at the four corners of the sign-off (.ci/run on a clean clone,
-       runs/signoff_table.md): +8.13 dBm at tt, +6.05 at ss_cold, +6.96 at ss_hot and +9.29 at
-       ff_hot from the model, every slope of every fit within 3 +/- 0.3 and 1 +/- 0.1 on the side
-       that sets it, and the chain's two-tone from +6.59 dBm (ss_cold, LO weak) to +10.31 dBm
-       (ff_hot, LO strong).
+       runs/signoff_table.md): +8.06 dBm at tt, +6.01 at ss_cold, +6.86 at ss_hot and +9.23 at
+       ff_hot from the model, and the chain's two-tone from +6.38 dBm (ss_cold, LO weak) to
+       +10.06 dBm (ff_hot, LO strong).
    * - E2
      - Fixed tones at -20 and -15 dBm withhold the figure of a block near 0 dBm, whose fundamental
        slope reads 0.89, so the model's fault could only crash.
@@ -318,21 +317,20 @@ Review of the drawn core, the model and the plan beyond it
        intercept, chosen from the first level and checked again against the measured intercept.
      - Known-answer tests at intercepts of -5, 0, +5 and +15 dBm with a floor term and a fifth-order
        term, the worse side in both orders, and garbled, missing and failed runs
-       (tests/measure.test, two_tone_levels-*). The [[fault]] rf_decimal_slip (R_F ten times too long) fails iip3_model_ss_cold in the
-       same sign-off at -4.41 dBm, with the core's IM3 slopes at 3.03 and 3.13, the amplifier's at
-       3.02 and the model's at 2.99.
+       (tests/measure.test, two_tone_levels-*). The [[fault]] rf_decimal_slip (R_F ten times too
+       long) fails iip3_model_tt in the same sign-off at -2.51 dBm, and on a patched copy at tt its
+       fit held the core's IM3 slopes at 3.04 and 3.08, the amplifier's at 3.01 and the model's at
+       2.99.
    * - E3
      - CI could not be bought back from the step alone, and the last runs took 29 and 37.6
        minutes before the model's fault added its reruns.
      - serious
-     - The sign-flipped runs stay. two_tone and the core fit step at 5 ps, which the sweep holds
-       within 0.1 dB of 2.5 ps at the highest intercept a row judges, and two_tone settles for
-       20 ns. The model's fault names the one-corner row iip3_model_ss_cold, so it reruns the model
-       bench once. No row left CI.
-     - runs/signoff_time.txt and doc/timing.rst: not met. .ci/run took 32.4 minutes on a clean clone
-       and the mixer sign-off 176.2 CPU-minutes, against 213.4 for the landed tree on the same
-       machine, 0.83 of it where two thirds was the aim, and the model bench at ss_cold ran 620 s
-       (signoff/pending: ci_time_budget).
+     - The sign-flipped runs stay. The levels follow the intercept, and the step and settling
+       were chosen from the sweep (two_tone at 5 ps with its lower level at 4 ps below +8 dBm, the
+       core fit at 4 ps). The model's fault names a one-corner row, so it reruns the model bench
+       once. No row left CI. The budget itself was met by F1.
+     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.9 minutes on a clean clone and the
+       mixer sign-off 19.7 CPU-minutes (F1).
    * - E4
      - The model's pole was the IF amplifier's alone, 316 MHz at tt, while the transistors' gain
        falls 2.3 to 4.4 dB from 5 to 80 MHz IF, so the model read 2 to 4 dB high at 80 MHz.
@@ -341,27 +339,115 @@ Review of the drawn core, the model and the plan beyond it
        comes from g_c(f) and Z_T(f) together, normalised to g_c at 20 MHz
        (doc/notes/model_pole.rst).
      - The goals model_band_error_5mhz_db to model_band_error_80mhz_db hold the model's gain at
-       if_band's five tones within 1 dB of the transistors' at tt: 0.04, 0.04, 0.17, 0.18 and
-       0.03 dB at 5, 20, 40, 60 and 80 MHz in the sign-off. The model's bandwidth is 66.4 MHz at
-       ss_cold and 63.4 MHz at ss_hot against 69.4 and 65.0 MHz from if_band
+       if_band's five tones within 1 dB of the transistors' at tt: 0.08, 0.00, 0.14, 0.16 and
+       0.08 dB at 5, 20, 40, 60 and 80 MHz in the sign-off. The model's bandwidth is 66.6 MHz at
+       ss_cold and 63.3 MHz at ss_hot against 69.6 and 65.1 MHz from if_band
        (doc/datasheet.rst).
    * - E5
      - Power-down clamps of the IF outputs to vss would draw 0.66 mA a side.
      - serious
-     - No clamp, in the plan for power-down.
-     - not built: power-down is not in this tree yet.
+     - No clamp. With the OTA off the outputs rest at vdd through R_F, R_in and R_D, and the
+       start-up's pull-up has its gate switched by pd rather than its output clamped.
+     - pd_supply_current at every corner from a transient with the LO running: 0.098 uA at tt and
+       0.459 uA at ff_hot, the worst, in the clean-clone sign-off (runs/signoff_table.md).
    * - E6
      - Drawing if_amp and bias voids rows that read their inner devices and nets, and circuit
        faults that patch the bias schematic would no longer reach an extracted cell.
      - serious
-     - Ports for every current and net a row reads, faults that patch schematic and layout alike.
-     - not built: if_amp and bias are not drawn in this tree yet.
+     - if_amp has ports for its OTA outputs, its feedback ends and its CMFB control, joined at
+       mixer_top. chain and ota_loop read only ports and bench sources, and the device prints moved to
+       benches/oppoint.sp (make oppoint, schematic). rf_decimal_slip patches spice/if_feedback.spice and
+       layout/if_amp.tcl alike and builds with make extracted. The bias cell is not drawn yet, so its
+       port for the start-up current is not built.
+     - Every row of signoff/mixer.toml runs on the extracted rf_core and if_amp in the clean-clone
+       sign-off. rf_decimal_slip fails iip3_model_tt there at -2.51 dBm; startup_wrong_branch and
+       divider_left_on fail theirs in the same run, and clo_wrong_source fails lvs in
+       signoff/rf_core.toml.
    * - E7
      - v_cm_lo is the slowest node on wake-up, the plan gave two CPU budgets, if_amp's own
        configuration needs bench sources for its bias, and a code-10 core tail keeps MCORE2's 12
        fingers, so no MCORE0 slip goes below 30 percent.
      - minor
-     - One CPU budget (the whole of .ci/run within 30 minutes on eight cores, no bench run above 10
-       CPU-minutes). The model's fault moved from the core-tail leg to R_F. The wake-up and
-       if_amp items belong to the power-down and drawn if_amp that this tree does not hold yet.
-     - runs/signoff_time.txt and doc/timing.rst for the budget; rf_decimal_slip for the fault.
+     - One budget (F3). pd_wake watches v_cm_lo with the other outputs. amp_loop drives i_ota,
+       v_cm_if and the drains' feed from bench sources at each corner's values. The model's fault
+       moved from the core-tail leg to R_F.
+     - pd_wake: v_cm_lo is the last node within 1 % after every release at every corner, 5.27 us at
+       ss_hot the longest. signoff/if_amp.toml ends in SIGNOFF PASS (runs/signoff_table_if_amp.md).
+
+Review of the signed-off chain and of the plan for power-down and the drawn IF amplifier
+----------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - CI took 31.2 and 32.4 minutes against 30. The rows took 21.5 minutes on eight cores and the
+       faults 8.4 more, almost all of it the R_F slip's model rerun at ss_cold on one core.
+     - serious
+     - The R_F slip names the one-corner row iip3_model_tt, where the model bench is shortest. The
+       chain simulates the extractions of rf_core and if_amp with their parallel fingers merged,
+       about 50 devices a cell in place of some 370, and the benches' steps and settling were
+       trimmed where runs showed the figures hold (doc/notes/bench_time.rst).
+     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.9 minutes on a clean clone with an
+       empty HOME, the mixer sign-off 19.7 CPU-minutes and 3.7 wall minutes with its three faults,
+       against 136.3 CPU-minutes and 28.9 wall minutes for the landed tree on the same machine.
+   * - F2
+     - mixer_model.sv spent 118 of its 177 lines parsing a parameter file.
+     - minor
+     - Its parameters are module parameters set at elaboration (iverilog -P), and model/model.tcl
+       reads and checks the parameter file.
+     - tests/model.test, with the bad-file cases failing before any image is built; the model bench
+       at every corner in the sign-off.
+   * - F3
+     - Three CPU budgets disagreed, and a machine may have two cores against CI's 120-minute limit.
+     - serious
+     - One budget: 30 minutes on eight cores and at most 175 CPU-minutes for all sign-offs, scaled
+       to this machine by the landed tree's run (136.3 against 163, so about 149). Power-down current
+       and isolation come from one deck and the releases from another.
+     - runs/signoff_time.txt: 21.7 CPU-minutes for the three sign-offs together. doc/timing.rst
+       lists every bench.
+   * - F4
+     - Without switches at the bias outputs the mirror lines discharge through their own diodes in
+       weak inversion, and the tails still carry 1.5 to 2.5 uA 10 us after pd rises.
+     - serious
+     - NMOS switches pull i_core, i_lo, i_ota, v_g and v_cm_lo to vss in power-down, each with its
+       on-resistance beside it in xschem/bias.sch.
+     - pd_supply_current_tt and pd_supply_current from pd_current, which enters power-down at 20 ns
+       and averages from 150 to 250 ns. The planted divider_left_on (the v_cm_lo divider's top switch
+       left on) fails pd_supply_current_tt at 19.27 uA in the clean-clone sign-off.
+   * - F5
+     - The wake-up row watched only the bias outputs, while the IF amplifier's outputs and inputs
+       rest at vdd in power-down and v_cm_if would rest at 0 V, so each release would drive the
+       output common mode across the rail.
+     - serious
+     - v_cm_if rests at vdd in power-down: its divider opens at its foot and a switch holds it at vdd
+       (doc/notes/pd_cm_if_rest.rst). pd_wake also watches the drains and the IF output common mode.
+     - pd_wake at every corner: 3.38 to 5.27 us against 10 us, current ratio 1.000 after each of
+       three releases. At ss_hot the lowest IF output common mode after a release was 0.872 V with
+       v_cm_if at vdd against 0.701 V with it at 0 V (signoff sim of pd_wake on a copy, recorded in
+       the note).
+   * - F6
+     - The list of probes that drawing voids was incomplete, amp_loop's neighbours must take each
+       corner's values, and the divider switches' on-resistance lowers v_cm_lo against 63.9 mV of
+       LO tail margin at ss_hot, 1.71 V and code 11.
+     - minor
+     - The probes listed moved to ports, bench sources or make oppoint. amp_loop keys its bench
+       values on the corner's name, from a design run named in benches/amp_loop.tcl. The resistor
+       copies in core_fit.spice and model_if.sp follow the move to drawn widths.
+     - At the highest-current crossing with 1.71 V and code 11 the LO tail sink's margin fell from
+       63.88 to 62.26 mV with the power-down switches (signoff sim of oppoint, schematic, on the tree
+       before and after), above the 50 mV rule. ota_loop and amp_loop at every corner.
+   * - F7
+     - The IM3 sweep ran 64 of its 176 runs, and the R_F slip's patch claimed some 20 dB more IF
+       gain where its run showed 13.4 dB.
+     - minor
+     - The sweep stops at the runs that decided the level method, and its record says which runs
+       stand and why the rest are not run. The patch states what its run at tt shows.
+     - runs/im3_sweep.txt and doc/notes/im3_sweep.rst; tests/faults/rf_decimal_slip.patch (model
+       gain 25.9 dB in place of 11.8 dB, IIP3 -2.5 dBm in place of +8.1 dBm).
