@@ -173,8 +173,9 @@ that the locked table does not name. Attempts and their figures are kept in runs
      - Project rows iip3_margin and iip3_margin_lo_range (+3 dBm with the LO at 0 dBm and 3 dB
        either side) and iip3_chain_corners in the sign-off: +6.54 dBm at ss_cold with the LO at
        0 dBm and +6.38 dBm at ss_cold with the LO 3 dB weak, on the extracted cells
-       (runs/signoff_table.md). ``make crossings`` gives at least +4.2 dBm at the seven crossings
-       (+4.15 dBm at ff, -40 C and high resistance with the LO strong). ``make oppoint`` gives a
+       (runs/signoff_table.md). ``make crossings`` (runs/crossings.txt, extracted cells) gives at least
+       +5.13 dBm at the seven crossings (ff, -40 C and high resistance with the LO 3 dB weak), and
+       the model +4.84 dBm there. ``make oppoint`` gives a
        pair overdrive of 148 mV at tt and 25 mV at its least, ff, -40 C and high resistance, where
        the pair is in moderate inversion.
    * - C2

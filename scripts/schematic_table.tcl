@@ -7,7 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-set benches {chain if_band two_tone lo_leak ota_loop bias_start lo_headroom s11}
+set benches {chain if_band two_tone lo_leak ota_loop bias_start lo_headroom s11 pd_current pd_wake}
 set out build/schematic_table
 set command [list signoff sim signoff/mixer.toml {*}$benches --schematic -j 8 --out $out]
 

@@ -51,8 +51,8 @@ if {[lindex $argv 0] eq "--kept"} {
     }
     lappend lines "" "Sign-off" "--------" "" \
         "The CPU and wall time of each whole sign-off, from runs/signoff_time.txt. A line" \
-        "mixer_baseline_COMMIT is the mixer sign-off of that commit, run by scripts/signoff.tcl on the same" \
-        "machine with nothing else running, and ci_run is the wall time of the whole of .ci/run:" "" "::" ""
+        "mixer_baseline_COMMIT is the mixer sign-off of that commit, run by .ci/run in a clean clone of it on" \
+        "the same machine, and ci_run is the wall time of the whole of .ci/run:" "" "::" ""
     foreach line [split [string trim $kept] \n] {
         lappend lines "    $line"
     }
