@@ -24,15 +24,7 @@ array set size {
 set gap 2.0
 set pitch 2.0
 
-# geometry, in um
-
-proc at {value} { expr {round($value * 200)} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
-        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # vias from metal a up to metal b
 proc stack {a b x y} {
@@ -46,37 +38,7 @@ proc stack {a b x y} {
     }
 }
 
-proc pin {net layer x y} {
-    box values [at [expr {$x - 0.2}]] [at [expr {$y - 0.2}]] [at [expr {$x + 0.2}]] [at [expr {$y + 0.2}]]
-    label $net c $layer
-    port make
-}
-
-proc middle {rect} { expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0} }
-
 # kit devices
-
-# Each generated cell is drawn once and placed by its origin, which the kit puts at the device centre.
-proc gen {type params} {
-    global cells
-    set key [list $type $params]
-    if {![dict exists $cells $key]} {
-        box values 0 0 0 0
-        magic::gencell sky130::$type probe {*}$params
-        select cell probe
-        lassign [box values] x1 y1 x2 y2
-        dict set cells $key [list [instance list celldef probe] \
-            [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-        delete
-    }
-    dict get $cells $key
-}
-
-proc place {name type params x y {orient 0}} {
-    lassign [gen $type $params] def width height
-    getcell $def $orient child 0 0 parent [at $x]i [at $y]i
-    identify $name
-}
 
 # one unit of an nfet of total W, L and nf split into count units, or a unit of the given fingers
 proc fet {size count {fingers 0}} {
@@ -306,8 +268,6 @@ proc cap_array {name x top size {flip 1}} {
     dict create strips $strips bar [list [expr {$x - $width / 2.0}] [expr {$bar - 0.5}] [expr {$x + $width / 2.0}] [expr {$bar + 0.5}]] \
         box [list [expr {$x - $width / 2.0}] [expr {min($bottom, $bar - 0.5)}] [expr {$x + $width / 2.0}] $top]
 }
-
-proc box_of {part} { dict get $part [expr {[dict exists $part ring] ? "ring" : "box"}] }
 
 # tracks
 
