@@ -60,3 +60,23 @@ lo_leak isolation      73.02 dB           72.90 dB
 chain, three runs      not timed          19 CPU-s
 two_tone, three runs   1588 CPU-s         142 CPU-s
 ====================== ================== ==================
+
+The two-tone figures on the merged netlists were checked at a finer step on a copy of the tree with
+two_tone at 2.5 ps for both levels and the core fit at 2 ps (``signoff sim`` of two_tone at ss_cold
+and ff_hot and of the model at ss_cold and tt), against the clean-clone sign-off at 5 and 4 ps:
+
+=========================== =========== ==========
+Point                       sign-off    finer step
+=========================== =========== ==========
+two_tone ss_cold            +6.54 dBm   +6.52 dBm
+two_tone ss_cold, LO weak   +6.38 dBm   +6.37 dBm
+two_tone ss_cold, LO strong +7.12 dBm   +7.11 dBm
+two_tone ff_hot             +9.27 dBm   +9.29 dBm
+two_tone ff_hot, LO weak    +6.99 dBm   +7.00 dBm
+two_tone ff_hot, LO strong  +10.06 dBm  +10.07 dBm
+model ss_cold               +6.01 dBm   +5.98 dBm
+model tt                    +8.06 dBm   +8.05 dBm
+=========================== =========== ==========
+
+Every IM3 slope of the finer runs lay between 2.95 and 3.11 and every fundamental slope between
+0.96 and 0.99.
