@@ -79,4 +79,4 @@ model tt                    +8.06 dBm   +8.05 dBm
 =========================== =========== ==========
 
 Every IM3 slope of the finer runs lay between 2.95 and 3.11 and every fundamental slope between
-0.96 and 0.99.
+0.96 and 1.00, the model fit's included.
