@@ -330,8 +330,8 @@ Review of the drawn core, the model and the plan beyond it
        were chosen from the sweep (two_tone at 5 ps with its lower level at 4 ps below +8 dBm, the
        core fit at 4 ps). The model's fault names a one-corner row, so it reruns the model bench
        once. No row left CI. The budget itself was met by F1.
-     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.9 minutes on a clean clone and the
-       mixer sign-off 19.7 CPU-minutes (F1).
+     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.8 minutes on a clean clone and the
+       mixer sign-off 19.9 CPU-minutes (F1).
    * - E4
      - The model's pole was the IF amplifier's alone, 316 MHz at tt, while the transistors' gain
        falls 2.3 to 4.4 dB from 5 to 80 MHz IF, so the model read 2 to 4 dB high at 80 MHz.
@@ -395,8 +395,8 @@ Review of the signed-off chain and of the plan for power-down and the drawn IF a
        chain simulates the extractions of rf_core and if_amp with their parallel fingers merged,
        about 50 devices a cell in place of some 370, and the benches' steps and settling were
        trimmed where runs showed the figures hold (doc/notes/bench_time.rst).
-     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.9 minutes on a clean clone with an
-       empty HOME, the mixer sign-off 19.7 CPU-minutes and 3.7 wall minutes with its three faults,
+     - runs/signoff_time.txt and doc/timing.rst: .ci/run took 4.8 minutes on a clean clone with an
+       empty HOME, the mixer sign-off 19.9 CPU-minutes and 3.7 wall minutes with its three faults,
        against 136.3 CPU-minutes and 28.9 wall minutes for the landed tree on the same machine.
    * - F2
      - mixer_model.sv spent 118 of its 177 lines parsing a parameter file.

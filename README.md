@@ -146,8 +146,8 @@ Other design records, each written by its make target into runs/:
 `make plots` draws doc/plots/ from the last sign-off run and runs/lo_tail.txt with gnuplot, and `make
 layout_png` draws the layout plots with the klayout module. The time of each bench in the last
 clean-clone sign-off and of each whole sign-off is in doc/timing.rst (`make timing_kept`), from
-runs/signoff_time.txt: .ci/run took 4.9 minutes on eight cores, and the three sign-offs 21.7
-CPU-minutes together (mixer 19.7, rf_core 1.7, if_amp 0.3), against 136.3 CPU-minutes and 28.9 wall
+runs/signoff_time.txt: .ci/run took 4.8 minutes on eight cores, and the three sign-offs 21.7
+CPU-minutes together (mixer 19.9, rf_core 1.6, if_amp 0.2), against 136.3 CPU-minutes and 28.9 wall
 minutes for the mixer sign-off of the landed tree 9c8c8f7 on the same machine. The
 review of the plan with the test that covers each finding is in doc/design_review.rst, and each
 design failure met on the way has a note in doc/notes/.
