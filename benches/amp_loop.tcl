@@ -4,7 +4,7 @@
 source [file join [pwd] benches command.tcl]
 
 # The chain's operating point with the LO off at each corner, on the schematic of tree a240ff5,
-# from signoff sim benches/amp_loop_feed.toml amp_loop_feed --schematic: the pair's drain current
+# from signoff sim scripts/config/amp_loop_feed.toml amp_loop_feed --schematic: the pair's drain current
 # and R_D, C_D at each drain pair, the bias cell's current into the OTA and v_cm_if. One set for
 # every corner would shift the slow corners' operating point, where R_D is 16 % higher than at tt.
 namespace eval amp_loop {
