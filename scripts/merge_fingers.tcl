@@ -1,8 +1,7 @@
 # usage: tclsh scripts/merge_fingers.tcl IN OUT
-# Merges the parallel fingers of each transistor in a flat extracted netlist into one device with
-# the total width and the finger count, as the schematic gives it, so that the chain simulates some
-# twenty transistors a cell in place of several hundred. Capacitors, resistors and every other line
-# pass through unchanged.
+# The chain simulates each extracted cell with the parallel fingers of a transistor as one device of
+# the total width and finger count, as the schematic gives it, because hundreds of single fingers
+# made its benches three times slower.
 
 namespace eval fingers {}
 
@@ -24,7 +23,6 @@ proc fingers::device {line} {
     set words [regexp -all -inline {\S+} $line]
     set nodes {}
     set params [dict create]
-    set model ""
     foreach word [lrange $words 1 end] {
         if {[regexp {^([A-Za-z_]\w*)=(.*)$} $word -> key value]} {
             set number [number $value]
@@ -92,10 +90,10 @@ proc fingers::merge {text} {
         set key [list $model $gate $bulk {*}$pair [dict get $params w] [dict get $params l]]
         if {![dict exists $groups $key]} {
             lappend order [list group $key]
-            dict set groups $key [list $name $drain $source {}]
+            dict set groups $key [list $name $drain {}]
         }
         # the first finger's drain keeps its side, so a turned finger adds its areas crosswise
-        lassign [dict get $groups $key] first first_drain first_source sums
+        lassign [dict get $groups $key] first first_drain sums
         set turned [expr {$drain ne $first_drain}]
         foreach {drain_key source_key} {ad as pd ps} {
             foreach {target from} [list $drain_key [expr {$turned ? $source_key : $drain_key}] \
@@ -106,7 +104,7 @@ proc fingers::merge {text} {
             }
         }
         dict incr sums nf
-        dict set groups $key [list $first $first_drain $first_source $sums]
+        dict set groups $key [list $first $first_drain $sums]
     }
 
     set out {}
@@ -116,10 +114,9 @@ proc fingers::merge {text} {
             lappend out $value
             continue
         }
-        lassign $value model gate bulk
-        lassign [dict get $groups $value] name drain source sums
-        set w [lindex $value 5]
-        set l [lindex $value 6]
+        lassign $value model gate bulk first second w l
+        lassign [dict get $groups $value] name drain sums
+        set source [expr {$drain eq $first ? $second : $first}]
         set nf [dict get $sums nf]
         set fields [list $name $drain $gate $source $bulk $model]
         foreach key {ad pd as ps} {
