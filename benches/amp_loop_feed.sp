@@ -12,7 +12,7 @@ Rrf rf_in 0 50
 Rlop lo_p 0 50
 Rlon lo_n 0 50
 
-Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota_bias v_g v_cm_lo v_cm_if 0 bias
+Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota_bias v_g v_cm_lo v_cm_if 0 0 0 bias
 Xrf vdd 0 rf_in lo_p lo_n s_p s_n tail d_p d_n v_g i_core i_lo v_cm_lo rf_core
 Xcoils rf_in s_p s_n tail 0 passives
 Vota i_ota_bias i_ota 0

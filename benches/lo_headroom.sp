@@ -21,7 +21,7 @@ Rrf rf_in 0 50
 
 * The chain of mixer_top is placed here block by block, because signoff reaches the inner nets
 * of a drawn cell only through an instance at the top of the deck.
-Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 bias
+Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 0 0 bias
 Xrf vdd 0 rf_in lo_p lo_n s_p s_n tail d_p d_n v_g i_core i_lo v_cm_lo rf_core
 Xcoils rf_in s_p s_n tail 0 passives
 Xamp vdd 0 d_p d_n if_p if_n if_p if_n v_cm_if i_ota cmfb if_amp

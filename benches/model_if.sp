@@ -15,7 +15,7 @@ Vdd vdd 0 {vdd}
 Vsel1 ib_sel1 0 {code1*vdd}
 Vsel0 ib_sel0 0 {code0*vdd}
 
-Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 bias
+Xbias vdd 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 0 0 bias
 
 * the core's and LO buffer's bias inputs, held near the V_GS of their diodes
 Vcore i_core 0 0.75

@@ -27,7 +27,7 @@ Rlon lo_n 0 50
 
 * The chain of mixer_top is placed block by block, so that the reference currents pass through
 * bench sources between the bias cell's ports and the mirrors they feed.
-Xbias vdd 0 ib_sel1 ib_sel0 ref_core ref_lo ref_ota v_g v_cm_lo v_cm_if pd bias
+Xbias vdd 0 ib_sel1 ib_sel0 ref_core ref_lo ref_ota v_g v_cm_lo v_cm_if pd 0 0 bias
 Vref_core ref_core i_core 0
 Vref_lo ref_lo i_lo 0
 Vref_ota ref_ota i_ota 0

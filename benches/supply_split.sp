@@ -27,7 +27,7 @@ Vrf rf_src 0 sin(0 {v_rf} {f_rf})
 Rrf rf_src rf_in 50
 
 * the blocks of mixer_top
-Xbias vdd_bias 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 bias
+Xbias vdd_bias 0 ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if 0 0 0 bias
 Xrf vdd_rf 0 rf_in lo_p lo_n s_p s_n tail d_p d_n v_g i_core i_lo v_cm_lo rf_core
 Xcoils rf_in s_p s_n tail 0 passives
 Xamp vdd_ota 0 d_p d_n if_p if_n if_p if_n v_cm_if i_ota cmfb if_amp

@@ -3,7 +3,7 @@
 .include passives.spice
 
 .subckt mixer_top vdd vss rf_in lo_p lo_n if_p if_n ib_sel1 ib_sel0 pd
-Xbias vdd vss ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if pd bias
+Xbias vdd vss ib_sel1 ib_sel0 i_core i_lo i_ota v_g v_cm_lo v_cm_if pd vss vss bias
 Xrf vdd vss rf_in lo_p lo_n s_p s_n tail d_p d_n v_g i_core i_lo v_cm_lo rf_core
 Xcoils rf_in s_p s_n tail vss passives
 Xamp vdd vss d_p d_n if_p if_n if_p if_n v_cm_if i_ota cmfb if_amp

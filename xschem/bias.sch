@@ -15,6 +15,8 @@ C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=v_g}
 C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=v_cm_lo}
 C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=v_cm_if}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=pd}
+C {devices/iopin.sym} -400 240 0 0 {name=p12 lab=vss_start}
+C {devices/iopin.sym} -400 280 0 0 {name=p13 lab=vss_ref}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=2
 W=8
@@ -98,9 +100,9 @@ model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l18 sig_type=std_logic lab=vss_ref}
 C {devices/lab_pin.sym} 200 400 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {n diffusion, about 6 kohm, its tc offsets the mobility} 180 445 0 0 0.2 0.2 {}
+T {n diffusion, about 6 kohm, its tc offsets the mobility; its foot vss_ref carries the reference current} 180 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSP
 L=20
 W=0.42
@@ -155,9 +157,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 170 0 1 {name=l28 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l29 sig_type=std_logic lab=xs}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l30 sig_type=std_logic lab=vss_start}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {start-up device, off once running} 660 245 0 0 0.2 0.2 {}
+T {start-up device, off once running, its current leaves through vss_start} 660 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MIP0
 L=0.15
 W=0.84
@@ -555,238 +557,238 @@ C {devices/lab_pin.sym} 580 1300 0 0 {name=l113 sig_type=std_logic lab=v_g}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l114 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {density of M1/M2} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1500 0 0 {name=RREP
-W=1
-L=13.3
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 620 1500 0 0 {name=RREP
+W=1.41
+L=18.87
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l116 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 1500 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {about 4.7 kohm, source near 0.35 V} 580 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1700 0 0 {name=RCMLO0
+T {about 4.7 kohm at the kit width of 1.41 um, source near 0.35 V} 580 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1700 0 0 {name=RCMLO0
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1670 0 1 {name=l119 sig_type=std_logic lab=cmlo_top}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l120 sig_type=std_logic lab=cmlo_t1}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 120 1700 0 0 {name=RCMLO1
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 1700 0 0 {name=RCMLO1
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 120 1670 0 1 {name=l122 sig_type=std_logic lab=cmlo_t1}
 C {devices/lab_pin.sym} 120 1730 0 1 {name=l123 sig_type=std_logic lab=cmlo_t2}
 C {devices/lab_pin.sym} 100 1700 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 1700 0 0 {name=RCMLO2
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 1700 0 0 {name=RCMLO2
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 1670 0 1 {name=l125 sig_type=std_logic lab=cmlo_t2}
 C {devices/lab_pin.sym} 240 1730 0 1 {name=l126 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 1700 0 0 {name=RCMLO3
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1700 0 0 {name=RCMLO3
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 1670 0 1 {name=l128 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 360 1730 0 1 {name=l129 sig_type=std_logic lab=cmlo_b}
 C {devices/lab_pin.sym} 340 1700 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 1700 0 0 {name=RCMLO4
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 1700 0 0 {name=RCMLO4
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 1670 0 1 {name=l131 sig_type=std_logic lab=cmlo_b}
 C {devices/lab_pin.sym} 480 1730 0 1 {name=l132 sig_type=std_logic lab=cmlo_b0}
 C {devices/lab_pin.sym} 460 1700 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1700 0 0 {name=RCMLO5
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1700 0 0 {name=RCMLO5
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 1670 0 1 {name=l134 sig_type=std_logic lab=cmlo_b0}
 C {devices/lab_pin.sym} 600 1730 0 1 {name=l135 sig_type=std_logic lab=cmlo_b1}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1700 0 0 {name=RCMLO6
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1700 0 0 {name=RCMLO6
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 1670 0 1 {name=l137 sig_type=std_logic lab=cmlo_b1}
 C {devices/lab_pin.sym} 720 1730 0 1 {name=l138 sig_type=std_logic lab=cmlo_b2}
 C {devices/lab_pin.sym} 700 1700 0 0 {name=l139 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 1700 0 0 {name=RCMLO7
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 1700 0 0 {name=RCMLO7
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 1670 0 1 {name=l140 sig_type=std_logic lab=cmlo_b2}
 C {devices/lab_pin.sym} 840 1730 0 1 {name=l141 sig_type=std_logic lab=cmlo_b3}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 1700 0 0 {name=RCMLO8
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 1700 0 0 {name=RCMLO8
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 960 1670 0 1 {name=l143 sig_type=std_logic lab=cmlo_b3}
 C {devices/lab_pin.sym} 960 1730 0 1 {name=l144 sig_type=std_logic lab=cmlo_b4}
 C {devices/lab_pin.sym} 940 1700 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1700 0 0 {name=RCMLO9
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1700 0 0 {name=RCMLO9
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1080 1670 0 1 {name=l146 sig_type=std_logic lab=cmlo_b4}
 C {devices/lab_pin.sym} 1080 1730 0 1 {name=l147 sig_type=std_logic lab=cmlo_b5}
 C {devices/lab_pin.sym} 1060 1700 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1700 0 0 {name=RCMLO10
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1700 0 0 {name=RCMLO10
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 1670 0 1 {name=l149 sig_type=std_logic lab=cmlo_b5}
 C {devices/lab_pin.sym} 1200 1730 0 1 {name=l150 sig_type=std_logic lab=cmlo_b6}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1320 1700 0 0 {name=RCMLO11
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1700 0 0 {name=RCMLO11
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 1670 0 1 {name=l152 sig_type=std_logic lab=cmlo_b6}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 1700 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {9 of 12 units of 30 kohm, 0.75 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1900 0 0 {name=RCMIF0
+T {9 of 12 units of 30 kohm (26.7 um at 0.35 um), 0.75 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RCMIF0
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1870 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 1930 0 1 {name=l156 sig_type=std_logic lab=cmif_t1}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 120 1900 0 0 {name=RCMIF1
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 1900 0 0 {name=RCMIF1
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 120 1870 0 1 {name=l158 sig_type=std_logic lab=cmif_t1}
 C {devices/lab_pin.sym} 120 1930 0 1 {name=l159 sig_type=std_logic lab=cmif_t2}
 C {devices/lab_pin.sym} 100 1900 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 1900 0 0 {name=RCMIF2
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 1900 0 0 {name=RCMIF2
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 240 1870 0 1 {name=l161 sig_type=std_logic lab=cmif_t2}
 C {devices/lab_pin.sym} 240 1930 0 1 {name=l162 sig_type=std_logic lab=cmif_t3}
 C {devices/lab_pin.sym} 220 1900 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 360 1900 0 0 {name=RCMIF3
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1900 0 0 {name=RCMIF3
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 1870 0 1 {name=l164 sig_type=std_logic lab=cmif_t3}
 C {devices/lab_pin.sym} 360 1930 0 1 {name=l165 sig_type=std_logic lab=cmif_t4}
 C {devices/lab_pin.sym} 340 1900 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 1900 0 0 {name=RCMIF4
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 1900 0 0 {name=RCMIF4
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 1870 0 1 {name=l167 sig_type=std_logic lab=cmif_t4}
 C {devices/lab_pin.sym} 480 1930 0 1 {name=l168 sig_type=std_logic lab=cmif_t5}
 C {devices/lab_pin.sym} 460 1900 0 0 {name=l169 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1900 0 0 {name=RCMIF5
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1900 0 0 {name=RCMIF5
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 1870 0 1 {name=l170 sig_type=std_logic lab=cmif_t5}
 C {devices/lab_pin.sym} 600 1930 0 1 {name=l171 sig_type=std_logic lab=v_cm_if}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1900 0 0 {name=RCMIF6
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1900 0 0 {name=RCMIF6
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 1870 0 1 {name=l173 sig_type=std_logic lab=v_cm_if}
 C {devices/lab_pin.sym} 720 1930 0 1 {name=l174 sig_type=std_logic lab=cmif_b1}
 C {devices/lab_pin.sym} 700 1900 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 1900 0 0 {name=RCMIF7
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 1900 0 0 {name=RCMIF7
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 1870 0 1 {name=l176 sig_type=std_logic lab=cmif_b1}
 C {devices/lab_pin.sym} 840 1930 0 1 {name=l177 sig_type=std_logic lab=cmif_b2}
 C {devices/lab_pin.sym} 820 1900 0 0 {name=l178 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 1900 0 0 {name=RCMIF8
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 1900 0 0 {name=RCMIF8
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 960 1870 0 1 {name=l179 sig_type=std_logic lab=cmif_b2}
 C {devices/lab_pin.sym} 960 1930 0 1 {name=l180 sig_type=std_logic lab=cmif_b3}
 C {devices/lab_pin.sym} 940 1900 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1900 0 0 {name=RCMIF9
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1900 0 0 {name=RCMIF9
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1080 1870 0 1 {name=l182 sig_type=std_logic lab=cmif_b3}
 C {devices/lab_pin.sym} 1080 1930 0 1 {name=l183 sig_type=std_logic lab=cmif_b4}
 C {devices/lab_pin.sym} 1060 1900 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1900 0 0 {name=RCMIF10
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1900 0 0 {name=RCMIF10
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 1870 0 1 {name=l185 sig_type=std_logic lab=cmif_b4}
 C {devices/lab_pin.sym} 1200 1930 0 1 {name=l186 sig_type=std_logic lab=cmif_b5}
 C {devices/lab_pin.sym} 1180 1900 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1320 1900 0 0 {name=RCMIF11
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1900 0 0 {name=RCMIF11
 W=0.35
-L=30
-model=res_high_po
+L=26.7
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 1870 0 1 {name=l188 sig_type=std_logic lab=cmif_b5}
 C {devices/lab_pin.sym} 1320 1930 0 1 {name=l189 sig_type=std_logic lab=cmif_foot}
 C {devices/lab_pin.sym} 1300 1900 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {6 of 12 units of 30 kohm, vdd/2} -40 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1900 0 0 {name=CIF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1900 0 0 {name=CIF model=cap_mim_m3_1 W=15.5 L=15.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1870 0 1 {name=l191 sig_type=std_logic lab=v_cm_if}
 C {devices/lab_pin.sym} 1600 1930 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {2 pF} 1560 1945 0 0 0.2 0.2 {}
+T {2 pF in four units, the kit draws 30 um a side at most} 1560 1945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MIPD
 L=0.15
 W=0.84
