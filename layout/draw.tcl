@@ -41,3 +41,25 @@ proc place {name type params x y {orient 0}} {
     getcell $def $orient child 0 0 parent [at $x]i [at $y]i
     identify $name
 }
+
+# guard ring of taps through the contact centre lines, drawn by the kit, with metal1 over it: p+ on
+# the substrate (vss), or n+ in an n-well (vdd)
+proc guard_ring {kind x1 y1 x2 y2} {
+    box values [at $x1] [at $y1] [at $x2] [at $y2]
+    if {$kind eq "p"} {
+        sky130::subconn_guard_draw
+    } else {
+        suspendall
+        tech unlock *
+        sky130::guard_ring_draw nsc nsd
+        tech revert
+        resumeall
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+    }
+    rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
+}
