@@ -95,10 +95,13 @@ proc fet_line {name type ceiling pattern units} {
             lappend risers [list $net $via $y [expr {$k % 2 ? 1 : -1}]]
         }
 
-        # the upper gate strap runs out to a riser in the gap on the unit's left
+        # The upper gate strap runs out to a riser in the gap on the unit's left. The lower one only
+        # brings the kit's pads up to met1.6's area.
         set riser [expr {$edge - $gap / 2.0}]
         set strap [expr {$y + $w2 + $pad}]
+        set from [expr {min($first + 0.5 * $step - 0.145, $cx - 0.25)}]
         set to [expr {max($first + ($nf - 0.5) * $step + 0.145, $cx + 0.25)}]
+        rect m1 $from [expr {$y - $w2 - $pad - 0.23}] $to [expr {$y - $w2 - $pad}]
         rect m1 [expr {$riser - 0.2}] $strap $to [expr {$strap + 0.23}]
         rect m1 [expr {$riser - 0.2}] $strap [expr {$riser + 0.2}] [expr {$strap + 0.4}]
         rect via1 [expr {$riser - 0.13}] [expr {$strap + 0.07}] [expr {$riser + 0.13}] [expr {$strap + 0.33}]
@@ -168,7 +171,7 @@ proc res_line {name device params offset ceiling legs {taps {}}} {
         foreach place $places {
             lassign $place - cx ey end
             rect m1 [expr {$cx - $inner}] [expr {$ey - 0.18}] [expr {$cx + $inner}] [expr {$ey + 0.18}]
-            rect via1 [expr {$cx - $inner}] [expr {$ey - 0.13}] [expr {$cx + $inner}] [expr {$ey + 0.13}]
+            rect via1 [expr {$cx - 0.13}] [expr {$ey - 0.13}] [expr {$cx + 0.13}] [expr {$ey + 0.13}]
             lappend risers [list $net $cx $ey $end]
         }
     }

@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] .. .. measure measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set ramps {10n 1u 100u}
 
+# bias_ramp writes the same runs under its own name
+set prefix [expr {[llength $argv] ? [lindex $argv 0] : "bias_start"}]
+
 # the circuit failed a condition: no figure, so the row reads as missed
 proc refuse {message} {
     puts "note: $message, so no current_ratio is printed"
@@ -11,12 +14,13 @@ proc refuse {message} {
 
 # the data itself is unusable: the bench fails to run
 proc garbled {message} {
-    puts stderr "bias_start: $message"
+    puts stderr "$::prefix: $message"
     exit 1
 }
 
 proc read_run {folder run} {
-    set table [measure::read_table [file join $folder bias_start_$run.dat]]
+    global prefix
+    set table [measure::read_table [file join $folder ${prefix}_$run.dat]]
     foreach name {time iref istart} {
         set $name [measure::column $table $name]
     }
