@@ -23,7 +23,7 @@ signoff: netlists extracted
 	$(TCLSH) scripts/signoff.tcl
 
 record: signoff
-	$(TCLSH) scripts/keep_table.tcl mixer rf_core if_amp
+	$(TCLSH) scripts/keep_table.tcl mixer rf_core if_amp bias
 
 test: netlists extracted
 	$(TCLSH) scripts/test.tcl
@@ -85,6 +85,8 @@ layout:
 	test -s build/layout/rf_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/if_amp.tcl </dev/null
 	test -s build/layout/if_amp.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null
+	test -s build/layout/bias.gds
 
 # Each cell's own configuration extracts it from its layout alone; the chain simulates that netlist
 # with the parallel fingers of each transistor merged.
@@ -93,10 +95,13 @@ extracted: netlists layout
 	rm -rf build/extracted build/merged
 	signoff extract signoff/rf_core.toml rf_core
 	signoff extract signoff/if_amp.toml if_amp
+	signoff extract signoff/bias.toml bias
 	mkdir -p build/merged
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/rf_core.spice build/merged/rf_core.spice
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/if_amp.spice build/merged/if_amp.spice
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/bias.spice build/merged/bias.spice
 
 layout_png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/rf_core.gds doc/plots/rf_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/if_amp.gds doc/plots/if_amp_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bias.gds doc/plots/bias_layout.png
