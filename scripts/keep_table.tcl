@@ -43,9 +43,10 @@ while {[lindex $argv 0] in {--baseline --ci-wall}} {
 set names [expr {[llength $argv] ? $argv : {mixer}}]
 set times {}
 set about {
-    mixer "extracted rf_core and if_amp, each with its parallel fingers merged, beside the schematic bias"
+    mixer "extracted rf_core, if_amp and bias, each with its parallel fingers merged"
     rf_core "rf_core alone, drawn and extracted"
     if_amp "if_amp alone, drawn and extracted"
+    bias "bias alone, drawn and extracted"
 }
 foreach name $names {
     set source $tree/build/signoff/$name/spec/table.md
