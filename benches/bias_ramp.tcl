@@ -4,7 +4,9 @@
 source [file join [pwd] benches command.tcl]
 
 # V_GS of the core, LO and OTA mirror diodes in the chain at code 10, from a 10 us transient of
-# mixer_top on the schematic bias of tree 457687a (signoff sim, the drawn rf_core and if_amp)
+# mixer_top with the drawn rf_core and if_amp beside the schematic bias (signoff sim, tree 457687a
+# with the bias cell's ports). One set for every corner would move the mirror legs' drains by up
+# to 80 mV against the chain.
 namespace eval bias_ramp {
     variable values {
         tt      {v_core 0.81197 v_lo 0.81197 v_ota 0.68758}

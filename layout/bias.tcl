@@ -14,8 +14,8 @@ array set size {
     divider_foot {2 0.15 1}
     replica     {2 0.15 1}
     r_ref       49.4
-    r_replica   18.87
-    r_divider   26.7
+    r_replica   19.2
+    r_divider   30
     c_cm_if     {15.5 15.5}
 }
 

@@ -710,6 +710,24 @@ test bias_start-2.3 {reference still rising at the end of the 100 us ramp} -matc
     post bias_start [bias_start_run bias_start-2.3 drift {100u 0.01}]
 } -result {{} 0 {note: the reference current of run ramp_100u still moves at * s, so no current_ratio is printed}}
 
+test bias_start-1.3 {the same runs under bias_ramp's name} -match printed -body {
+    set folder [bias_start_run bias_start-1.3]
+    foreach file [glob -directory $folder bias_start_*.dat] {
+        file rename $file [file join $folder [string map {bias_start_ bias_ramp_} [file tail $file]]]
+    }
+    set env(SIGNOFF_DIR) $folder
+    set result [run_script [list [file join benches post bias_start.tcl] bias_ramp]]
+    unset env(SIGNOFF_DIR)
+    set result
+} -result {{current_ratio 0.99 current_ratio 1.02 current_ratio 0.95} 1e-6}
+
+test bias_start-3.5 {bias_ramp's name on a folder of bias_start runs} -match refused -body {
+    set env(SIGNOFF_DIR) [bias_start_run bias_start-3.5]
+    set result [run_script [list [file join benches post bias_start.tcl] bias_ramp]]
+    unset env(SIGNOFF_DIR)
+    set result
+} -result {measure::read_table: cannot read */bias_ramp_*.dat}
+
 test bias_start-3.1 {missing 1 us ramp} -match refused -body {
     set folder [bias_start_run bias_start-3.1]
     file delete [file join $folder bias_start_ramp_1u.dat]

@@ -559,7 +559,7 @@ C {devices/lab_pin.sym} 620 1300 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {density of M1/M2} 560 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 620 1500 0 0 {name=RREP
 W=1.41
-L=18.87
+L=19.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -569,7 +569,7 @@ C {devices/lab_pin.sym} 600 1500 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {about 4.7 kohm at the kit width of 1.41 um, source near 0.35 V} 580 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1700 0 0 {name=RCMLO0
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -578,7 +578,7 @@ C {devices/lab_pin.sym} 0 1730 0 1 {name=l120 sig_type=std_logic lab=cmlo_t1}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 1700 0 0 {name=RCMLO1
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -587,7 +587,7 @@ C {devices/lab_pin.sym} 120 1730 0 1 {name=l123 sig_type=std_logic lab=cmlo_t2}
 C {devices/lab_pin.sym} 100 1700 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 1700 0 0 {name=RCMLO2
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -596,7 +596,7 @@ C {devices/lab_pin.sym} 240 1730 0 1 {name=l126 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 1700 0 0 {name=RCMLO3
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -605,7 +605,7 @@ C {devices/lab_pin.sym} 360 1730 0 1 {name=l129 sig_type=std_logic lab=cmlo_b}
 C {devices/lab_pin.sym} 340 1700 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 1700 0 0 {name=RCMLO4
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 480 1730 0 1 {name=l132 sig_type=std_logic lab=cmlo_b0}
 C {devices/lab_pin.sym} 460 1700 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1700 0 0 {name=RCMLO5
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -623,7 +623,7 @@ C {devices/lab_pin.sym} 600 1730 0 1 {name=l135 sig_type=std_logic lab=cmlo_b1}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 1700 0 0 {name=RCMLO6
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -632,7 +632,7 @@ C {devices/lab_pin.sym} 720 1730 0 1 {name=l138 sig_type=std_logic lab=cmlo_b2}
 C {devices/lab_pin.sym} 700 1700 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 1700 0 0 {name=RCMLO7
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -641,7 +641,7 @@ C {devices/lab_pin.sym} 840 1730 0 1 {name=l141 sig_type=std_logic lab=cmlo_b3}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 1700 0 0 {name=RCMLO8
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -650,7 +650,7 @@ C {devices/lab_pin.sym} 960 1730 0 1 {name=l144 sig_type=std_logic lab=cmlo_b4}
 C {devices/lab_pin.sym} 940 1700 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1700 0 0 {name=RCMLO9
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -659,7 +659,7 @@ C {devices/lab_pin.sym} 1080 1730 0 1 {name=l147 sig_type=std_logic lab=cmlo_b5}
 C {devices/lab_pin.sym} 1060 1700 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1700 0 0 {name=RCMLO10
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -668,17 +668,17 @@ C {devices/lab_pin.sym} 1200 1730 0 1 {name=l150 sig_type=std_logic lab=cmlo_b6}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1700 0 0 {name=RCMLO11
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 1670 0 1 {name=l152 sig_type=std_logic lab=cmlo_b6}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 1700 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {9 of 12 units of 30 kohm (26.7 um at 0.35 um), 0.75 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
+T {9 of 12 units of 30 kohm, 0.75 vdd, keeps the LO tail sink out of triode} -40 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RCMIF0
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -687,7 +687,7 @@ C {devices/lab_pin.sym} 0 1930 0 1 {name=l156 sig_type=std_logic lab=cmif_t1}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 1900 0 0 {name=RCMIF1
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -696,7 +696,7 @@ C {devices/lab_pin.sym} 120 1930 0 1 {name=l159 sig_type=std_logic lab=cmif_t2}
 C {devices/lab_pin.sym} 100 1900 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 1900 0 0 {name=RCMIF2
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -705,7 +705,7 @@ C {devices/lab_pin.sym} 240 1930 0 1 {name=l162 sig_type=std_logic lab=cmif_t3}
 C {devices/lab_pin.sym} 220 1900 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 1900 0 0 {name=RCMIF3
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -714,7 +714,7 @@ C {devices/lab_pin.sym} 360 1930 0 1 {name=l165 sig_type=std_logic lab=cmif_t4}
 C {devices/lab_pin.sym} 340 1900 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 1900 0 0 {name=RCMIF4
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -723,7 +723,7 @@ C {devices/lab_pin.sym} 480 1930 0 1 {name=l168 sig_type=std_logic lab=cmif_t5}
 C {devices/lab_pin.sym} 460 1900 0 0 {name=l169 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1900 0 0 {name=RCMIF5
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -732,7 +732,7 @@ C {devices/lab_pin.sym} 600 1930 0 1 {name=l171 sig_type=std_logic lab=v_cm_if}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 1900 0 0 {name=RCMIF6
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -741,7 +741,7 @@ C {devices/lab_pin.sym} 720 1930 0 1 {name=l174 sig_type=std_logic lab=cmif_b1}
 C {devices/lab_pin.sym} 700 1900 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 1900 0 0 {name=RCMIF7
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -750,7 +750,7 @@ C {devices/lab_pin.sym} 840 1930 0 1 {name=l177 sig_type=std_logic lab=cmif_b2}
 C {devices/lab_pin.sym} 820 1900 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 1900 0 0 {name=RCMIF8
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -759,7 +759,7 @@ C {devices/lab_pin.sym} 960 1930 0 1 {name=l180 sig_type=std_logic lab=cmif_b3}
 C {devices/lab_pin.sym} 940 1900 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1900 0 0 {name=RCMIF9
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -768,7 +768,7 @@ C {devices/lab_pin.sym} 1080 1930 0 1 {name=l183 sig_type=std_logic lab=cmif_b4}
 C {devices/lab_pin.sym} 1060 1900 0 0 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1900 0 0 {name=RCMIF10
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -777,7 +777,7 @@ C {devices/lab_pin.sym} 1200 1930 0 1 {name=l186 sig_type=std_logic lab=cmif_b5}
 C {devices/lab_pin.sym} 1180 1900 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1900 0 0 {name=RCMIF11
 W=0.35
-L=26.7
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
