@@ -192,11 +192,11 @@ proc risers_to_bands {risers x1 top bottom} {
         if {$side < 0 && $net ni $below} { lappend below $net }
     }
     set level {}
-    foreach net $above k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [llength $above]-1] {
-        dict set level $net,1 [expr {$top + 1.0 + 1.2 * $k}]
+    foreach net $above {
+        dict set level $net,1 [expr {$top + 1.0 + 1.2 * [lsearch $above $net]}]
     }
-    foreach net $below k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 [llength $below]-1] {
-        dict set level $net,-1 [expr {$bottom - 1.0 - 1.2 * $k}]
+    foreach net $below {
+        dict set level $net,-1 [expr {$bottom - 1.0 - 1.2 * [lsearch $below $net]}]
     }
     foreach riser $risers {
         lassign $riser net x y side

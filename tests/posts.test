@@ -702,9 +702,13 @@ test bias_start-2.1 {zero state carrying a twentieth of the forced current} -mat
     post bias_start [bias_start_run bias_start-2.1 zero 1e-6]
 } -result {{} 0 {note: the forced run carries 2e-05 A against 1e-06 A in the zero state, so no current_ratio is printed}}
 
-test bias_start-2.2 {reference that stays off after the 1 us ramp} -match printed -body {
+test bias_start-2.2 {reference that stays off after the 1 us ramp, its figure printed} -match printed -body {
     post bias_start [bias_start_run bias_start-2.2 ramps {10n 1.98e-5 1u 1e-13 100u 1.9e-5}]
-} -result {{} 0 {note: the start-up device carries * A against 1e-13 A after the 1u ramp, so no current_ratio is printed}}
+} -result {{current_ratio 0.99 current_ratio 5e-9 current_ratio 0.95} 1e-6 {note: the reference stays in its zero state after the 1u ramp}}
+
+test bias_start-2.4 {start-up device still on after a good start} -match printed -body {
+    post bias_start [bias_start_run bias_start-2.4 leak 5e-7]
+} -result {{} 0 {note: the start-up device carries * A against * A after the 10n ramp, so no current_ratio is printed}}
 
 test bias_start-2.3 {reference still rising at the end of the 100 us ramp} -match printed -body {
     post bias_start [bias_start_run bias_start-2.3 drift {100u 0.01}]

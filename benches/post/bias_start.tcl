@@ -64,8 +64,16 @@ if {!($forced > 0 && $forced >= 100 * abs($zero))} {
 }
 
 # every ramp first, then the figures
+# A reference that ends under 1 % of the forced run never left the zero state. Its ratio is printed
+# as it is, because a failed start must still show its figure, and neither its settling at leakage
+# level nor the start-up device's current against it means anything.
 foreach ramp $ramps {
     lassign [dict get $runs ramp_$ramp] time iref istart
+    if {abs([lindex $iref end]) < 0.01 * $forced} {
+        puts "note: the reference stays in its zero state after the $ramp ramp"
+        dict set ratio $ramp [expr {[lindex $iref end] / $forced}]
+        continue
+    }
     set final [settled ramp_$ramp $time $iref]
     set leak [lindex $istart end]
     if {!($final > 0 && abs($leak) < 0.01 * $final)} {
