@@ -23,7 +23,7 @@ signoff: netlists extracted
 	$(TCLSH) scripts/signoff.tcl
 
 record: signoff
-	$(TCLSH) scripts/keep_table.tcl mixer rf_core if_amp bias
+	$(TCLSH) scripts/keep_table.tcl
 
 test: netlists extracted
 	$(TCLSH) scripts/test.tcl

@@ -1,6 +1,6 @@
 # usage: tclsh scripts/keep_table.tcl [--tree DIR] [--baseline DIR] [--ci-wall MINUTES] [NAME...]
 # Keeps the row table of the last whole sign-off run of each configuration (build/signoff/NAME/spec/table.md,
-# by default mixer) as runs/signoff_table.md (mixer) or runs/signoff_table_NAME.md, which the README's
+# by default every configuration in signoff/) as runs/signoff_table.md (mixer) or runs/signoff_table_NAME.md, which the README's
 # figures name, the per-corner values of mixer (spec/values.csv) as runs/signoff_values.csv, and the CPU
 # and wall time of each run (build/signoff_NAME.time) in runs/signoff_time.txt. With --tree, the run is
 # read from the build folder of another checkout, such as the clean clone that CI runs in. --baseline
@@ -40,7 +40,13 @@ while {[lindex $argv 0] in {--baseline --ci-wall}} {
     }
     set argv [lrange $argv 2 end]
 }
-set names [expr {[llength $argv] ? $argv : {mixer}}]
+source [file join $root scripts configs.tcl]
+if {[llength $argv]} {
+    set names $argv
+} elseif {[catch {lmap config [signoff_configs $root] {file rootname [file tail $config]}} names]} {
+    puts stderr "keep_table: $names"
+    exit 1
+}
 set times {}
 set about {
     mixer "extracted rf_core, if_amp and bias, each with its parallel fingers merged"
