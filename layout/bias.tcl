@@ -35,7 +35,7 @@ proc fet {size {fingers 0}} {
 # its own metal2 riser to a metal3 band of its net, drains and gates above the row, sources below,
 # so units of any width and net share one row. The outer strips of a unit take their vias just
 # outside the diffusion, which keeps the risers of a short single finger apart.
-proc fet_line {name type ceiling pattern units} {
+proc fet_line {name type ceiling pattern units {anchor {centre 0}}} {
     global gap
     set kind [expr {[string match *pfet* $type] ? "n" : "p"}]
     set supply [expr {$kind eq "n" ? "vdd" : "vss"}]
@@ -54,8 +54,9 @@ proc fet_line {name type ceiling pattern units} {
         }
     }
     set y [expr {$ceiling - 1.2 * [llength $above] - 2.6 - $half}]
-    set x1 [expr {-$total / 2.0 - 0.5}]
-    set x2 [expr {$total / 2.0 + 0.5}]
+    set centre [along $anchor [expr {$total + 1.0}]]
+    set x1 [expr {$centre - $total / 2.0 - 0.5}]
+    set x2 [expr {$centre + $total / 2.0 + 0.5}]
     set top [expr {$y + $half + 1.2}]
     set bottom [expr {$y - $half - 1.2}]
     guard_ring $kind $x1 $bottom $x2 $top
@@ -65,7 +66,7 @@ proc fet_line {name type ceiling pattern units} {
     set risers {}
     lappend risers [list $supply [expr {$x1 + 1.0}] $bottom -1]
 
-    set left [expr {-$total / 2.0 + $gap}]
+    set left [expr {$centre - $total / 2.0 + $gap}]
     set index 0
     foreach letter [split $pattern ""] {
         lassign [dict get $units $letter] params gate drain source
@@ -78,8 +79,8 @@ proc fet_line {name type ceiling pattern units} {
         set w2 [expr {[dict get $params w] / 2.0}]
 
         if {$gate eq ""} {
-            set far [expr {$cx < 0 ? $cx + $width / 2.0 : $cx - $width / 2.0}]
-            rect m1 [expr {$cx < 0 ? $x1 : $x2}] [expr {$y - $w2 - 0.45}] $far [expr {$y + $w2 + 0.45}]
+            set far [expr {$cx < $centre ? $cx + $width / 2.0 : $cx - $width / 2.0}]
+            rect m1 [expr {$cx < $centre ? $x1 : $x2}] [expr {$y - $w2 - 0.45}] $far [expr {$y + $w2 + 0.45}]
             continue
         }
 
@@ -109,7 +110,18 @@ proc fet_line {name type ceiling pattern units} {
     }
     rect m1 [expr {$x1 + 0.8}] [expr {$bottom - 0.18}] [expr {$x1 + 1.2}] [expr {$bottom + 0.18}]
     rect via1 [expr {$x1 + 0.87}] [expr {$bottom - 0.13}] [expr {$x1 + 1.13}] [expr {$bottom + 0.13}]
-    risers_to_bands $risers $x1 $top $bottom
+    risers_to_bands $risers $x1 $x2 $top $bottom
+}
+
+# centre of a row of the given width: {centre X}, or {left X} or {right X} for its ring's edge
+proc along {anchor width} {
+    lassign $anchor side x
+    switch $side {
+        centre { return $x }
+        left { return [expr {$x + $width / 2.0}] }
+        right { return [expr {$x - $width / 2.0}] }
+    }
+    error "no anchor $anchor"
 }
 
 # resistor row
@@ -118,7 +130,7 @@ proc fet_line {name type ceiling pattern units} {
 # ends; one without nets is a dummy with both ends on the ring. Two ends of a net that sit on
 # adjacent legs at the same height are joined by a metal1 jumper, the other ends leave on risers.
 # offset is how far the centre of the kit's end contact lies inside each end of the leg.
-proc res_line {name device params offset ceiling legs {taps {}}} {
+proc res_line {name device params offset ceiling legs {taps {}} {anchor {centre 0}}} {
     lassign [gen $device $params] - width height
     set count [llength $legs]
     set above {}
@@ -135,8 +147,9 @@ proc res_line {name device params offset ceiling legs {taps {}}} {
     }
     set y [expr {$ceiling - 1.2 * [llength $above] - 2.2 - $height / 2.0}]
     set step [expr {$width + 1.2}]
-    set x1 [expr {-$count * $step / 2.0 - 0.5}]
-    set x2 [expr {$count * $step / 2.0 + 0.5}]
+    set centre [along $anchor [expr {$count * $step + 1.0}]]
+    set x1 [expr {$centre - $count * $step / 2.0 - 0.5}]
+    set x2 [expr {$centre + $count * $step / 2.0 + 0.5}]
     set top [expr {$y + $height / 2.0 + 0.8}]
     set bottom [expr {$y - $height / 2.0 - 0.8}]
     guard_ring p $x1 $bottom $x2 $top
@@ -175,15 +188,15 @@ proc res_line {name device params offset ceiling legs {taps {}}} {
             lappend risers [list $net $cx $ey $end]
         }
     }
-    risers_to_bands $risers $x1 $top $bottom
+    risers_to_bands $risers $x1 $x2 $top $bottom
 }
 
 # bands
 
 # Risers {net x y side} climb on metal2 from their via1 to a metal3 band of their net, above the
 # ring for side 1 and below it for side -1. The bands are drawn last, out to the tracks.
-proc risers_to_bands {risers x1 top bottom} {
-    global bands
+proc risers_to_bands {risers x1 x2 top bottom} {
+    global bands column
     set above {}
     set below {}
     foreach riser $risers {
@@ -205,7 +218,7 @@ proc risers_to_bands {risers x1 top bottom} {
         rect via2 [expr {$x - 0.2}] [expr {$band - 0.2}] [expr {$x + 0.2}] [expr {$band + 0.2}]
     }
     dict for {key band} $level {
-        lappend bands [list [lindex [split $key ,] 0] [expr {$x1 - 0.5}] $band]
+        lappend bands [list [lindex [split $key ,] 0] [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] $band $column]
     }
     set low [expr {$bottom - 1.0 - 1.2 * [llength $below]}]
     set high [expr {$top + 1.0 + 1.2 * [llength $above]}]
@@ -236,31 +249,48 @@ set units [dict create \
     e [leg 8 pg ng] f [leg 8 pg pg] \
     g [leg 28 pg i_core] h [leg 12 pg1 i_lo] i [leg 9 pg0 v_g] j [leg 28 pg i_lo] \
     k [leg 6 pg0 i_core] l [leg 18 pg1 v_g] x [list [list w 1 l 2 nf 2 guard 0]]]
+set column both
 lassign [fet_line mp $pfet 0 xabcdefghijklx $units] low high
 
-# the 1:4 pair in common centroid, two fingers a unit
+# Under the mirror row two columns of rows stand either side of a channel of tracks, the loop's
+# pair and resistors and the start-up on the west, the switches, the dividers and the capacitor on
+# the east. Every band runs into the channel.
+set channel 1.0
+set west_tracks 15
+set east_tracks 22
+set west [list right [expr {$channel - 2.0}]]
+set east [list left [expr {$channel + 1.5 * ($west_tracks + $east_tracks) + 2.5}]]
+set mirror_low $low
+
+# west: the 1:4 pair in common centroid, two fingers a unit
+set column west
 set pair [list w 4 l 2 nf 2 guard 0]
-lassign [fet_line mn $nfet [expr {$low - 1.5}] xBBABBBBABBx [dict create \
-    A [list $pair ng ng vss] B [list $pair ng pg nr] x [list $pair]]] low high
+lassign [fet_line mn $nfet [expr {$mirror_low - 1.5}] xBBABBBBABBx [dict create \
+    A [list $pair ng ng vss] B [list $pair ng pg nr] x [list $pair]] $west] low high
 
 # reference resistor with a dummy on each side
 lassign [res_line rref sky130_fd_pr__res_generic_nd [list w 1 l $size(r_ref) guard 0] 0.245 [expr {$low - 1.5}] \
-    [list {} [list nr vss_ref] {}]] low high
+    [list {} [list nr vss_ref] {}] {} $west] low high
 
 # start-up, apart from the loop
 lassign [fet_line ms $nfet [expr {$low - 1.5}] xSTx [dict create \
     S [list [fet $size(sense)] ng xs vss] T [list [fet $size(kick)] xs pg vss_start] \
-    x [list [fet $size(kick)]]]] low high
+    x [list [fet $size(kick)]]] $west] low high
 
-# code legs' gates, power-down switches and the start-up pull-up, pfets
-lassign [fet_line mq $pfet [expr {$low - 1.5}] xPABCDEFGHIJx [dict create \
+# replica resistor
+lassign [res_line rrep sky130_fd_pr__res_high_po_1p41 [list l $size(r_replica) guard 0] 1.05 [expr {$low - 1.5}] \
+    [list {} [list vrep vss] {}] {} $west] low high
+
+# east: code legs' gates, power-down switches and the start-up pull-up, pfets
+set column east
+lassign [fet_line mq $pfet [expr {$mirror_low - 1.5}] xPABCDEFGHIJx [dict create \
     P [list [fet $size(pull_up)] pd xs vdd] \
     A [list [fet $size(switch_p)] ib_sel0 sb0 vdd] B [list [fet $size(switch_p)] ib_sel1 sb1 vdd] \
     C [list [fet $size(switch_p)] sb0 pg0 pg] D [list [fet $size(switch_p)] sb1 pg1 pg] \
     E [list [fet [list 0.42 0.15 1]] ib_sel0 pg0 vdd] F [list [fet [list 0.42 0.15 1]] ib_sel1 pg1 vdd] \
     G [list [fet $size(switch_p)] pd pdb vdd] H [list [fet $size(clamp)] pdb pg vdd] \
     I [list [fet $size(divider_top)] pd cmlo_top vdd] J [list [fet $size(clamp)] pdb v_cm_if vdd] \
-    x [list [fet $size(switch_n)]]]] low high
+    x [list [fet $size(switch_n)]]] $east] low high
 
 # nfets of the code legs and power-down, and the replica diode
 lassign [fet_line mw $nfet [expr {$low - 1.5}] xABCDEFGHIJKLMNx [dict create \
@@ -271,66 +301,107 @@ lassign [fet_line mw $nfet [expr {$low - 1.5}] xABCDEFGHIJKLMNx [dict create \
     I [list [fet $size(clamp)] pd i_core vss] J [list [fet $size(clamp)] pd i_lo vss] \
     K [list [fet $size(clamp)] pd i_ota vss] L [list [fet $size(clamp)] pd v_g vss] \
     M [list [fet $size(clamp)] pd v_cm_lo vss] N [list [fet $size(replica)] v_g v_g vrep] \
-    x [list [fet $size(switch_n)]]]] low high
-
-# replica resistor
-lassign [res_line rrep sky130_fd_pr__res_high_po_1p41 [list l $size(r_replica) guard 0] 1.05 [expr {$low - 1.5}] \
-    [list {} [list vrep vss] {}]] low high
+    x [list [fet $size(switch_n)]]] $east] low high
 
 # the two dividers as one serpentine, v_cm_lo's from cmlo_top down, then v_cm_if's from vdd down
 set legs {{}}
-set chain {cmlo_top cmlo_t1 cmlo_t2 v_cm_lo cmlo_b cmlo_b0 cmlo_b1 cmlo_b2 cmlo_b3 cmlo_b4 cmlo_b5 cmlo_b6 vss}
-foreach start {0 12} nodes [list $chain {vdd cmif_t1 cmif_t2 cmif_t3 cmif_t4 cmif_t5 v_cm_if cmif_b1 cmif_b2 cmif_b3 cmif_b4 cmif_b5 cmif_foot}] {
+foreach nodes {
+    {cmlo_top cmlo_t1 cmlo_t2 v_cm_lo cmlo_b cmlo_b0 cmlo_b1 cmlo_b2 cmlo_b3 cmlo_b4 cmlo_b5 cmlo_b6 vss}
+    {vdd cmif_t1 cmif_t2 cmif_t3 cmif_t4 cmif_t5 v_cm_if cmif_b1 cmif_b2 cmif_b3 cmif_b4 cmif_b5 cmif_foot}
+} {
     for {set k 0} {$k < 12} {incr k} {
-        set pair [list [lindex $nodes $k] [lindex $nodes $k+1]]
-        lappend legs [expr {$k % 2 ? [lreverse $pair] : $pair}]
+        set ends [list [lindex $nodes $k] [lindex $nodes $k+1]]
+        lappend legs [expr {$k % 2 ? [lreverse $ends] : $ends}]
     }
 }
 lappend legs {}
 lassign [res_line rcm sky130_fd_pr__res_high_po_0p35 [list l $size(r_divider) guard 0] 1.05 [expr {$low - 1.5}] $legs \
-    {v_cm_lo v_cm_if vss vdd cmlo_top cmif_foot}] low high
+    {v_cm_lo v_cm_if vss vdd cmlo_top cmif_foot} $east] low high
 
-# C_cm_if under the rows: one metal3 plate on vss under the four units, one metal4 bar joining their top
-# plates. The kit's unit has its top plate on metal4 from -(w/2 + 0.53) to w/2 - 0.93.
+# C_cm_if under the east column: one metal3 plate on vss under the four units, one metal4 bar joining
+# their top plates. The kit's unit has its top plate on metal4 from -(w/2 + 0.53) to w/2 - 0.93.
 lassign $size(c_cm_if) w l
 set width [expr {$w + 1.86}]
+set left [expr {[lindex $east 1] + 0.5}]
 set top [expr {$low - 2.0}]
 set cy [expr {$top - $l / 2.0 - 0.2}]
 set bar [expr {$top - $l - 1.4}]
-rect m3 [expr {-2 * $width}] [expr {$top - $l - 0.4}] [expr {2 * $width}] $top
+rect m3 $left [expr {$top - $l - 0.4}] [expr {$left + 4 * $width}] $top
 foreach k {0 1 2 3} {
-    set x [expr {($k - 1.5) * $width}]
+    set x [expr {$left + ($k + 0.5) * $width}]
     place ccmif$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $x $cy
     rect m4 [expr {$x - $w / 2.0 - 0.03}] [expr {$cy - $l / 2.0 + 0.5}] [expr {$x + $w / 2.0 - 1.43}] $bar
 }
-lappend bands [list vss [expr {-2 * $width}] $cy]
+lappend bands [list vss $left [expr {$left + 4 * $width}] $cy east]
 
 # tracks
 
-# Every band runs out to a metal4 track of its net beyond the rows. v_cm_if's track comes first, so
-# the capacitors' bar reaches it on metal4 without crossing another track.
-set east 0
-foreach band $bands { set east [expr {max($east, -[lindex $band 1])}] }
-set east [expr {$east + 1.5}]
-set order {v_cm_if vss}
+# Every band runs into the channel to a metal4 track of its net, the west column's and the mirror
+# row's to the west tracks, the east column's to the east tracks. An east track meets its net's band
+# in the mirror row, where there is one, or else a metal5 strap to its west track. v_cm_if's east
+# track comes last, next to the east column, so the capacitors' bar reaches it on metal4 without
+# crossing another track.
+set order(west) {}
+set order(east) {}
 foreach band $bands {
-    if {[lindex $band 0] ni $order} { lappend order [lindex $band 0] }
+    lassign $band net - - - side
+    set side [expr {$side eq "both" ? "west" : $side}]
+    if {$net ni $order($side) && !($side eq "east" && $net eq "v_cm_if")} { lappend order($side) $net }
 }
-foreach net $order { set span($net) {} }
-foreach band $bands {
-    lassign $band net x1 y
-    set x [expr {$east + 1.5 * [lsearch $order $net]}]
-    rect m3 $x1 [expr {$y - 0.35}] [expr {$x + 0.5}] [expr {$y + 0.35}]
+lappend order(east) v_cm_if
+if {[llength $order(west)] > $west_tracks || [llength $order(east)] > $east_tracks} {
+    error "[llength $order(west)] west and [llength $order(east)] east tracks do not fit the channel"
+}
+proc track {side net} {
+    global order channel west_tracks
+    set base [expr {$side eq "west" ? $channel : $channel + 1.5 * $west_tracks + 1.0}]
+    expr {$base + 1.5 * [lsearch $order($side) $net]}
+}
+proc tap {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    lappend span($net) $y
 }
-rect m4 [expr {-2 * $width}] [expr {$bar - 0.5}] [expr {$east + 0.4}] [expr {$bar + 0.5}]
-lappend span(v_cm_if) $bar
-foreach net $order {
-    set x [expr {$east + 1.5 * [lsearch $order $net]}]
-    set ys [lsort -real $span($net)]
-    rect m4 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.5}]
-    set middle($net) [list $x [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
+foreach side {west east} {
+    foreach net $order($side) { set span($side,$net) {} }
+}
+set mirror {}
+foreach band $bands {
+    lassign $band net x1 x2 y side
+    if {$side eq "both"} { dict set mirror $net $y }
+    set x [track [expr {$side eq "both" ? "west" : $side}] $net]
+    rect m3 [expr {min($x1, $x - 0.5)}] [expr {$y - 0.35}] [expr {max($x2, $x + 0.5)}] [expr {$y + 0.35}]
+    tap $x $y
+    lappend span([expr {$side eq "both" ? "west" : $side}],$net) $y
+}
+set strap [expr {$mirror_low - 2.0}]
+foreach net $order(east) {
+    if {$net ni $order(west)} continue
+    set xe [track east $net]
+    if {[dict exists $mirror $net]} {
+        tap $xe [dict get $mirror $net]
+        lappend span(east,$net) [dict get $mirror $net]
+        continue
+    }
+    set xw [track west $net]
+    foreach x [list $xw $xe] side {west east} {
+        rect m4 [expr {$x - 0.6}] [expr {$strap - 0.6}] [expr {$x + 0.6}] [expr {$strap + 0.6}]
+        rect via4 [expr {$x - 0.6}] [expr {$strap - 0.6}] [expr {$x + 0.6}] [expr {$strap + 0.6}]
+        lappend span($side,$net) $strap
+    }
+    rect m5 [expr {$xw - 0.8}] [expr {$strap - 0.8}] [expr {$xe + 0.8}] [expr {$strap + 0.8}]
+    set strap [expr {$strap - 3.2}]
+}
+set x [track east v_cm_if]
+rect m4 [expr {$x - 0.4}] [expr {$bar - 0.5}] [expr {$left + 4 * $width}] [expr {$bar + 0.5}]
+lappend span(east,v_cm_if) $bar
+foreach side {west east} {
+    foreach net $order($side) {
+        set x [track $side $net]
+        set ys [lsort -real $span($side,$net)]
+        rect m4 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.5}]
+        if {![info exists middle($net)]} {
+            set middle($net) [list $x [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
+        }
+    }
 }
 
 # ports

@@ -2,9 +2,17 @@ LVS and DRC misses while drawing the bias cell
 ==============================================
 
 The bias cell is drawn with rows whose units may differ in width and net: every source and drain
-strip and every gate strap leaves its row on a metal2 riser to a metal3 band of its net, and every
-band runs out to a metal4 track of its net on the right of the cell. The mirror legs have 1 um
-fingers, too short for bands over the diffusion as in the IF amplifier's rows.
+strip and every gate strap leaves its row on a metal2 riser to a metal3 band of its net. The mirror
+legs have 1 um fingers, too short for bands over the diffusion as in the IF amplifier's rows. Under
+the mirror row, which spans the cell, the other rows stand in two columns either side of a channel
+of metal4 tracks, and each column's bands run into the channel to its own track of the net. A net on
+both sides is joined on the mirror row's band of that net, or else on a metal5 strap across the
+channel.
+
+The first drawing stacked every row in one column with the tracks on the right, 583 um by 267 um;
+the two columns bring the cell to 545 um by 145 um (79,169 um2), most of its width the mirror row. A
+via4 drawn at the cut's own 0.8 um left no cut in the GDS, and the metal5 straps joined nothing
+until the via was drawn at Magic's 1.2 um contact size.
 
 The first extraction matched no resistor. The row procedure counted the nets that need a band above
 the ring in a variable that also held the number of legs, so the legs were placed one pitch to the
