@@ -18,4 +18,5 @@ A start-up that never acts leaves the reference at leakage level (some 5 pA), wh
 check and the start-up device's current (3.4 pA with its drain on ng) both refused the run, so the
 faults startup_wrong_branch and startup_held_off failed their rows without a figure. A ramp that ends
 under 1 % of the forced run now prints its ratio with a note, and the checks apply to started runs
-only. At tt the two faults print 2.3e-7 and 1.1e-4 for the ramps.
+only. At tt (signoff sim, extracted chain) the ramps of startup_wrong_branch end at ratios of at most
+2.3e-7, and those of startup_held_off (signoff run signoff/bias.toml) at most 1.2e-4.
