@@ -1,5 +1,5 @@
 # sizes as in xschem/bias.sch
-# transistor: W a finger, L, fingers; resistor: l
+# transistor: W a finger, L, and fingers where one unit holds them all; resistor: l
 array set size {
     mirror      {1 2}
     pair        {4 2}
@@ -241,14 +241,15 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
 # the PMOS mirror and every leg it feeds, in one row, MP1 and MP2 in the middle
-proc leg {w gate drain} {
-    list [list w 1 l 2 nf $w guard 0] $gate $drain vdd
+proc leg {fingers gate drain} {
+    global size
+    list [fet $size(mirror) $fingers] $gate $drain vdd
 }
 set units [dict create \
     a [leg 42 pg v_g] b [leg 6 pg0 i_lo] c [leg 12 pg1 i_core] d [leg 40 pg i_ota] \
     e [leg 8 pg ng] f [leg 8 pg pg] \
     g [leg 28 pg i_core] h [leg 12 pg1 i_lo] i [leg 9 pg0 v_g] j [leg 28 pg i_lo] \
-    k [leg 6 pg0 i_core] l [leg 18 pg1 v_g] x [list [list w 1 l 2 nf 2 guard 0]]]
+    k [leg 6 pg0 i_core] l [leg 18 pg1 v_g] x [list [fet $size(mirror) 2]]]
 set column both
 lassign [fet_line mp $pfet 0 xabcdefghijklx $units] low high
 
@@ -264,7 +265,7 @@ set mirror_low $low
 
 # west: the 1:4 pair in common centroid, two fingers a unit
 set column west
-set pair [list w 4 l 2 nf 2 guard 0]
+set pair [fet $size(pair) 2]
 lassign [fet_line mn $nfet [expr {$mirror_low - 1.5}] xBBABBBBABBx [dict create \
     A [list $pair ng ng vss] B [list $pair ng pg nr] x [list $pair]] $west] low high
 
