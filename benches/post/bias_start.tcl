@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] .. .. measure measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set ramps {10n 1u 100u}
 
+# bias_ramp writes the same runs under its own name
+set prefix [expr {[llength $argv] ? [lindex $argv 0] : "bias_start"}]
+
 # the circuit failed a condition: no figure, so the row reads as missed
 proc refuse {message} {
     puts "note: $message, so no current_ratio is printed"
@@ -11,12 +14,13 @@ proc refuse {message} {
 
 # the data itself is unusable: the bench fails to run
 proc garbled {message} {
-    puts stderr "bias_start: $message"
+    puts stderr "$::prefix: $message"
     exit 1
 }
 
 proc read_run {folder run} {
-    set table [measure::read_table [file join $folder bias_start_$run.dat]]
+    global prefix
+    set table [measure::read_table [file join $folder ${prefix}_$run.dat]]
     foreach name {time iref istart} {
         set $name [measure::column $table $name]
     }
@@ -60,8 +64,16 @@ if {!($forced > 0 && $forced >= 100 * abs($zero))} {
 }
 
 # every ramp first, then the figures
+# A reference that ends under 1 % of the forced run never left the zero state. Its ratio is printed
+# as it is, because a failed start must still show its figure, and neither its settling at leakage
+# level nor the start-up device's current against it means anything.
 foreach ramp $ramps {
     lassign [dict get $runs ramp_$ramp] time iref istart
+    if {abs([lindex $iref end]) < 0.01 * $forced} {
+        puts "note: the reference stays in its zero state after the $ramp ramp"
+        dict set ratio $ramp [expr {[lindex $iref end] / $forced}]
+        continue
+    }
     set final [settled ramp_$ramp $time $iref]
     set leak [lindex $istart end]
     if {!($final > 0 && abs($leak) < 0.01 * $final)} {
