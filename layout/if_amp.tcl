@@ -38,28 +38,6 @@ proc fet {size fingers} {
 
 # guard rings and bands
 
-# ring of taps through the contact centre lines, drawn by the kit, with metal1 over it: p+ on the
-# substrate (vss), or n+ in an n-well (vdd)
-proc ring {kind x1 y1 x2 y2} {
-    box values [at $x1] [at $y1] [at $x2] [at $y2]
-    if {$kind eq "p"} {
-        sky130::subconn_guard_draw
-    } else {
-        suspendall
-        tech unlock *
-        sky130::guard_ring_draw nsc nsd
-        tech revert
-        resumeall
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-    }
-    rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
-}
-
 # metal2 bands stacked upwards in a height, one for each net
 proc bands {nets x1 x2 bottom height} {
     set found {}
@@ -100,7 +78,7 @@ proc fet_row {name type x top pattern units nets} {
     set x1 [expr {$x - $total / 2.0 - 0.3}]
     set x2 [expr {$x + $total / 2.0 + 0.3}]
     set bottom [expr {$y - $half - ($both ? 0.8 + $buses : 1.1)}]
-    ring $kind $x1 $bottom $x2 $top
+    guard_ring $kind $x1 $bottom $x2 $top
 
     set found [bands $nets [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y - $half + 0.15}] [expr {2 * $half - 0.3}]]
     set spread [expr {$both ? 0.5 + 0.9 * [llength $gates] : 0.5}]
@@ -200,7 +178,7 @@ proc res_row {name x top type pattern legs} {
     set bottom [expr {$top - $tallest - 1.6}]
     set x1 [expr {$x - $count * $step / 2.0 - 0.4}]
     set x2 [expr {$x + $count * $step / 2.0 + 0.4}]
-    ring p $x1 $bottom $x2 $top
+    guard_ring p $x1 $bottom $x2 $top
 
     # the kit's end contacts reach 2 um into each end of the leg; the nets of each level in order
     set levels {}
