@@ -16,29 +16,7 @@ namespace eval amp_loop {
     }
 }
 
-proc amp_loop::params {corner} {
-    variable values
-    if {![dict exists $values $corner]} {
-        command::fail "no bench values for corner '$corner'"
-    }
-    dict get $values $corner
-}
-
-set command::name amp_loop
-lassign $argv option corner
-if {$option eq "--params" && [llength $argv] == 2} {
-    dict for {name value} [amp_loop::params $corner] {
-        puts ".param $name=$value"
-    }
-    exit 0
-} elseif {[llength $argv]} {
-    command::fail "usage: tclsh benches/amp_loop.tcl \[--params CORNER\]"
-}
-
-if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
-    command::fail "SIGNOFF_CORNER is not set"
-}
-set params [amp_loop::params $env(SIGNOFF_CORNER)]
+set params [command::corner_values amp_loop $amp_loop::values $argv]
 command::start amp_loop
 command::cells amp_loop_cells {}
 command::spice amp_loop ota_loop.dat $params

@@ -16,29 +16,7 @@ namespace eval bias_ramp {
     }
 }
 
-proc bias_ramp::params {corner} {
-    variable values
-    if {![dict exists $values $corner]} {
-        command::fail "no bench values for corner '$corner'"
-    }
-    dict get $values $corner
-}
-
-set command::name bias_ramp
-lassign $argv option corner
-if {$option eq "--params" && [llength $argv] == 2} {
-    dict for {name value} [bias_ramp::params $corner] {
-        puts ".param $name=$value"
-    }
-    exit 0
-} elseif {[llength $argv]} {
-    command::fail "usage: tclsh benches/bias_ramp.tcl \[--params CORNER\]"
-}
-
-if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
-    command::fail "SIGNOFF_CORNER is not set"
-}
-set params [bias_ramp::params $env(SIGNOFF_CORNER)]
+set params [command::corner_values bias_ramp $bias_ramp::values $argv]
 command::start bias_ramp
 command::cells bias_ramp_cells {}
 set runs {}

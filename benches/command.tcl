@@ -16,6 +16,33 @@ proc command::fail {message} {
     exit 1
 }
 
+# The bench values of the corner a command bench runs at, from a table keyed on the corner's name.
+# With --params CORNER it prints them as .param lines and exits without a run.
+proc command::corner_values {bench values arguments} {
+    variable name $bench
+    lassign $arguments option corner
+    if {$option eq "--params" && [llength $arguments] == 2} {
+        if {![dict exists $values $corner]} {
+            fail "no bench values for corner '$corner'"
+        }
+        dict for {parameter value} [dict get $values $corner] {
+            puts ".param $parameter=$value"
+        }
+        exit 0
+    } elseif {[llength $arguments]} {
+        fail "usage: tclsh benches/$bench.tcl \[--params CORNER\]"
+    }
+
+    global env
+    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+        fail "SIGNOFF_CORNER is not set"
+    }
+    if {![dict exists $values $env(SIGNOFF_CORNER)]} {
+        fail "no bench values for corner '$env(SIGNOFF_CORNER)'"
+    }
+    dict get $values $env(SIGNOFF_CORNER)
+}
+
 # SPICE_USERINIT_DIR holds the sign-off's .spiceinit (compatibility mode, one thread), so the run
 # folder must not hold one of its own
 proc command::start {bench} {
