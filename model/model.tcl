@@ -353,12 +353,44 @@ proc model::Batch {params_path folder runs} {
 
 # measurement
 
-# The lower pole's transient must be gone when the window opens, so the settle time is twelve
-# time constants (a residue of 6e-6), rounded up to whole 10 ns and never under 20 ns.
+# The poles' transient must be gone when the window opens, so the settle time is where the step
+# response of the two poles in cascade is within e^-12 (6e-6) of its end, rounded up to whole 10 ns
+# and never under 20 ns. A lone pole takes twelve time constants. Two equal poles leave a residue of
+# (1 + t/tau) e^(-t/tau), 13 times a lone pole's at 12 tau, which read about -106 dBc of the
+# fundamental in the 10 MHz IM3 bin (doc/notes/model_sweep_settle.rst), so they take some 15.
+proc model::Residue {params time} {
+    variable pi
+    set low [expr {2.0 * $pi * min([dict get $params f_p], [dict get $params f_p2])}]
+    set high [expr {2.0 * $pi * max([dict get $params f_p], [dict get $params f_p2])}]
+    if {$high - $low <= 1e-9 * $low} {
+        return [expr {(1.0 + $low * $time) * exp(-$low * $time)}]
+    }
+    return [expr {($high * exp(-$low * $time) - $low * exp(-$high * $time)) / ($high - $low)}]
+}
+
 proc model::Settle {params} {
     variable pi
     set f_p [expr {min([dict get $params f_p], [dict get $params f_p2])}]
-    set span [expr {max(20e-9, 12.0 / (2.0 * $pi * $f_p))}]
+    set least [expr {12.0 / (2.0 * $pi * $f_p)}]
+    set residue [expr {exp(-12.0)}]
+
+    # bisection between twelve and thirty time constants of the lower pole
+    set span $least
+    if {[Residue $params $least] > $residue} {
+        set below $least
+        set above [expr {2.5 * $least}]
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($below + $above) / 2.0}]
+            if {[Residue $params $middle] > $residue} {
+                set below $middle
+            } else {
+                set above $middle
+            }
+        }
+        set span $above
+    }
+
+    set span [expr {max(20e-9, $span)}]
     set settle [expr {10e-9 * ceil($span / 10e-9 - 1e-6)}]
     if {$settle > 10e-6} {
         Fail "a pole at $f_p Hz needs [format %.3g $settle] s to settle, more than 10 us"

@@ -371,5 +371,31 @@ test elaborate-2.2 {the good files build and run} -body {
     }
 } -result {{cubic 1} {layout 1}}
 
+# settle time
+
+test settle-1.1 {a lone pole takes twelve time constants, rounded up to 10 ns} -body {
+    list [model::Settle {f_p 20e6 f_p2 1e12}] [model::Settle {f_p 149.8e6 f_p2 1e12}] \
+        [model::Settle {f_p 1e12 f_p2 95.2e6}]
+} -match within -result {{100e-9 20e-9 30e-9} 1e-15}
+
+test settle-1.2 {two equal poles settle to the same residue, about 15.2 time constants} -body {
+    set tau [expr {1.0 / (2.0 * acos(-1.0) * 98.37e6)}]
+    set settle [model::Settle {f_p 98.37e6 f_p2 98.37e6}]
+    list [expr {round($settle * 1e9)}] [expr {[model::Residue {f_p 98.37e6 f_p2 98.37e6} $settle] <= exp(-12.0)}] \
+        [expr {[model::Residue {f_p 98.37e6 f_p2 98.37e6} [expr {12.0 * $tau}]] > 10 * exp(-12.0)}]
+} -result {30 1 1}
+
+test settle-1.3 {two poles apart lie between the lone and the double pole, in either order} -body {
+    list [model::Settle {f_p 20e6 f_p2 40e6}] [model::Settle {f_p 40e6 f_p2 20e6}] [model::Settle {f_p 20e6 f_p2 20e6}]
+} -match within -result {{110e-9 110e-9 120e-9} 1e-15}
+
+test settle-1.4 {the residue of two poles apart is their analog step response} -body {
+    set params {f_p 20e6 f_p2 60e6}
+    set a [expr {2.0 * acos(-1.0) * 20e6}]
+    set b [expr {3.0 * $a}]
+    set time 50e-9
+    expr {abs([model::Residue $params $time] - (1.5 * exp(-$a * $time) - 0.5 * exp(-$b * $time)))}
+} -match within -result {0 1e-15}
+
 file delete -force $scratch
 cleanupTests
