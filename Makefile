@@ -67,6 +67,10 @@ im3_sweep: netlists extracted
 model_sweep:
 	$(TCLSH) scripts/model_sweep.tcl
 
+.PHONY: noise modes
+noise modes: netlists extracted
+	$(TCLSH) scripts/$@.tcl
+
 .PHONY: supply_split datasheet
 supply_split: netlists extracted
 	$(TCLSH) scripts/supply_split.tcl

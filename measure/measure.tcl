@@ -2,6 +2,9 @@ namespace eval measure {
     variable pi [expr {acos(-1.0)}]
     variable largest 1.7976931348623157e308
 
+    # ngspice's default vntol
+    variable voltage_floor 1e-6
+
     # decimal only, because Tcl reads a bare integer with a leading zero as octal
     variable number {[+-]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?|(?:0|[1-9][0-9]*)(?:[eE][+-]?[0-9]+)?)}
 }
@@ -333,6 +336,25 @@ proc measure::cg_db {v_if v_s} {
 proc measure::isolation_db {amplitude ohms available_dbm} {
     set available_dbm [Real $available_dbm available_dbm]
     return [expr {$available_dbm - [dbm $amplitude $ohms]}]
+}
+
+# ngspice takes a node voltage as solved to within vntol (1 uV, its default, which neither signoff nor
+# the benches change) plus reltol of the voltage. A leak bin under that floor is the simulator's own
+# error, so the isolation is given at the floor, as a lower bound, with bound set.
+proc measure::isolation_bound {amplitude ohms available_dbm {floor_v ""}} {
+    variable voltage_floor
+    if {$floor_v eq ""} {
+        set floor_v $voltage_floor
+    }
+    set floor_v [Positive $floor_v floor_v]
+    set amplitude [Real $amplitude amplitude]
+    if {$amplitude < 0} {
+        Fail "amplitude must not be negative, got $amplitude"
+    }
+    set bound [expr {$amplitude < $floor_v}]
+    set read [expr {$bound ? $floor_v : $amplitude}]
+    return [dict create isolation_db [isolation_db $read $ohms $available_dbm] leak_dbm [dbm $read $ohms] \
+        bound $bound floor_v $floor_v]
 }
 
 proc measure::s11_db {v i z0} {

@@ -497,6 +497,38 @@ test isolation-1.3 {zero leakage} -body {
     measure::isolation_db 0 50 0
 } -returnCodes error -result {measure::isolation_db: amplitude must be positive, got 0}
 
+test isolation-2.1 {a leak above the floor reads as measured, not as a bound} -body {
+    set result [measure::isolation_bound 1e-4 50 0]
+    list [format %.6f [dict get $result isolation_db]] [dict get $result bound] [format %.6f [dict get $result leak_dbm]]
+} -result {70.000000 0 -70.000000}
+
+test isolation-2.2 {a leak under the 1 uV floor reads 110 dB at 0 dBm, as a bound} -body {
+    set result [measure::isolation_bound 2.7e-11 50 0]
+    list [format %.6f [dict get $result isolation_db]] [dict get $result bound] [format %g [dict get $result floor_v]]
+} -result {110.000000 1 1e-06}
+
+test isolation-2.3 {zero leakage is a bound at the floor} -body {
+    set result [measure::isolation_bound 0 50 3]
+    list [format %.6f [dict get $result isolation_db]] [dict get $result bound]
+} -result {113.000000 1}
+
+test isolation-2.4 {a floor given in the call, on both sides of it} -body {
+    list [dict get [measure::isolation_bound 1e-5 50 0 1e-4] bound] [dict get [measure::isolation_bound 1e-3 50 0 1e-4] bound] \
+        [format %.6f [dict get [measure::isolation_bound 1e-5 50 0 1e-4] isolation_db]]
+} -result {1 0 70.000000}
+
+test isolation-2.5 {a negative amplitude} -body {
+    measure::isolation_bound -1e-6 50 0
+} -returnCodes error -result {measure::isolation_bound: amplitude must not be negative, got -1e-6}
+
+test isolation-2.6 {a garbled amplitude} -body {
+    measure::isolation_bound 1e-6x 50 0
+} -returnCodes error -result {measure::isolation_bound: amplitude is not a finite number: "1e-6x"}
+
+test isolation-2.7 {a floor of zero} -body {
+    measure::isolation_bound 1e-6 50 0 0
+} -returnCodes error -result {measure::isolation_bound: floor_v must be positive, got 0}
+
 test s11-1.1 {25 ohm load} -match within -body {
     measure::s11_db {0.5 0.25} {0.02 0.01} 50
 } -result {-9.54242509439325 1e-9}

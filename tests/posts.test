@@ -161,7 +161,7 @@ proc two_tone_run {name levels reference lower upper} {
     return $folder
 }
 
-proc lo_leak_run {name} {
+proc lo_leak_run {name {leak 0.01}} {
     global pi
     set folder [folder $name]
     write_stimulus [file join $folder lo_leak_stimulus.dat] {
@@ -170,7 +170,7 @@ proc lo_leak_run {name} {
     set rows {}
     for {set k 0} {$k <= 1200} {incr k} {
         set t [expr {$k * 25e-12}]
-        lappend rows [list $t [expr {1e-3 + 0.01 * cos(2 * $pi * 2.4e9 * $t + 0.8) + 3e-3 * cos(2 * $pi * 4.8e9 * $t)}]]
+        lappend rows [list $t [expr {1e-3 + $leak * cos(2 * $pi * 2.4e9 * $t + 0.8) + 3e-3 * cos(2 * $pi * 4.8e9 * $t)}]]
     }
     write_table [file join $folder lo_leak.dat] {time v(rf_in)} $rows
     return $folder
@@ -585,6 +585,14 @@ test two_tone-2.6 {no folder named} -match refused -body {
 test lo_leak-1.1 {10 mV of lo at the port against 3 dBm available} -match printed -body {
     post lo_leak [lo_leak_run lo_leak-1.1]
 } -result {{leak_dbm -30 isolation_db 33} 1e-4}
+
+test lo_leak-1.2 {a leak under the 1 uV floor reads as bounds at the floor, with a note} -match printed -body {
+    post lo_leak [lo_leak_run lo_leak-1.2 1e-9]
+} -result {{leak_dbm -110 isolation_db 113} 1e-4 {note: the lo bin at rf_in, 1e-09 V, lies under the simulator's floor of 1e-06 V (vntol), so leak_dbm is an upper and isolation_db a lower bound}}
+
+test lo_leak-1.3 {a leak just above the floor reads as measured} -match printed -body {
+    post lo_leak [lo_leak_run lo_leak-1.3 2e-6]
+} -result {{leak_dbm -103.979 isolation_db 106.979} 1e-3}
 
 test lo_leak-2.1 {missing transient file} -match refused -body {
     set folder [lo_leak_run lo_leak-2.1]

@@ -123,7 +123,7 @@ customMatch refused refused
 # late across the window, under a 1 mA lo-rate current and 10 mV of lo at the port
 proc pd_current_run {name args} {
     global pi
-    set options [dict merge {on 15e-3 early 5e-7 late 5e-7 t_to 1.5e-7} $args]
+    set options [dict merge {on 15e-3 early 5e-7 late 5e-7 t_to 1.5e-7 leak 0.01} $args]
     set folder [folder $name]
     write_stimulus [file join $folder pd_current_stimulus.dat] [list \
         f_lo_hz 2.4e9 p_lo_dbm 0 t_on_from_s 1e-8 t_power_down_s 2e-8 t_from_s 1e-7 \
@@ -141,7 +141,7 @@ proc pd_current_run {name args} {
         } else {
             set dc [expr {$t < 1.25e-7 ? $early : $late}]
         }
-        lappend rows [list $t [expr {0.01 * cos($lo + 0.4) + 2e-3 * cos(2 * $lo)}] [expr {$dc + 1e-3 * sin($lo + 1.1)}]]
+        lappend rows [list $t [expr {[dict get $options leak] * cos($lo + 0.4) + 2e-3 * cos(2 * $lo)}] [expr {$dc + 1e-3 * sin($lo + 1.1)}]]
     }
     write_table [file join $folder pd_current.dat] {time v(rf_in) idd} $rows
     return $folder
@@ -158,6 +158,14 @@ test pd_current-1.2 {current falling across the window reads its early half} -ma
 test pd_current-1.3 {current rising across the window reads its late half} -match printed -body {
     post pd_current [pd_current_run pd_current-1.3 early 4e-7 late 8e-7]
 } -result {{idd_on_ma 15 idd_pd_ua 0.8 isolation_pd_db 30} 1e-4}
+
+test pd_current-1.4 {a leak under the 1 uV floor reads 110 dB as a lower bound, with a note} -match printed -body {
+    post pd_current [pd_current_run pd_current-1.4 leak 3e-11]
+} -result {{idd_on_ma 15 idd_pd_ua 0.5 isolation_pd_db 110} 1e-4 {note: the lo bin at rf_in, 3e-11 V, lies under the simulator's floor of 1e-06 V (vntol), so isolation_pd_db is a lower bound}}
+
+test pd_current-1.5 {no leak at all reads the same bound} -match printed -body {
+    post pd_current [pd_current_run pd_current-1.5 leak 0]
+} -result {{idd_on_ma 15 idd_pd_ua 0.5 isolation_pd_db 110} 1e-4 {note: the lo bin at rf_in, * V, lies under the simulator's floor of 1e-06 V (vntol), so isolation_pd_db is a lower bound}}
 
 test pd_current-2.1 {chain that was never on before pd rose} -match printed -body {
     post pd_current [pd_current_run pd_current-2.1 on 2e-5]

@@ -45,4 +45,9 @@ if {!($on > 0 && $on >= 100 * abs($off))} {
 set leak [measure::bin $time [measure::column $data v(rf_in)] $f_lo_hz $t_from_s $t_to_s]
 measure::report idd_on_ma [expr {1e3 * $on}]
 measure::report idd_pd_ua [expr {1e6 * $off}]
-measure::report isolation_pd_db [measure::isolation_db [measure::magnitude $leak] 50 $p_lo_dbm]
+set isolation [measure::isolation_bound [measure::magnitude $leak] 50 $p_lo_dbm]
+if {[dict get $isolation bound]} {
+    puts [format "note: the lo bin at rf_in, %.3g V, lies under the simulator's floor of %g V (vntol), so isolation_pd_db is a lower bound" \
+        [measure::magnitude $leak] [dict get $isolation floor_v]]
+}
+measure::report isolation_pd_db [dict get $isolation isolation_db]
