@@ -1029,3 +1029,157 @@ proc measure::DoublePole {freqs magnitudes} {
     lassign [apply $cost $freqs $magnitudes $p] sum a
     return [list [expr {1.0 / sqrt($a)}] $p]
 }
+
+# noise with the LO stopped
+
+# Points of the LO cycle at which the noise is frozen: count phases spaced evenly over the cycle,
+# each at the middle of its share, as {phase weight}. Equal weights make the average exact for
+# any quantity whose harmonics of the LO stop below count.
+proc measure::cycle_states {count} {
+    variable pi
+    if {![string is integer -strict $count] || $count < 2} {
+        Fail "count must be an integer of at least 2, got \"$count\""
+    }
+    set states {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend states [list [expr {2.0 * $pi * ($k + 0.5) / $count}] [expr {1.0 / $count}]]
+    }
+    return $states
+}
+
+proc measure::Weights {weights count what} {
+    set weights [Reals $weights weights]
+    if {[llength $weights] != $count} {
+        Fail "[llength $weights] weights against $count $what"
+    }
+    set sum 0.0
+    foreach weight $weights {
+        if {$weight < 0} {
+            Fail "weight $weight is negative"
+        }
+        set sum [expr {$sum + $weight}]
+    }
+    if {abs($sum - 1.0) > 1e-9} {
+        Fail "weights sum to $sum, not 1"
+    }
+    return $weights
+}
+
+# the weighted time average of a power density over the frozen states
+proc measure::cycle_average {values weights} {
+    set values [Reals $values values]
+    set weights [Weights $weights [llength $values] values]
+    set sum 0.0
+    foreach value $values weight $weights {
+        if {$value < 0} {
+            Fail "power density $value is negative"
+        }
+        set sum [expr {$sum + $weight * $value}]
+    }
+    return $sum
+}
+
+# Input-referred density over the cycle: the averaged output density over the averaged power gain.
+# The ratio of the averages, not the average of the ratios, because a state that steers no signal
+# to the output (gain near zero) still passes its noise there.
+proc measure::input_referred {outputs gains weights} {
+    set output [cycle_average $outputs $weights]
+    set gain [cycle_average $gains $weights]
+    if {$gain <= 0} {
+        Fail "no signal gain in any state"
+    }
+    return [expr {$output / $gain}]
+}
+
+# Noise figures of a mixer from its added output noise at the IF (V^2/Hz), the added noise of the
+# RF-side sources referred to the source EMF at the upper and lower sideband (V^2/Hz), and the
+# conversion gain cg_db of measure::cg_db (twice v_if over the EMF). The source noise is taken at
+# 290 K. DSB counts the source noise and the signal in both sidebands. SSB counts the signal in one
+# and the source noise in both, as with no image filter ahead of the mixer.
+proc measure::mixer_noise_figure {if_added rf_upper rf_lower cg_db {ohms 50.0}} {
+    foreach name {if_added rf_upper rf_lower} {
+        set $name [Real [set $name] $name]
+        if {[set $name] < 0} {
+            Fail "$name [set $name] is negative"
+        }
+    }
+    set cg_db [Real $cg_db cg_db]
+    set ohms [Positive $ohms ohms]
+    set k_b 1.380649e-23
+    set gain2 [expr {(10.0 ** ($cg_db / 20.0) / 2.0) ** 2}]
+    set source [expr {4.0 * $k_b * 290.0 * $ohms * $gain2}]
+    set added [expr {$if_added + $gain2 * ($rf_upper + $rf_lower)}]
+    set total [expr {$added + 2.0 * $source}]
+    return [dict create dsb_db [expr {10.0 * log10($total / (2.0 * $source))}] \
+        ssb_db [expr {10.0 * log10($total / $source)}] \
+        output_v2_hz $total source_v2_hz $source if_share [expr {$if_added / $total}] \
+        rf_share [expr {$gain2 * ($rf_upper + $rf_lower) / $total}]]
+}
+
+# Device totals of one frozen state's noise table, from the names of ngspice's contributions
+# (onoise_r.PATH with PATH_thermal beside it, onoise.m.PATH with PATH.id, onoise_NAME for a device
+# of the top level), as a dict of PATH or NAME and power density in V^2/Hz at point index. The
+# totals must add up to onoise_spectrum within 1 %.
+proc measure::noise_devices {table {index 0}} {
+    if {[catch {dict keys $table} names]} {
+        Fail "table is not a dict of columns"
+    }
+    if {"onoise_spectrum" ni $names} {
+        Fail "table has no onoise_spectrum"
+    }
+    set parents {}
+    foreach name $names {
+        set cut [expr {max([string last . $name], [string last _ $name])}]
+        if {$cut > 0} {
+            dict set parents [string range $name 0 $cut-1] 1
+        }
+    }
+    set devices {}
+    set sum 0.0
+    foreach name $names {
+        if {![dict exists $parents $name]} {
+            continue
+        }
+        if {![regexp {^onoise[._][a-z]\.(.+)$} $name -> path] && ![regexp {^onoise_([a-z]\w*)$} $name -> path]} {
+            continue
+        }
+        set column [dict get $table $name]
+        if {$index >= [llength $column]} {
+            Fail "$name has no point $index"
+        }
+        set density [Real [lindex $column $index] $name]
+        set power [expr {$density * $density}]
+        dict set devices $path $power
+        set sum [expr {$sum + $power}]
+    }
+    if {![dict size $devices]} {
+        Fail "table names no device contributions"
+    }
+    set total [Real [lindex [dict get $table onoise_spectrum] $index] onoise_spectrum]
+    set total [expr {$total * $total}]
+    if {abs($sum - $total) > 0.01 * $total} {
+        Fail "device contributions add up to [format %.4g $sum] V^2/Hz against onoise_spectrum [format %.4g $total]"
+    }
+    return $devices
+}
+
+# the sum of the devices whose path begins with one of prefixes, and of the rest, as {within rest}
+proc measure::noise_split {devices prefixes} {
+    set within 0.0
+    set rest 0.0
+    dict for {path power} $devices {
+        set found 0
+        foreach prefix $prefixes {
+            if {[string first $prefix $path] == 0} {
+                set found 1
+                break
+            }
+        }
+        if {$found} {
+            set within [expr {$within + $power}]
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    return [list $within $rest]
+}
