@@ -55,9 +55,9 @@ foreach bench $benches {
     }
 }
 
-# figures that a post gave at the simulator's floor, from the notes in each run's log
+# figures that a post gave at the simulator's floor, from the notes in its log
 set bounds {}
-foreach log [lsort [glob -nocomplain $out/spec/*/*/run.log]] {
+foreach log [lsort [glob -nocomplain $out/spec/*/*/post.log]] {
     set stream [open $log]
     set text [read $stream]
     close $stream
