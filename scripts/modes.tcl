@@ -48,7 +48,8 @@ proc modes::worst {entries direction} {
 }
 
 # "chain tt code0=1.0 code1=0.0: supply_mw=23.9, cg_db=11.77" as {bench corner code figures}, the
-# code as two digits ib_sel1 ib_sel0; any other line gives an empty list
+# code as two digits ib_sel1 ib_sel0; any other line gives an empty list. A range of values stays
+# text, and only the figures of the table must be numbers.
 proc modes::parse_line {line} {
     if {![regexp {^(\w+) (\w+) code0=([01])(?:\.0)? code1=([01])(?:\.0)?: (.*)$} $line -> bench corner code0 code1 rest]} {
         return {}
@@ -56,7 +57,9 @@ proc modes::parse_line {line} {
     set figures {}
     foreach pair [split $rest ,] {
         set pair [string trim $pair]
-        if {![regexp {^(\w+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+        # a bench with several runs at one point prints a range, such as im3_slope=2.98..3.01
+        if {![regexp {^(\w+)=(\S+)$} $pair -> name value]
+                || !([string is double -strict $value] || [regexp {^[-+0-9.eE]+\.\.[-+0-9.eE]+$} $value])} {
             Fail "unreadable figure \"$pair\" in: $line"
         }
         dict set figures $name $value

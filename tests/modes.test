@@ -38,6 +38,10 @@ test parse-1.2 {other lines give nothing} -body {
     list [modes::parse_line "row conversion_gain, met on the schematic: 11.6 dB"] [modes::parse_line "chain tt: cg_db=11.8"]
 } -result {{} {}}
 
+test parse-1.3 {a range of a bench's several runs stays text} -body {
+    modes::parse_line "two_tone tt code0=0.0 code1=0.0: p_low_dbm=-20, im3_slope=2.9871..2.9999, iip3_dbm=5.7858"
+} -result {two_tone tt 00 {p_low_dbm -20 im3_slope 2.9871..2.9999 iip3_dbm 5.7858}}
+
 test parse-2.1 {a garbled figure fails} -body {
     modes::parse_line "two_tone tt code0=0.0 code1=1.0: iip3_dbm=8.x"
 } -returnCodes error -match glob -result {modes: unreadable figure "iip3_dbm=8.x" in: *}
