@@ -2,9 +2,10 @@
 
 .include harness.spice
 
-* The phasors of the LO at the pair's sources come from noise_lo, through scripts/noise.tcl.
+* The phasors of the LO at the pair's sources and the drains' mean come from noise_lo, through
+* scripts/noise.tcl.
 .param f_lo=2.4g f_rf=2.42g states=8
-.param sp_dc=0 sp_re=0 sp_im=0 sn_dc=0 sn_re=0 sn_im=0
+.param sp_dc=0 sp_re=0 sp_im=0 sn_dc=0 sn_re=0 sn_im=0 dp_dc=0 dn_dc=0
 
 Vrf rf_src 0 dc 0 ac 1
 Rrf rf_src rf_in 50
@@ -15,6 +16,14 @@ Vhold_p hold_p 0 dc 0
 Lhold_p hold_p xdut.s_p 1
 Vhold_n hold_n 0 dc 0
 Lhold_n hold_n xdut.s_n 1
+
+* C_D and the IF amplifier's loop keep the drains at their mean over the cycle, so they are held
+* there too. Left free, each state would steer the whole tail into one drain and drive the IF
+* amplifier out of its range.
+Vhold_dp hold_dp 0 dc {dp_dc}
+Lhold_dp hold_dp xdut.d_p 1
+Vhold_dn hold_dn 0 dc {dn_dc}
+Lhold_dn hold_dn xdut.d_n 1
 
 .csparam f_lo_hz={f_lo}
 .csparam f_rf_hz={f_rf}
@@ -48,7 +57,7 @@ while k < states_count
     alter vlop dc = $&lo
     alter vlon dc = -$&lo
     op
-    echo "state $&k: theta = $&theta s_p = $&v(xdut.s_p) s_n = $&v(xdut.s_n) d_p = $&v(xdut.d_p)"
+    echo "state $&k: theta = $&theta s_p = $&v(xdut.s_p) s_n = $&v(xdut.s_n) d_p = $&v(xdut.d_p) if = $&v(if_p) $&v(if_n)"
     destroy all
     noise v(if_p, if_n) vrf lin 1 $&f_if_hz $&f_if_hz 1
     setplot noise1
