@@ -61,10 +61,10 @@ foreach log [lsort [glob -nocomplain $out/spec/*/*/post.log]] {
     set stream [open $log]
     set text [read $stream]
     close $stream
-    foreach {- floor figures} [regexp -all -inline -line {^note: .* under the simulator's floor of (\S+) V \(vntol\), so (.*) bounds?$} $text] {
+    foreach {- floor figures} [regexp -all -inline -line {^note: .* under the simulator's floor of (\S+) V \(vntol\), so (.*)$} $text] {
         set run [file tail [file dirname $log]]
         set bench [file tail [file dirname [file dirname $log]]]
-        lappend bounds "- $bench at [string map {_ " "} $run]: $figures, at the floor of $floor V"
+        lappend bounds "- $bench, run $run: $figures, at the floor of $floor V"
     }
 }
 
