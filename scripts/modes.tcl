@@ -1,0 +1,194 @@
+# usage: tclsh scripts/modes.tcl
+# Supply power, conversion gain and two-tone IIP3 at each ib_sel code (00, 01, 10, 11) and every
+# corner, with the netlists of signoff/mixer.toml, written to runs/modes.txt. Sourcing the file
+# defines the modes procs alone.
+
+namespace eval modes {
+    variable corners {tt ss_cold ss_hot ff_hot}
+    variable codes {00 01 10 11}
+
+    # figure, bench, the direction in which it is worse, and its words in the record
+    variable figures {
+        supply_mw chain max "supply power, mW"
+        cg_db chain min "conversion gain, dB"
+        iip3_dbm two_tone min "IIP3, dBm"
+    }
+}
+
+proc modes::Fail {message} {
+    return -code error -errorcode MODES "modes: $message"
+}
+
+# The worst of {corner value} pairs: the largest for max, the smallest for min. A corner whose
+# value is "withheld" has no figure, so it is the worst of all, and the first such corner is named.
+proc modes::worst {entries direction} {
+    if {$direction ni {max min}} {
+        Fail "direction must be max or min, got \"$direction\""
+    }
+    if {[catch {llength $entries} count] || !$count} {
+        Fail "no entries to pick the worst of"
+    }
+    set worst {}
+    foreach entry $entries {
+        if {[catch {llength $entry} length] || $length != 2} {
+            Fail "entry \"$entry\" is not {corner value}"
+        }
+        lassign $entry corner value
+        if {$value eq "withheld"} {
+            return [list $corner withheld]
+        }
+        if {![string is double -strict $value] || !(abs($value) < 1e300)} {
+            Fail "value at $corner is not a finite number: \"$value\""
+        }
+        if {![llength $worst] || ($direction eq "max" ? $value > [lindex $worst 1] : $value < [lindex $worst 1])} {
+            set worst [list $corner $value]
+        }
+    }
+    return $worst
+}
+
+# "chain tt code0=1.0 code1=0.0: supply_mw=23.9, cg_db=11.77" as {bench corner code figures}, the
+# code as two digits ib_sel1 ib_sel0; any other line gives an empty list. A range of values stays
+# text, and only the figures of the table must be numbers.
+proc modes::parse_line {line} {
+    if {![regexp {^(\w+) (\w+) code0=([01])(?:\.0)? code1=([01])(?:\.0)?: (.*)$} $line -> bench corner code0 code1 rest]} {
+        return {}
+    }
+    set figures {}
+    foreach pair [split $rest ,] {
+        set pair [string trim $pair]
+        # a bench with several runs at one point prints a range, such as im3_slope=2.98..3.01
+        if {![regexp {^(\w+)=(\S+)$} $pair -> name value]
+                || !([string is double -strict $value] || [regexp {^[-+0-9.eE]+\.\.[-+0-9.eE]+$} $value])} {
+            Fail "unreadable figure \"$pair\" in: $line"
+        }
+        dict set figures $name $value
+    }
+    return [list $bench $corner $code1$code0 $figures]
+}
+
+# the table of the record: a line a code with each figure at tt and at its worst corner
+proc modes::table {values} {
+    variable corners
+    variable codes
+    variable figures
+    set header [format "%-6s" code]
+    foreach {figure bench direction words} $figures {
+        append header [format "%-14s %-14s %-9s" ${figure}_tt ${figure}_worst corner]
+    }
+    set lines [list [string trimright $header]]
+    foreach code $codes {
+        set line [format "%-6s" $code]
+        foreach {figure bench direction words} $figures {
+            set entries {}
+            foreach corner $corners {
+                if {![dict exists $values $code $corner $figure]} {
+                    Fail "no $figure at $corner with ib_sel = $code"
+                }
+                lappend entries [list $corner [dict get $values $code $corner $figure]]
+            }
+            lassign [worst $entries $direction] corner value
+            append line [format "%-14s %-14s %-9s" [dict get $values $code tt $figure] $value $corner]
+        }
+        lappend lines [string trimright $line]
+    }
+    return $lines
+}
+
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+proc fail {output message} {
+    puts $output
+    puts stderr "modes: $message"
+    exit 1
+}
+
+# A design-run configuration from signoff/mixer.toml with its rows left out, so that its cells,
+# netlists and benches are those of the tree, and one row that runs two_tone at every corner.
+set stream [open signoff/mixer.toml]
+set text [read $stream]
+close $stream
+set kept {}
+set keep 1
+foreach line [split $text \n] {
+    if {[regexp {^\s*\[\[?(\w+)\]\]?\s*$} $line -> section]} {
+        set keep [expr {$section ni {spec goal fault}}]
+    }
+    if {$keep} {
+        lappend kept $line
+    }
+}
+lappend kept "" "\[\[spec\]\]" {name = "mode_iip3"} {figure = "two_tone.iip3_dbm"} {min = 0} {unit = "dBm"} \
+    {about = "IIP3 at every corner, a design run of the ib_sel codes"}
+file mkdir build/modes
+set stream [open build/modes/modes.toml w]
+puts $stream "# generated by scripts/modes.tcl from signoff/mixer.toml, a design run, not a sign-off"
+puts $stream [join $kept \n]
+close $stream
+
+set command [list signoff sim build/modes/modes.toml chain two_tone --corner [join $modes::corners ,] \
+    --at code1=0,1 --at code0=0,1 -j 3 --out build/modes/run]
+# a missed row also ends signoff sim non-zero, so the figures decide
+catch {exec {*}$command 2>@1} output
+
+set values {}
+set runs {}
+foreach line [split $output \n] {
+    if {[catch {modes::parse_line $line} parsed]} {
+        fail $output $parsed
+    }
+    if {![llength $parsed]} {
+        continue
+    }
+    lassign $parsed bench corner code figures
+    lappend runs $line
+    dict for {name value} $figures {
+        dict set values $code $corner $name $value
+    }
+}
+
+# a two_tone run that withheld its intercept printed its slopes only
+foreach code $modes::codes {
+    foreach corner $modes::corners {
+        if {![dict exists $values $code $corner supply_mw]} {
+            fail $output "chain printed no figures at $corner with ib_sel = $code"
+        }
+        if {![dict exists $values $code $corner p_low_dbm]} {
+            fail $output "two_tone printed no figures at $corner with ib_sel = $code"
+        }
+        if {![dict exists $values $code $corner iip3_dbm]} {
+            dict set values $code $corner iip3_dbm withheld
+        }
+    }
+}
+if {[catch {modes::table $values} table]} {
+    fail $output $table
+}
+
+set netlists "the netlists of signoff/mixer.toml, extracted where it lists a layout"
+if {[regexp {(?n)^Not a sign-off\. ([^;]+);} $output -> words]} {
+    append netlists " (signoff: \"$words\")"
+}
+set commit [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain --untracked-files=no] ne ""} {
+    append commit " with uncommitted changes"
+}
+
+set lines [list "# generated by scripts/modes.tcl (make modes) at commit $commit: signoff sim of chain and two_tone at [join $modes::corners {, }] with ib_sel = [join $modes::codes {, }], on $netlists" ""]
+lappend lines [join [list \
+    "Each code is set on the pins ib_sel1 and ib_sel0 (code1 and code0 of the benches), every corner at its own supply with the LO at 0 dBm." \
+    "supply_mw and cg_db are those of the chain bench (RF at -30 dBm, 20 MHz IF), and iip3_dbm that of the two_tone bench, with levels that follow its own intercept." \
+    "Each figure is given at tt and at its worst corner over tt, ss_cold, ss_hot and ff_hot, the highest supply power and the lowest gain and IIP3." \
+    "A withheld intercept is the worst of all and is named as such."]]
+lappend lines "" "## Modes" "" {*}$table "" "## Runs" "" {*}$runs
+file mkdir runs
+set stream [open runs/modes.txt w]
+puts $stream [join $lines \n]
+close $stream
+puts [join $table \n]
+puts "modes: wrote runs/modes.txt"
