@@ -58,7 +58,7 @@ proc oppoint_run {name args} {
     global pi
     set options [dict merge {
         offset 0.05 core_tail_ma 3 m1_vov_mv 60 m2_vov_mv 50 lo_dn 1.3 lo_dp 1.25
-        core_tail_sat 0.2 lo_tail_sat 0.15
+        core_tail_sat 0.2 lo_tail_sat 0.15 lo_tail_ma 6
     } $args]
     set folder [folder $name]
     write_stimulus [file join $folder oppoint_stimulus.dat] {
@@ -70,7 +70,7 @@ proc oppoint_run {name args} {
     foreach key {core_tail_ma m1_vov_mv m2_vov_mv} {
         lappend quiescent $key [dict get $options $key]
     }
-    lappend quiescent lo_tail_ma 6 core_tail_sat_mv 140 lo_tail_sat_mv 130 ota_tail_sat_mv 390 cmfb_tail_sat_mv 120
+    lappend quiescent lo_tail_ma [dict get $options lo_tail_ma] core_tail_sat_mv 140 lo_tail_sat_mv 130 ota_tail_sat_mv 390 cmfb_tail_sat_mv 120
     lappend quiescent out_sink_sat_mv 210 out_drive_sat_mv 180 out_sink_ma 1.2 out_drive_ma 0.95 i_fb_ua 250
     write_table [file join $folder oppoint_op.dat] [dict keys $quiescent] [list [dict values $quiescent]]
     write_table [file join $folder oppoint_bias.dat] {if_p i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm} \
@@ -422,7 +422,7 @@ test chain-2.4 {letter in the source EMF} -match refused -body {
 # operating point
 
 set oppoint_names {cg_db supply_mw rf_ms steering zt_ohm lo_source_ma min_drain_ratio lo_drain_v lo_drain_min_v
-    core_tail_ma lo_tail_ma pair_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv
+    core_tail_ma lo_tail_ma eta pair_vov_mv core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv
     out_sink_sat_mv out_drive_sat_mv out_sink_ma out_drive_ma i_fb_ua i_core_ref_ua i_lo_ref_ua v_g_v v_cm_lo_v v_ota_in_v r_in_ohm core_tail_sat_min_mv lo_tail_sat_min_mv}
 
 proc oppoint_figures {values} {
@@ -436,15 +436,23 @@ proc oppoint_figures {values} {
 
 test oppoint-1.1 {budget and margins, the smaller share, overdrive and drain on the second side} -match printed -body {
     post oppoint [oppoint_run oppoint-1.1]
-} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 50 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 0.654498 50 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
 
 test oppoint-1.2 {the same with every worse side on the first device} -match printed -body {
     post oppoint [oppoint_run oppoint-1.2 offset -0.05 m1_vov_mv 50 m2_vov_mv 60 lo_dn 1.25 lo_dp 1.3]
-} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 50 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 0.654498 50 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
 
 test oppoint-1.3 {negative margins and overdrive keep their sign} -match printed -body {
     post oppoint [oppoint_run oppoint-1.3 m1_vov_mv -5 core_tail_sat -0.02 lo_tail_sat -0.04]
-} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 -5 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 -70 -70}] 1e-4]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 6 0.654498 -5 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 -70 -70}] 1e-4]
+
+test oppoint-1.4 {eta falls as the LO tail rises} -match printed -body {
+    post oppoint [oppoint_run oppoint-1.4 lo_tail_ma 10]
+} -result [list [oppoint_figures {6.0206 20 10 0.4 500 2.5 0.05 1.25 1.05 3 10 0.392699 50 140 130 390 120 210 180 1.2 0.95 250 50 45 1.19 1.2 1.18 700 150 120}] 1e-4]
+
+test oppoint-2.7 {no LO tail current} -match refused -body {
+    post oppoint [oppoint_run oppoint-2.7 lo_tail_ma 0]
+} -result {oppoint: LO tail current 0 mA, so eta has no meaning}
 
 test oppoint-2.1 {quiescent tail current unlike the pair's current under the lo} -match refused -body {
     post oppoint [oppoint_run oppoint-2.1 core_tail_ma 2]

@@ -58,6 +58,13 @@ dict set figures lo_drain_min_v [measure::lowest [list [over_window min $lo_dn] 
 # quiescent point, the worse device of the pair
 dict set figures core_tail_ma $core_tail_ma
 dict set figures lo_tail_ma $lo_tail_ma
+
+# share of a hard-switched CML's (2/pi) I_LO that reaches each source
+if {!($lo_tail_ma > 0)} {
+    puts stderr "oppoint: LO tail current [format %.4g $lo_tail_ma] mA, so eta has no meaning"
+    exit 1
+}
+dict set figures eta [expr {[dict get $figures lo_source_ma] / (2.0 / acos(-1.0) * $lo_tail_ma)}]
 dict set figures pair_vov_mv [measure::lowest [list $m1_vov_mv $m2_vov_mv]]
 foreach name {core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv} {
     dict set figures $name [set $name]
