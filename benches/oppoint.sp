@@ -2,9 +2,6 @@
 
 .include harness.spice
 
-* the drawn core's capacitance on the LO path, written by scripts/oppoint.tcl from the extraction
-.include ../build/oppoint/drawn_loads.spice
-
 .param p_rf_dbm=-30 f_rf=2.42g f_lo=2.4g
 .param v_rf='sqrt(8*50*1e-3*10**(p_rf_dbm/10))'
 .param t_settle=50n t_window=100n t_step=5p
