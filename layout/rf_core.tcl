@@ -3,12 +3,12 @@
 # capacitor: unit w, l, units, columns of the array
 array set size {
     pair        {40 0.15 8}
-    lo_pair     {150 0.15 30}
+    lo_pair     {250 0.15 50}
     core_tail   {320 0.5 64 4}
-    lo_tail     {960 0.5 192 8}
+    lo_tail     {760 0.5 152 8}
     mirror      {5 0.5 1}
     r_drain     {5p73 3.97 1}
-    r_load      {5p73 3.3 2}
+    r_load      {5p73 4.5 2}
     r_term      {5p73 0.52 2}
     r_gate      {0p69 10.04 1}
     c_ac        {25 25 4 2}

@@ -42,42 +42,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 800 370 0 1 {name=l19 sig_type=std_logic lab=v_cm_lo}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {1.8 pF, termination midpoint at RF ground} 830 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=0.15 W=250 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {switches 9 mA on 0.45 V differential drive} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches 7.3 mA on 0.45 V differential drive, wide so that it switches fully} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=250 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matches M3} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=RL1A L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=RL1A L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l30 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {two 259 ohm legs, 130 ohm, 0.58 V drop at 4.5 mA, 0.9 V drain floor at ss hot, 1.71 V and code 11} 430 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 400 0 0 {name=RL1B L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {two 329 ohm legs, 164 ohm, 0.6 V drop at 3.6 mA, 0.9 V drain floor at ss hot, 1.71 V and code 11} 430 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 400 0 0 {name=RL1B L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l54 sig_type=std_logic lab=lo_dn}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=RL2A L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=RL2A L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l33 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {matches RL1A, RL1B} 430 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 600 0 0 {name=RL2B L=3.3 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 600 0 0 {name=RL2B L=4.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 570 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l57 sig_type=std_logic lab=lo_dp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.5 W=960 nf=192 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.5 W=760 nf=152 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=lo_tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l36 sig_type=std_logic lab=i_lo}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {192 units of MD: 9 mA, wide for margin above vdsat} 60 380 0 0 0.25 0.25 {}
+T {152 units of MD: 7.3 mA, the least that holds IIP3 at ss cold} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=i_lo}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=i_lo}
