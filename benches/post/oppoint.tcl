@@ -65,6 +65,8 @@ if {!($lo_tail_ma > 0)} {
     exit 1
 }
 dict set figures eta [expr {[dict get $figures lo_source_ma] / (2.0 / acos(-1.0) * $lo_tail_ma)}]
+
+# pair overdrive and tail sinks
 dict set figures pair_vov_mv [measure::lowest [list $m1_vov_mv $m2_vov_mv]]
 foreach name {core_tail_sat_mv lo_tail_sat_mv ota_tail_sat_mv cmfb_tail_sat_mv} {
     dict set figures $name [set $name]
