@@ -5,8 +5,8 @@ The LO tail sink was cut to 104 units of MD (4.97 mA at tt) with R_L at two 468 
 (L = 6.9 um, 234 ohm, which keeps the landed drop), the pair at 150 um a side and the core's tail at
 64 units. Supply, gain and two-tone IIP3 are from ``signoff sim signoff/mixer.toml chain two_tone``
 on the extracted rf_core and if_amp beside the schematic bias. Eta and steering are from the oppoint
-bench on the schematic with the extracted LO-path capacitance beside it, as are the supply figures at
-ss_cold and ff_hot.
+bench on the schematic with the extracted LO-path capacitance of the landed layout beside it, as are
+the supply figures at ss_cold and ff_hot.
 
 ======== ========== ===== ======== ======== ==================================
 corner   supply     eta   steering gain     two-tone IIP3 (LO 0 dBm; weak; strong)

@@ -5,7 +5,7 @@ The LO tail sink stayed at 104 units of MD with R_L at two 468 ohm legs a side, 
 to 250 um a side and the core's tail sink cut from 64 to 60 units (2.78 mA at tt). Supply, gain and
 two-tone IIP3 are from ``signoff sim signoff/mixer.toml chain two_tone`` on the extracted rf_core and
 if_amp beside the schematic bias. Eta and steering are from the oppoint bench on the schematic with
-the extracted LO-path capacitance of the attempt 2 layout beside it.
+the extracted LO-path capacitance of the landed layout beside it.
 
 ======== ========== ===== ======== ======== ==================================
 corner   supply     eta   steering gain     two-tone IIP3 (LO 0 dBm; weak; strong)
