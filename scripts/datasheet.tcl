@@ -743,6 +743,36 @@ proc datasheet::modes_part {path} {
     return "[list_table $header $rows]\n\nThe worst corner is the highest supply power and the lowest gain and IIP3 over tt, ss_cold, ss_hot and ff_hot, each corner at its own supply. From $path, $title."
 }
 
+# the noise-figure estimate at each corner, from the Noise figure section of runs/noise.txt
+proc datasheet::noise_part {path} {
+    if {![file exists $path]} {
+        Fail "no $path, which make noise writes"
+    }
+    set text [slurp $path]
+    if {![regexp {(?s)\n## Noise figure\n\n(.*?)(?:\n\n|\n*$)} $text -> table]} {
+        Fail "$path has no Noise figure section"
+    }
+    set lines [split [string trim $table] \n]
+    if {![regexp {^corner\s+ssb_db\s+dsb_db\s+cg_db\s} [lindex $lines 0]]} {
+        Fail "$path: the Noise figure section has no header line"
+    }
+    set number {[-+]?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?}
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp "^(\\w+)\\s+($number)\\s+($number)\\s+($number)\\s" $line -> corner ssb dsb gain]} {
+            Fail "$path: unreadable line in the Noise figure section: $line"
+        }
+        lappend rows [list $corner [format %.1f $ssb] [format %.1f $dsb] [format %.1f $gain]]
+    }
+    if {[llength $rows] != 4} {
+        Fail "$path: the Noise figure section holds [llength $rows] corners, not 4"
+    }
+    set title ""
+    regexp {^# (generated [^\n]*)} $text -> title
+    set header {Corner "SSB noise figure, dB" "DSB noise figure, dB" "Conversion gain used, dB"}
+    return "[list_table $header $rows]\n\nAn estimate from .noise with the LO stopped at points of its cycle, not a periodic noise analysis. From $path, $title."
+}
+
 proc datasheet::Signed {value} {
     if {$value eq "withheld"} {
         return withheld
@@ -832,7 +862,7 @@ proc datasheet::pin_part {cell mag spice} {
     set width [expr {($right - $left) * $unit}]
     set height [expr {($top - $bottom) * $unit}]
 
-    if {![regexp "(?n)^\\.subckt $cell (.*)\$" [slurp $spice] -> ports]} {
+    if {![regexp "(?n)^(?:\\*\\*)?\\.subckt $cell (.*)\$" [slurp $spice] -> ports]} {
         Fail "$spice has no .subckt $cell"
     }
     set ports [regexp -all -inline {\S+} $ports]
@@ -895,9 +925,9 @@ if {[catch {
 
     set intro "Every row of signoff/mixer.toml, the specification's rows first, with one line a corner and point. The schematic column is from runs/schematic_values.csv, kept from the last make schematic_table run (signoff sim --schematic of every bench)."
     if {$extracted_path eq "runs/signoff_values.csv"} {
-        append intro " The extracted and model columns are from $extracted_path, kept by scripts/keep_table.tcl from the sign-off run of signoff/mixer.toml that its first line names, in which rf_core and if_amp are extracted, each with its parallel fingers merged, and bias is schematic. A row that the sign-off does not measure at every corner has no per-corner values there, so its model cells read not run."
+        append intro " The extracted and model columns are from $extracted_path, kept by scripts/keep_table.tcl from the sign-off run of signoff/mixer.toml that its first line names, in which rf_core, if_amp and bias are extracted, each with its parallel fingers merged. A row that the sign-off does not measure at every corner has no per-corner values there, so its model cells read not run."
     } else {
-        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core and if_amp are extracted, each with its parallel fingers merged, and bias is schematic, read from $extracted_path because runs/signoff_values.csv was not kept yet."
+        append intro " The extracted and model columns are from the last sign-off run of signoff/mixer.toml, in which rf_core, if_amp and bias are extracted, each with its parallel fingers merged, read from $extracted_path because runs/signoff_values.csv was not kept yet."
     }
     append intro " Where a run has no line for a corner the cell reads \"not run\", and where its line has no figure it reads \"no value\". Rows that the model does not cover have no model column."
 
@@ -908,6 +938,8 @@ if {[catch {
         supply [datasheet::supply_part runs/supply_split.txt] \
         pins [datasheet::pin_part rf_core build/layout/rf_core.mag spice/rf_core.spice] \
         pins_if_amp [datasheet::pin_part if_amp build/layout/if_amp.mag spice/if_amp.spice] \
+        pins_bias [datasheet::pin_part bias build/layout/bias.mag build/xschem/bias.spice] \
+        noise [datasheet::noise_part runs/noise.txt] \
         rows "$intro\n\n[datasheet::rows_part $config $schematic $extracted {"make schematic_table" "sign-off run"}]"]
 } message]} {
     puts stderr $message
@@ -915,7 +947,7 @@ if {[catch {
 }
 
 set sources [list signoff/mixer.limits.toml signoff/mixer.toml runs/schematic_values.csv $extracted_path \
-    runs/modes.txt runs/supply_split.txt runs/lo_power.txt runs/compression.txt build/layout/rf_core.mag build/layout/if_amp.mag]
+    runs/modes.txt runs/noise.txt runs/supply_split.txt runs/lo_power.txt runs/compression.txt build/layout/rf_core.mag build/layout/if_amp.mag build/layout/bias.mag]
 set text ".. generated by scripts/datasheet.tcl (make datasheet) from [join $sources {, }]\n"
 foreach {name part} $parts {
     append text "\n.. part $name\n\n$part\n"
