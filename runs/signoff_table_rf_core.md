@@ -3,4 +3,4 @@ Verdict: SIGNOFF PASS rf_core: 6 passed; not applicable: lef, rebuilt, goals
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LO-to-RF isolation of the extracted core: 0 dBm of LO available, less the f_LO power delivered into 50 ohm at rf_in | at least 20 | 71.673 | dB | ss_hot | 71.673 | 76.361 | met |
+| LO-to-RF isolation of the extracted core: 0 dBm of LO available, less the f_LO power delivered into 50 ohm at rf_in | at least 20 | 74.227 | dB | ss_hot | 74.227 | 78.907 | met |
