@@ -116,16 +116,34 @@ foreach name $names {
     lappend times "$name cpu_minutes=$cpu wall_minutes=$wall"
 }
 
+# every sign-off that the baseline tree ran, the mixer's first, and their sum
 if {$baseline ne ""} {
-    set stream [open $baseline/build/signoff_mixer.time]
-    set text [read $stream]
-    close $stream
-    if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]
-            || [catch {exec git -C $baseline rev-parse --short HEAD} commit]} {
-        puts stderr "keep_table: cannot read the baseline run in $baseline"
+    if {[catch {exec git -C $baseline rev-parse --short HEAD} commit]} {
+        puts stderr "keep_table: the baseline $baseline is not a checkout"
         exit 1
     }
-    lappend times "mixer_baseline_$commit cpu_minutes=$cpu wall_minutes=$wall"
+    set now 0.0
+    foreach line $times {
+        regexp {cpu_minutes=([0-9.]+)} $line -> cpu
+        set now [expr {$now + $cpu}]
+    }
+    set total 0.0
+    set names [lsort [lmap path [glob -nocomplain $baseline/build/signoff_*.time] {
+        string range [file rootname [file tail $path]] 8 end
+    }]]
+    set names [list mixer {*}[lsearch -all -inline -not -exact $names mixer]]
+    foreach name $names {
+        set stream [open $baseline/build/signoff_$name.time]
+        set text [read $stream]
+        close $stream
+        if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]} {
+            puts stderr "keep_table: cannot read the baseline run of $name in $baseline"
+            exit 1
+        }
+        lappend times "${name}_baseline_$commit cpu_minutes=$cpu wall_minutes=$wall"
+        set total [expr {$total + $cpu}]
+    }
+    lappend times "sum cpu_minutes=[format %.1f $now] baseline_$commit cpu_minutes=[format %.1f $total] ratio=[format %.2f [expr {$now / $total}]]"
 }
 if {$ci_wall ne ""} {
     lappend times "ci_run wall_minutes=$ci_wall"

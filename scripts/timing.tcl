@@ -55,8 +55,9 @@ proc timing::kept_text {tree kept {names mixer}} {
     }
     lappend lines "" "Sign-off" "--------" "" \
         "The CPU and wall time of each whole sign-off, from runs/signoff_time.txt. A line" \
-        "mixer_baseline_COMMIT is the mixer sign-off of that commit, run by .ci/run in a clean clone of it on" \
-        "the same machine, and ci_run is the wall time of the whole of .ci/run:" "" "::" ""
+        "NAME_baseline_COMMIT is the sign-off NAME of that commit, run by .ci/run in a clean clone of it on" \
+        "the same machine, the line sum adds up the CPU time of this run's sign-offs and of the baseline's" \
+        "and gives their ratio, and ci_run is the wall time of the whole of .ci/run:" "" "::" ""
     foreach line [split [string trim $kept] \n] {
         lappend lines "    $line"
     }
