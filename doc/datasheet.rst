@@ -9,8 +9,8 @@ transformer-coupled, gm-boosted, source-pumped NMOS transconductance mixer in si
 followed by a differential IF amplifier. The IP contains four blocks: the mixer core, a CML LO buffer
 with resistor loads, a fully differential two-stage Miller OTA with continuous-time common-mode
 feedback, and a beta-multiplier bias with its start-up circuit. The mixer core and the LO buffer are
-drawn together as one cell, rf_core, and the OTA with its feedback network as another, if_amp. The
-bias cell is a schematic. T1 and the source coil are lumped models with a coupling of 0.8 and a Q of
+drawn together as one cell, rf_core, the OTA with its feedback network as another, if_amp, and the
+bias cell as a third. T1 and the source coil are lumped models with a coupling of 0.8 and a Q of
 8, and stay outside the drawn cells.
 
 ::
@@ -155,7 +155,14 @@ not switched.
      - 115
 
 The percentages are the widths of the switched mirror legs in xschem/bias.sch. Only the rows
-``lo_drain_headroom_code11`` and ``conversion_gain_code11`` run at a code other than 10.
+``lo_drain_headroom_code11`` and ``conversion_gain_code11`` run at a code other than 10. The codes
+trade supply power for IIP3, while the conversion gain stays within about 0.2 dB at tt. The table
+below gives each code's supply power, conversion gain and two-tone IIP3 at tt and at the worst of the
+four corners, on the extracted chain, so that an integrator can pick a code.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part modes
+   :end-before: .. part lo_range
 
 Supply current per block
 ------------------------
@@ -244,7 +251,7 @@ fitted parameters. A failed fit or simulation ends the bench
 with an error, so the row has no figure.
 
 The sign-off run of signoff/mixer.toml kept in runs/signoff_table.md (make test, run by .ci/run on a
-clean clone) gave these model figures, read from the model bench's own output at each corner
+clean clone of 5950861) gave these model figures, read from the model bench's own output at each corner
 (build/signoff/mixer/spec/model/CORNER/command.log of that run), beside the extracted transistors of
 the same run (chain, two_tone and if_band):
 
@@ -261,50 +268,50 @@ the same run (chain, two_tone and if_band):
      - Model bandwidth, MHz
      - Transistor bandwidth, MHz
    * - tt
-     - 11.81
-     - 11.81
-     - +8.06
-     - +8.35
-     - -0.29
-     - +9.68
+     - 12.29
+     - 12.30
+     - +6.99
+     - +7.25
+     - -0.26
+     - +8.38
      - 80 (bound)
      - 80 (bound)
    * - ss_cold
-     - 12.73
-     - 12.69
-     - +6.01
-     - +6.54
-     - -0.54
-     - +8.16
-     - 66.6
-     - 69.6
+     - 13.25
+     - 13.24
+     - +5.08
+     - +5.60
+     - -0.53
+     - +7.01
+     - 66.3
+     - 69.4
    * - ss_hot
-     - 12.70
-     - 12.70
-     - +6.86
-     - +7.44
-     - -0.58
-     - +9.19
-     - 63.3
-     - 65.1
+     - 13.19
+     - 13.20
+     - +6.15
+     - +6.74
+     - -0.59
+     - +8.29
+     - 63.1
+     - 64.9
    * - ff_hot
-     - 9.62
-     - 9.67
-     - +9.23
-     - +9.27
+     - 10.11
+     - 10.17
+     - +8.50
+     - +8.54
      - -0.04
-     - +10.14
+     - +9.36
      - 80 (bound)
      - 80 (bound)
 
-The model's IIP3 lies 0.04 to 0.58 dB below the two-tone run of the whole chain, because b3 takes
+The model's IIP3 lies 0.04 to 0.59 dB below the two-tone run of the whole chain, because b3 takes
 the sign of a3 where the amplifier's IM3 lies near quadrature to its fundamentals, which adds the two
 terms and is the pessimistic choice. A bandwidth of 80 MHz is a lower bound: every tone up to 80 MHz
 lies within 3 dB. At tt the model's gain at if_band's five tones lies within 0.18 dB of the
-transistors' (goals model_band_error_5mhz_db to model_band_error_80mhz_db: 0.08, 0.00, 0.14, 0.16
-and 0.08 dB). The planted fault rf_decimal_slip, R_F ten times too long in the schematic and the
-layout alike, took the model's IIP3 at tt to -2.51 dBm in the same run (row iip3_model_tt). On a
-patched copy at tt (signoff sim of the model bench) its fit held every slope in band: the core's IM3
+transistors' (goals model_band_error_5mhz_db to model_band_error_80mhz_db: 0.07, 0.02, 0.16, 0.17
+and 0.06 dB). The planted fault rf_decimal_slip, R_F ten times too long in the schematic and the
+layout alike, took the model's IIP3 at tt to -3.06 dBm in the same run (row iip3_model_tt). On a
+patched copy at tt of the tree before the LO drive and the bias cell changed (signoff sim of the model bench), its fit held every slope in band: the core's IM3
 at 3.04 and 3.08, the amplifier's at 3.01 and 3.01, the model's at 2.99, and every fundamental
 slope within 0.96 to 1.00.
 
@@ -348,9 +355,25 @@ judges its phase margins alone with its neighbours as ideal elements at each cor
 
 .. include:: datasheet_rows.rst
    :start-after: .. part pins_if_amp
-   :end-before: .. part rows
+   :end-before: .. part pins_bias
 
-Both cells are extracted with capacitance only. The chain simulates each extraction with the parallel
+The bias cell is drawn by layout/bias.tcl in the same way. One PMOS row spans the cell and holds
+MP1, MP2 and every mirror leg (core, LO, OTA, replica and the code legs), so that they share the
+row's gradients. The beta multiplier's 1:4 pair MN1/MN2 is a common-centroid row with end dummies,
+and the reference resistor lies between dummies. The start-up, the power-down switches, the
+dividers of v_cm_lo and v_cm_if and the MIM units of v_cm_if's capacitor stand in rows of their own
+below the mirror row, in two columns either side of a channel of metal4 tracks, apart from the loop.
+Two pins beyond those of the schematic's function carry currents that the benches read: vss_start,
+the source of the start-up device, and vss_ref, the foot of the reference resistor. Both are joined
+to vss at mixer_top (doc/notes/bias_start_ports.rst). The cell's own configuration,
+signoff/bias.toml, judges its start-up alone, each current output into a bench voltage source at its
+mirror diode's V_GS at the corner (runs/signoff_table_bias.md).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part pins_bias
+   :end-before: .. part noise
+
+All three cells are extracted with capacitance only. The chain simulates each extraction with the parallel
 fingers of every transistor merged into one device of the total width and finger count (make
 extracted, scripts/merge_fingers.tcl), which signoff matches to the schematic before it simulates
 it (doc/notes/if_amp_extracted_cost.rst).
@@ -372,7 +395,7 @@ and is an upper bound, because floating nodes are still discharging there
 (doc/notes/pd_current_settling.rst). The wake-up time is the latest time after pd falls at which a
 reference current, v_g, v_cm_lo, v_cm_if, a drain or the IF output common mode is last outside 1 %
 of its on value, worst over three releases (benches/pd_wake.sp). From the sign-off run
-(runs/signoff_values.csv):
+(runs/signoff_values.csv, and the post scripts' logs of the same run for each release):
 
 .. list-table::
    :header-rows: 1
@@ -383,24 +406,24 @@ of its on value, worst over three releases (benches/pd_wake.sp). From the sign-o
      - Wake-up, us
      - Start-up ratio after each release
    * - tt
-     - 0.098
-     - 93.2
-     - 4.15
+     - 0.159
+     - 85.0
+     - 4.21
      - 1.000, 1.000, 1.000
    * - ss_cold
-     - 0.078
-     - 91.6
-     - 4.96
+     - 0.127
+     - 83.6
+     - 5.01
      - 1.000, 1.000, 1.000
    * - ss_hot
-     - 0.188
-     - 91.0
-     - 5.27
+     - 0.308
+     - 83.2
+     - 5.32
      - 1.000, 1.000, 1.000
    * - ff_hot
-     - 0.459
-     - 95.3
-     - 3.38
+     - 0.529
+     - 86.9
+     - 3.44
      - 1.000, 1.000, 1.000
 
 v_cm_lo is the last node to settle after every release at every corner (the post script's notes in
@@ -416,7 +439,25 @@ fixed-seed mismatch samples, is therefore the telling one. The drawn core alone 
 passives is judged in the sign-off run of signoff/rf_core.toml (make record,
 runs/signoff_table_rf_core.md).
 
-No noise figure is given.
+Noise figure
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure
+below is an estimate from .noise with the LO stopped at eight points of its cycle, and is not a
+measured or a periodic figure (make noise, runs/noise.txt, doc/notes/noise_estimate.rst). At each
+point the sources s_p and s_n are held at the LO's swing there and the drains at their mean over the
+cycle. The IF amplifier, the pair and every device on the drains are counted from a .noise at 20 MHz,
+averaged over the cycle. Every other device, the source's own 50 ohm among them, is counted from a
+.noise at 2.42 GHz and at its image at 2.38 GHz, referred to the source EMF and carried down by the
+conversion gain of the chain bench at the same corner. No noise is folded from LO harmonics beyond
+what these two frequencies give, and no correlation across the cycle is kept. SSB counts the signal
+in one sideband and the source noise in both, DSB the signal in both. The arithmetic reads 6.02 dB
+DSB on a matched 6 dB pad, and the kit's poly resistors at every drawn width give 4kTR in .noise at
+every corner (runs/noise.txt).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. part noise
+   :end-before: .. part rows
 
 Plots
 -----
@@ -443,3 +484,7 @@ Plots
 .. figure:: plots/if_amp_layout.png
 
    if_amp, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout.
+
+.. figure:: plots/bias_layout.png
+
+   The bias cell, drawn by scripts/layout_png.py (make layout_png) from the GDS of make layout.

@@ -1,13 +1,14 @@
 Design review
 =============
 
-Every finding of the reviews of the plan, of the first circuit and of the plan for the drawn core is
-listed here with the case that fails, its severity, the fix that was built and the test or run that
-now covers it. A figure from the sign-off (.ci/run on a clean clone, kept by scripts/keep_table.tcl in
-runs/signoff_table.md) is on the extracted rf_core and if_amp, each with its parallel fingers merged,
-beside the schematic bias, and names its bench and corner. A figure from
-a design record names its file in runs/ and the make target that wrote it, and is on the schematic
-netlists.
+Every finding of the reviews of the plan, of the first circuit, of the plan for the drawn core and of
+the plan for the LO drive is listed here with the case that fails, its severity, the fix that was
+built and the test or run that now covers it. A figure from the sign-off names its bench and corner.
+Rows R1 to F7 quote the clean-clone sign-off of 45b57f0, on the extracted rf_core and if_amp beside
+the schematic bias with the LO tail at 192 units, unless they name another run. Rows G1 to G7 quote
+the clean-clone sign-off of 5950861 (runs/signoff_table.md), on the extracted rf_core, if_amp and
+bias, each with its parallel fingers merged, with the LO tail at 152 units. A figure from a design
+record names its file in runs/ and the make target that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +453,66 @@ Review of the signed-off chain and of the plan for power-down and the drawn IF a
        stand and why the rest are not run. The patch states what its run at tt shows.
      - runs/im3_sweep.txt and doc/notes/im3_sweep.rst; tests/faults/rf_decimal_slip.patch (model
        gain 25.9 dB in place of 11.8 dB, IIP3 -2.5 dBm in place of +8.1 dBm).
+   * - G1
+     - One CML stage driving both cores of the quadrature pair couples their RF through the shared
+       drains and C_lo, an image rejection near 10 dB.
+     - serious
+     - The plan gives each core an output pair of its own with its own tail, R_L and C_lo behind one
+       input stage. The quadrature pair is not built yet (signoff/pending, quadrature_pair).
+     - None yet. The coupling row and the image-rejection rows come with the pair.
+   * - G2
+     - A 20 mW chain leaves the LO buffer about 5.1 mA, which needs eta of at least 0.75 at every
+       corner, and the plan's buffer reaches about 0.74 at tt.
+     - serious
+     - make oppoint prints eta at every corner, crossing and code-11 point with the drawn LO-path
+       capacitance in place. Four attempts are recorded (doc/notes/lo_drive_attempt_1.rst to
+       lo_drive_attempt_4.rst). A narrower pair lowered eta, because the 0.45 V drive does not switch
+       the pair fully, so the pair was widened to 250 um a side. The core-tail trade kept the chain's
+       rows but took the model's IIP3 at ss_cold to +3.05 dBm against the +5 dBm stretch row, and the
+       intercept at ss_cold follows the LO tail current. The LO tail sink was set at 152 units
+       (7.3 mA at tt), R_L at 164 ohm. supply_power_budget stays in signoff/pending.
+     - supply_power_budget: 23.88 mW at tt against 20 mW, missed and listed (chain, tt); the goal
+       prints 16 mW. iip3_plus5: +5.08 dBm at ss_cold (model). iip3_chain_corners: +5.60 dBm at
+       ss_cold. Supply power fell from 27.2 mW. eta in runs/oppoint.txt (make oppoint).
+   * - G3
+     - The hybrid at the MIM's low corner, with the cores' reflections returned from the isolated
+       port's low termination, can take image rejection to about 22 dB.
+     - serious
+     - The hybrid is to be estimated with the cores' input impedance and the termination at its
+       resistor corners before it is built. Not built yet (quadrature_pair).
+     - None yet.
+   * - G4
+     - The pair's rows add some 64 transients of a chain with twice the devices, 88 with a slip.
+     - serious as found, minor now
+     - doc/timing.rst keeps every sign-off's time with the landed tree's on the same machine and their
+       ratio. One pair transient is to be timed before the pair's configuration is written. Not built
+       yet (quadrature_pair).
+     - runs/signoff_time.txt: the four sign-offs took 40.9 CPU-minutes against 31.1 for the landed
+       tree 457687a on the same machine (ratio 1.32), and .ci/run 9.7 minutes on eight cores.
+   * - G5
+     - Mirroring core_q about the buffer's axis inverts Q, so I + jQ passes the image.
+     - serious
+     - core_q takes its LO from the opposite outputs and exchanges d_p and d_n, and the image-rejection
+       measurement prints no figure unless the wanted tone leads by 10 dB. Not built yet
+       (quadrature_pair).
+     - None yet.
+   * - G6
+     - A 0.6 V drop across R_L at tt grows by up to 1.32 times at the code-11 row's worst point.
+     - minor
+     - The headroom rule is the two rows lo_drain_headroom and lo_drain_headroom_code11, which every LO
+       drive attempt held. R_L was raised with the lower tail at the landed drop.
+     - lo_drain_headroom: 1.005 V at ss_hot. lo_drain_headroom_code11: 0.907 V at ss_hot, 1.71 V,
+       ib_sel = 11, against 0.9 V.
+   * - G7
+     - Records named a machine's folder, the schematic's power-down isolation was printed beyond the
+       simulator's floor, and every chain row read "met on the schematic" while the bias cell had no
+       layout.
+     - minor
+     - doc/timing.rst, runs/model_sweep.txt and the records of make noise and make modes name the
+       commit and the run. The lo_leak and pd_current posts report an isolation whose leak lies under
+       ngspice's voltage floor (1 uV, 110 dB at 0 dBm of LO) as a bound at the floor, and the
+       schematic table lists those bounds. The bias cell is drawn (layout/bias.tcl) and extracted in
+       the chain.
+     - runs/signoff_table.md lists rf_core, if_amp and bias as extracted, with no row met on the
+       schematic. runs/schematic_table.md (make schematic_table) prints the bounds. tests/timing.test
+       and the posts' tests.
