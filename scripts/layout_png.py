@@ -26,5 +26,9 @@ for node in view.each_layer():
     index = node.layer_index()
     node.visible = index >= 0 and (layout.get_info(index).layer, layout.get_info(index).datatype) in DRAWN
 
-box = view.box()
-view.save_image(png, width, round(width * box.height() / box.width()))
+# the image takes the cell's own aspect, since zoom_fit leaves the view's square window
+box = view.active_cellview().cell.dbbox()
+height = round(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
+view.save_image(png, width, height)
