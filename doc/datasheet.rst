@@ -30,8 +30,8 @@ bias cell as a third. T1 and the source coil are lumped models with a coupling o
 
 RF drives the common gates of the pair M1/M2, and the differential LO drives the two sources through
 C_lo. T1 feeds the inverted RF into the centre tap of the source coil, so the gate-source swing and the
-effective transconductance of the pair are boosted. The LO buffer's tail is about three times the
-core's (9.1 mA against 3.0 mA at tt in runs/oppoint.txt, make oppoint), because its output current,
+effective transconductance of the pair are boosted. The LO buffer's tail is about 2.4 times the
+core's (7.3 mA against 3.0 mA at tt in runs/oppoint.txt, make oppoint), because its output current,
 not its voltage swing, must steer the tail current between M1 and M2. The LO cancels at the RF port by the symmetry of the pair, C_lo and R_L. The differential
 drain current is filtered by R_D and C_D and converted to the IF voltage by the OTA with its feedback
 network. The gate bias v_g comes from a replica at the pair's current density, so the tail tracks the

@@ -49,19 +49,6 @@ proc fet {size count {fingers 0}} {
 
 # guard ring and bands
 
-# p+ ring through the contact centre lines, drawn by the kit, with metal1 over it
-proc ring {x1 y1 x2 y2} {
-    box values [at $x1] [at $y1] [at $x2] [at $y2]
-    sky130::subconn_guard_draw
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-    }
-    rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
-}
-
 # metal2 bands stacked upwards in a height, one for each net
 proc bands {nets x1 x2 bottom height} {
     set found {}
@@ -94,7 +81,7 @@ proc fet_row {name x top pattern units nets} {
     set x1 [expr {$x - $total / 2.0 - 0.3}]
     set x2 [expr {$x + $total / 2.0 + 0.3}]
     set bottom [expr {$y - $half - 0.8 - $buses}]
-    ring $x1 $bottom $x2 $top
+    guard_ring p $x1 $bottom $x2 $top
 
     set found [bands $nets [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y - $half + 0.15}] [expr {2 * $half - 0.3}]]
     set spread [expr {0.5 + 0.9 * [llength $gates]}]
@@ -196,7 +183,7 @@ proc res_row {name x top pattern legs} {
     set x1 [expr {$x - $count * $step / 2.0 - 0.4}]
     set x2 [expr {$x + $count * $step / 2.0 + 0.4}]
     set bottom [expr {$y - $half - 0.8}]
-    ring $x1 $bottom $x2 $top
+    guard_ring p $x1 $bottom $x2 $top
 
     # the kit's end contacts reach 2 um into each end of the leg
     set found [bands $uppers [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y + $half - 1.9}] 1.7]
