@@ -175,7 +175,8 @@ if {[regexp {(?n)^Not a sign-off\. ([^;]+);} $output -> words]} {
     append netlists " (signoff: \"$words\")"
 }
 set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
+# the records in runs/ that other targets rewrite are no change to the circuit
+if {[exec git status --porcelain --untracked-files=no -- . :(exclude)runs] ne ""} {
     append commit " with uncommitted changes"
 }
 

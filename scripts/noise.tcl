@@ -356,7 +356,8 @@ foreach corner $noise::corners {
 
 # record
 set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} {
+# the records in runs/ that other targets rewrite are no change to the circuit
+if {[exec git status --porcelain --untracked-files=no -- . :(exclude)runs] ne ""} {
     append commit " with uncommitted changes"
 }
 set words [expr {$netlist_option eq "" ? "the netlists of signoff/mixer.toml, extracted where it lists a layout (signoff: \"$netlists\")" : "the schematic netlists (--schematic)"}]
