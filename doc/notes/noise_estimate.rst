@@ -5,7 +5,7 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 figure of the mixer is an estimate from .noise runs with the LO stopped at points of its cycle.
 ``make noise`` (scripts/noise.tcl, benches noise_lo.sp, noise_states.sp and noise_poly.sp) writes it
 to runs/noise.txt for tt, ss_cold, ss_hot and ff_hot on the netlists of signoff/mixer.toml, with
-rf_core and if_amp extracted and the bias cell as a schematic. Every probe of the benches is a net of
+rf_core, if_amp and the bias cell extracted. Every probe of the benches is a net of
 mixer_top, so the extracted cells serve as they are.
 
 Frozen states
@@ -97,8 +97,8 @@ width at every corner gives a ratio of 1.0000 (runs/noise.txt).
 Results
 -------
 
-make noise at commit c97ff0a (runs/noise.txt), extracted rf_core and if_amp with the schematic bias,
-ib_sel = 10, LO at 0 dBm:
+make noise at commit 102b709 (runs/noise.txt), extracted rf_core, if_amp and bias with the LO tail
+at 152 units, ib_sel = 10, LO at 0 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -109,25 +109,29 @@ ib_sel = 10, LO at 0 dBm:
      - cg_db
      - RF side's share of the output noise
    * - tt
-     - 22.77
-     - 19.76
-     - 11.81
-     - 0.44
+     - 22.69
+     - 19.68
+     - 12.30
+     - 0.49
    * - ss_cold
-     - 21.53
-     - 18.52
-     - 12.69
-     - 0.50
+     - 21.43
+     - 18.42
+     - 13.24
+     - 0.55
    * - ss_hot
-     - 23.59
-     - 20.58
-     - 12.70
-     - 0.47
+     - 23.68
+     - 20.67
+     - 13.20
+     - 0.53
    * - ff_hot
-     - 24.74
-     - 21.73
-     - 9.67
-     - 0.33
+     - 24.54
+     - 21.53
+     - 10.17
+     - 0.38
+
+On the tree of commit c97ff0a, with the 192-unit LO tail and the schematic bias, the same target read
+22.77, 21.53, 23.59 and 24.74 dB SSB, so the lower LO tail and the drawn bias moved the estimate by
+at most 0.2 dB.
 
 The highest figure is at ff_hot, where the gain is lowest. On the drain side the IF amplifier's input
 pair and its input and feedback resistors make the most noise, ahead of M1/M2. On the RF side the LO
