@@ -88,15 +88,16 @@ from 27.2 mW, and the row stands in signoff/pending. The LO buffer's tail sink w
 152 units of its mirror diode (9.1 to 7.3 mA at tt), R_L raised from 130 to 164 ohm a side at the
 same drop, and the CML pair widened from 150 to 250 um a side, because the 0.45 V LO drive does not
 switch a narrower pair fully. Four attempts are recorded in doc/notes/lo_drive_attempt_1.rst to
-lo_drive_attempt_4.rst. A 5 mA tail meets 20 mW (19.4 mW) and every row of the specification and of
-the project but the stretch row of the model's IIP3, which falls to +3.05 dBm at ss_cold against
-+5 dBm, because the intercept at ss_cold follows the LO tail current. The 152-unit tail is the lowest
+lo_drive_attempt_4.rst. A 5 mA tail with the core's tail cut from 64 to 60 units meets 20 mW
+(19.4 mW) and every row of the specification and of the project but the stretch row of the model's
+IIP3, which falls to +3.05 dBm at ss_cold against +5 dBm, because the intercept at ss_cold follows
+the LO tail current. The 152-unit tail is the lowest
 of the tails tried at which that row holds (+5.08 dBm in the clean-clone run). The delivered share of the LO bound,
 eta (the fundamental into each source over (2/pi) times the LO tail), is printed by make oppoint at
 every corner and crossing with the drawn LO-path capacitance in place: 0.66 at tt, 0.73 at ss_cold,
-0.71 at ss_hot and 0.59 at ff_hot, lowest 0.575 at ff_hot with 1.71 V and ib_sel = 11, against 0.57
-at tt and 0.46 lowest for the landed buffer in the same bench (runs/oppoint.txt at 5c19d0b, schematic with the
-extracted LO-path capacitance).
+0.71 at ss_hot and 0.59 at ff_hot, lowest 0.575 at ff_hot with 1.71 V and ib_sel = 11 (make oppoint at
+5c19d0b, runs/oppoint.txt, schematic with the extracted LO-path capacitance). The same bench gave
+0.57 at tt and 0.46 at the lowest point for the landed buffer.
 
 The drawn cells alone, each in its own sign-off run of the same CI run: rf_core
 (runs/signoff_table_rf_core.md, signoff/rf_core.toml) has zero DRC errors in both decks, an LVS match
