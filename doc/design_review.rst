@@ -473,7 +473,8 @@ Review of the signed-off chain and of the plan for power-down and the drawn IF a
        (7.3 mA at tt), R_L at 164 ohm. supply_power_budget stays in signoff/pending.
      - supply_power_budget: 23.88 mW at tt against 20 mW, missed and listed (chain, tt); the goal
        prints 16 mW. iip3_plus5: +5.08 dBm at ss_cold (model). iip3_chain_corners: +5.60 dBm at
-       ss_cold. Supply power fell from 27.2 mW. eta in runs/oppoint.txt (make oppoint).
+       ss_cold. Supply power fell from 27.2 mW. eta in runs/oppoint.txt (make oppoint). Every IIP3
+       figure within 0.07 dB at a finer step (doc/notes/lo_drive_iip3_step.rst).
    * - G3
      - The hybrid at the MIM's low corner, with the cores' reflections returned from the isolated
        port's low termination, can take image rejection to about 22 dB.
