@@ -206,7 +206,8 @@ runs/signoff_time.txt: .ci/run on a clean clone of 5950861 took 9.7 minutes on e
 four sign-offs 40.9 CPU-minutes together (mixer 36.1, rf_core 2.5, bias 1.9, if_amp 0.4), against
 31.1 CPU-minutes for the three sign-offs of the landed tree 457687a run the same way on the same
 machine (a ratio of 1.32), whose verdicts failed only their lock check, because the lock had gained
-the bias cell's limits. The planted faults of the mixer now build with make extracted. The
+the bias cell's limits. The planted faults of the mixer now build with make extracted, and the
+extracted bias cell makes each chain transient about a quarter longer (doc/notes/bias_extracted_cost.rst). The
 review of the plan with the test that covers each finding is in doc/design_review.rst, and each
 design failure met on the way has a note in doc/notes/.
 
