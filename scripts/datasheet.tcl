@@ -713,7 +713,7 @@ proc datasheet::supply_part {path} {
 # the ib_sel codes, a line each, from the Modes section of runs/modes.txt
 proc datasheet::modes_part {path} {
     if {![file exists $path]} {
-        return "Bias codes: not yet run (make modes)."
+        Fail "no $path, which make modes writes"
     }
     set text [slurp $path]
     if {![regexp {(?s)\n## Modes\n\n(.*?)(?:\n\n|\n*$)} $text -> table]} {

@@ -236,6 +236,10 @@ test modes-2.3 {a record without its Modes section fails} -body {
     datasheet::modes_part [file join $cases empty.txt]
 } -returnCodes error -match glob -result {*has no Modes section}
 
+test modes-2.4 {no record fails} -body {
+    datasheet::modes_part [file join $cases no_such_modes.txt]
+} -returnCodes error -match glob -result {datasheet: no *no_such_modes.txt, which make modes writes}
+
 # noise estimate
 
 test noise-1.1 {each corner a line with SSB, DSB and the gain used, the source named} -body {
