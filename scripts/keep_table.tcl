@@ -48,6 +48,24 @@ if {[llength $argv]} {
     exit 1
 }
 set times {}
+set now 0.0
+
+# cpu and wall minutes of the sign-off run of name in tree, from build/signoff_NAME.time
+proc run_time {tree name} {
+    set timing $tree/build/signoff_$name.time
+    if {![file exists $timing]} {
+        puts stderr "keep_table: the sign-off run of $name left no $timing"
+        exit 1
+    }
+    set stream [open $timing]
+    set text [read $stream]
+    close $stream
+    if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]} {
+        puts stderr "keep_table: cannot read $timing"
+        exit 1
+    }
+    return [list $cpu $wall]
+}
 set about {
     mixer "extracted rf_core, if_amp and bias, each with its parallel fingers merged"
     rf_core "rf_core alone, drawn and extracted"
@@ -101,19 +119,9 @@ foreach name $names {
     }
 
     # cpu and wall time of the run
-    set timing $tree/build/signoff_$name.time
-    if {![file exists $timing]} {
-        puts stderr "keep_table: the sign-off run of $name left no $timing"
-        exit 1
-    }
-    set stream [open $timing]
-    set text [read $stream]
-    close $stream
-    if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]} {
-        puts stderr "keep_table: cannot read $timing"
-        exit 1
-    }
+    lassign [run_time $tree $name] cpu wall
     lappend times "$name cpu_minutes=$cpu wall_minutes=$wall"
+    set now [expr {$now + $cpu}]
 }
 
 # every sign-off that the baseline tree ran, the mixer's first, and their sum
@@ -122,24 +130,13 @@ if {$baseline ne ""} {
         puts stderr "keep_table: the baseline $baseline is not a checkout"
         exit 1
     }
-    set now 0.0
-    foreach line $times {
-        regexp {cpu_minutes=([0-9.]+)} $line -> cpu
-        set now [expr {$now + $cpu}]
-    }
     set total 0.0
     set names [lsort [lmap path [glob -nocomplain $baseline/build/signoff_*.time] {
         string range [file rootname [file tail $path]] 8 end
     }]]
     set names [list mixer {*}[lsearch -all -inline -not -exact $names mixer]]
     foreach name $names {
-        set stream [open $baseline/build/signoff_$name.time]
-        set text [read $stream]
-        close $stream
-        if {![regexp {cpu_minutes ([0-9.]+)\s+wall_minutes ([0-9.]+)} $text -> cpu wall]} {
-            puts stderr "keep_table: cannot read the baseline run of $name in $baseline"
-            exit 1
-        }
+        lassign [run_time $baseline $name] cpu wall
         lappend times "${name}_baseline_$commit cpu_minutes=$cpu wall_minutes=$wall"
         set total [expr {$total + $cpu}]
     }
